@@ -1,0 +1,34 @@
+XSCHEM ?= xschem
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}
+
+CELLS := core bias rfin loin sfbuf
+NETLIST_DIR := build/netlist
+NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+.PHONY: netlist test typical operating-point signoff clean
+.DELETE_ON_ERROR:
+
+netlist: $(NETLISTS)
+
+$(NETLIST_DIR)/%.spice: cells/%.sch | $(NETLIST_DIR)
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(NETLIST_DIR) -N $*.spice $<
+
+$(NETLIST_DIR):
+	mkdir -p $@
+
+test:
+	python3 -m pytest -q tests
+
+typical: netlist
+	signoff sim signoff/downmix.toml function --corner tt
+
+operating-point: netlist
+	signoff sim signoff/downmix.toml operating_point --corner tt
+
+signoff: netlist
+	signoff run signoff/downmix.toml
+
+clean:
+	rm -rf build

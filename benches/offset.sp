@@ -1,0 +1,34 @@
+mobile-downmix offset: differential if offset with the lo running and no rf
+.include ../spice/downmix.spice
+
+.param vdd=1.8
+.param flo=905e6 tlo={1/flo} edge=80p alo=0.3
+
+* supply
+vsupply vdd 0 {vdd}
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n downmix
+
+* rf source at zero, 50 ohm a leg
+vrf_p rf_source_p 0 0
+vrf_n rf_source_n 0 0
+rrf_p rf_source_p rf_p 50
+rrf_n rf_source_n rf_n 50
+
+* lo trapezoid, 600 mV peak differential, starting at its mid level
+vlo_p lo_source_p 0 pwl(0 0 {edge/2} {alo} {tlo/2-edge/2} {alo} {tlo/2+edge/2} {-alo} {tlo-edge/2} {-alo} {tlo+edge/2} {alo}) r={edge/2}
+vlo_n lo_source_n 0 pwl(0 0 {edge/2} {-alo} {tlo/2-edge/2} {-alo} {tlo/2+edge/2} {alo} {tlo-edge/2} {alo} {tlo+edge/2} {-alo}) r={edge/2}
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* next stage
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n)
+tran 10p 300n 95n 10p
+wrdata offset.dat v(if_p) v(if_n)
+.endc
+.end

@@ -1,0 +1,55 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {7 pf, alpha near 0.9, top on gate} 240 -288 0 0 0.2 0.2 {}
+T {matched to cin_p} 240 12 0 0 0.2 0.2 {}
+T {19 kohm, corner 1.1 mhz} 495 -293 0 0 0.2 0.2 {}
+T {matched to rb_p} 495 -143 0 0 0.2 0.2 {}
+T {wire from the pin} 95 -328 0 0 0.2 0.2 {}
+T {wire from the pin} 95 -164 0 0 0.2 0.2 {}
+N 0 -400 80 -400 {lab=rf_p}
+N 80 -400 270 -400 {lab=rf_p}
+N 0 -100 80 -100 {lab=rf_n}
+N 80 -100 270 -100 {lab=rf_n}
+N 330 -400 480 -400 {lab=g_p}
+N 480 -400 820 -400 {lab=g_p}
+N 330 -100 480 -100 {lab=g_n}
+N 480 -100 820 -100 {lab=g_n}
+N 480 -400 480 -355 {lab=g_p}
+N 480 -145 480 -100 {lab=g_n}
+N 0 -250 480 -250 {lab=vb_rf}
+N 480 -295 480 -250 {lab=vb_rf}
+N 480 -250 480 -205 {lab=vb_rf}
+N 440 -325 460 -325 {lab=vss}
+N 440 -175 460 -175 {lab=vss}
+C {devices/ipin.sym} 0 -400 0 0 {name=p1 lab=rf_p sim_pinnumber=1}
+C {devices/ipin.sym} 0 -100 0 0 {name=p2 lab=rf_n sim_pinnumber=2}
+C {devices/opin.sym} 820 -400 0 0 {name=p3 lab=g_p sim_pinnumber=3}
+C {devices/opin.sym} 820 -100 0 0 {name=p4 lab=g_n sim_pinnumber=4}
+C {devices/ipin.sym} 0 -250 0 0 {name=p5 lab=vb_rf sim_pinnumber=5}
+C {devices/iopin.sym} 0 -20 0 1 {name=p6 lab=vss sim_pinnumber=6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 1 0 {name=Cin_p model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 1 0 {name=Cin_n model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 -325 0 0 {name=Rb_p
+L=40
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 -175 2 1 {name=Rb_n
+L=40
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 440 -325 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -175 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 80 -370 0 0 {name=Cwire_rf_p
+m=1
+value=20f}
+C {devices/capa.sym} 80 -130 2 1 {name=Cwire_rf_n
+m=1
+value=20f}
+C {devices/lab_pin.sym} 80 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -160 0 0 {name=l4 sig_type=std_logic lab=vss}

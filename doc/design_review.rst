@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, and P from the first simulations of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise bench cannot hold the quad static: loin's series capacitors are open at DC, so both quad gates sit at vb_lo, the static differential gain is zero and the noise figure is infinite.
+     - serious
+     - The noise deck leaves loin out and drives lo_gp and lo_gn through 50 ohm at v(vb_lo) +/- 300 mV, set after a first op. It prints the static gain and gives no figure when an off device carries more than 1 % of its side's current.
+     - noise bench at every corner and condition (off share about 1e-7 at tt); test_measure_noise. The model's AC fit is not built yet (signoff/pending).
+   * - R2
+     - The function window opens while vb_rf is still charging the input capacitors, so a window at 1.2 us reads several dB low.
+     - serious
+     - The window opens at 3.0 us, and the function bench gives no figure when the supply current moves by more than 1 % across the window.
+     - function bench at every corner, which prints supply_drift_pct (0.009 % at tt); test_measure_cli.
+   * - R3
+     - settle_us was negative on the 20 us ramp, and a start-up that never lets go read as settled.
+     - serious
+     - settle_us counts from the instant the supply reaches its final value, is zero if V(Rb) never leaves the 5 % band after it, and there is no figure when the end value is outside 20 % of its expected value or the start-up device still conducts.
+     - startup bench at both ramps and every corner; test_measure_mixer; the planted fault startup_never_conducts.
+   * - R4
+     - The model had no input impedance, so its IIP3 in available power is off by the transistors' pin-to-EMF ratio.
+     - serious
+     - An input admittance on each RF pin of the model, with a 0.2 dB check of the pin division.
+     - not built yet: the model is listed in signoff/pending.
+   * - R5
+     - A planted "RF pair without drain headroom" cannot fail the IIP3 row.
+     - serious
+     - The model-moving fault is chosen with the model from a slip that the model bench shows failing its row.
+     - not built yet: the fault is listed in signoff/pending.
+   * - R6
+     - The gain chain was about 2 dB short of its target.
+     - serious
+     - Gm budgeted at gm, IC at most 0.3, RL 2.1 kohm, worst-corner target 7.5 dB.
+     - conversion bench at every corner: 11.06 to 12.58 dB at tt over supply and temperature. The datasheet's gain budget is not written yet.
+   * - m1
+     - The abs(Gm)/gm term moves with the Rdeg Cdeg and Rdeg Cc products, so the spread budget was too small.
+     - minor
+     - 1.5 dB budgeted for that term.
+     - goal gain_spread_db in signoff/downmix.toml.
+   * - m2
+     - A trapezoid LO that starts at a flat level leaves loin's capacitors charged 300 mV off.
+     - minor
+     - Every LO starts at its mid level, and loin's RC is about 9 ns.
+     - conversion and offset benches.
+   * - m3
+     - The followers' noise was referred through the static gain at 10 MHz.
+     - minor
+     - Referred at 915 MHz, then corrected by finding S2.
+     - noise bench.
+   * - m4
+     - The degeneration zero sits at 1/(Rdeg (Cdeg + 2 Cc)), not 1/(Rdeg Cdeg).
+     - minor
+     - The plan states the real zero, and the model fits its zero from AC.
+     - flatness row (0.51 to 0.83 dB at tt). The model is not built yet.
+   * - m5
+     - The LO moves the quad's common sources by about 0.27 V, and the replica sits at another VDS than the pair.
+     - minor
+     - The operating point shows the flat-top shift and the pair-to-replica current ratio.
+     - operating_point bench: 218 mV shift and a ratio of 19.6 against 20 at tt (README).
+   * - m6
+     - The IIP3 budget used the wrong scaling with loop gain and pin division.
+     - minor
+     - Budget -14 dBm, with the IF swing inside the headroom at that level.
+     - not built yet: the model and the transistor two-tone run are listed in signoff/pending.
+   * - m7
+     - The quad's common-source node carries 110 to 120 fF.
+     - minor
+     - 120 fF budgeted. The core schematic carries 60 fF of estimated wire on each common source besides the devices' own capacitance.
+     - flatness row.
+   * - m8
+     - The follower gain is capped near 0.8 by body effect.
+     - minor
+     - Budget 0.78.
+     - noise bench prints asf_10 (0.87 at tt).
+   * - m9
+     - Load resistors 1.41 um wide give 3.7 mV of offset at 1 sigma.
+     - minor
+     - RL is 2.85 um wide.
+     - offset row, 30 samples at tt.
+   * - m10
+     - Each run pays about 12 s to load the kit's models.
+     - minor
+     - CPU budget of about 130 core-minutes.
+     - the CI time that .ci/run prints.
+   * - m11
+     - The branch currents move +16 % and -20 % with temperature, and at IC 0.5 gm is not set by Rb alone.
+     - minor
+     - IC at most 0.3.
+     - operating_point bench: gm/ID of 20.1 per volt at tt, about 0.8 of its weak-inversion value.
+   * - S1
+     - The specification's rows are taken on the extracted core, but the benches would go on simulating build/netlist, which loses its estimated wire loads once the core is drawn. A core 0.5 dB short after extraction would still pass.
+     - serious
+     - Once the core is drawn, every mixer bench and the model's block runs instantiate the extracted core at the same corner, and a missing or stale extraction fails the run. signoff does this when the core gets its layout key, which also takes the estimated wire loads out of the schematic.
+     - not built yet: the drawn core and its extracted runs are listed in signoff/pending.
+   * - S2
+     - Follower noise at 10 MHz was referred through the 915 MHz gain to the load nodes, which the load pole cuts by 8.2 at tt. The estimate came to 22.2 dB instead of 11.3 dB.
+     - serious
+     - The follower term is scaled by abs(ZL(10 MHz)) / abs(ZL(915 MHz)), both from an AC run of the noise deck at the same corner.
+     - noise bench, which prints zl_10 and zl_915; test_measure_noise.
+   * - P1
+     - The startup guard expects V(Rb) within 20 % of UT ln K. With the kit's nfet_01v8 the bias core settles at 1.47 UT ln K at every corner, so the bench could never give a figure.
+     - serious
+     - Rb set for 10 uA at the real V(Rb), and the guard centred on 1.47 UT ln K with the same 20 % band.
+     - startup bench; test_measure_mixer.

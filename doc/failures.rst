@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each entry records a failure met while designing, with its cause and the fix now in the design.
+
+Reference voltage 1.47 times the ideal value
+--------------------------------------------
+
+The bias core was first sized for V(Rb) = UT ln K, which gives Rb = 5.4 kohm for a 10 uA reference. At the typical corner the core settled with V(Rb) = 79 mV against UT ln 8 = 53.8 mV, so every branch ran 1.47 times its planned current and the startup bench refused the run.
+
+*Cause.* With the K device's body at vss, V(Rb) = UT ln K only when the threshold moves with source voltage by exactly the subthreshold slope factor less one. The kit's nfet_01v8 has a slope factor near 1.42 at L = 1 um and a much smaller body-effect slope, so V(Rb) is close to 1.47 UT ln K at every corner (1.468 at tt, 1.477 at ss_cold, 1.49 at ff_hot). Changing the length (0.5 to 4 um) or using nfet_01v8_lvt moved the ratio only between 1.40 and 1.57.
+
+*Fix.* Rb is 68 um of res_high_po at 2.85 um width (7.9 kohm), which gives the 10 uA reference. The startup bench centres its 20 % band on 1.47 UT ln K, the value that the core gives at tt, so that a zero state or a wrong state still gives no figure.
+
+PMOS mirror without headroom at 1.62 V
+---------------------------------------
+
+The first mirror used pfet_01v8 at L = 1 um, whose source-gate voltage at 10 uA is about 1.1 V. At 1.62 V and -40 C that leaves no room for the quad replica stack beneath it.
+
+*Cause.* The kit's standard PMOS has a threshold near -1 V at long channel.
+
+*Fix.* Every mirror device is pfet_01v8_lvt (source-gate voltage near 0.55 V at 10 uA).
+
+Quad replica stack above the supply
+-----------------------------------
+
+With nfet_01v8 for the quad, vb_lo is the RF replica's gate voltage (0.65 to 0.75 V) plus a quad gate-source voltage with body effect (0.85 to 0.95 V), which reaches 1.6 V at the slow cold corner and leaves the PMOS that feeds the stack in triode at 1.62 V.
+
+*Cause.* The nfet_01v8 threshold at short channel is near 0.73 V, and the quad source sits 0.6 V above vss.
+
+*Fix.* The quad and its replica are nfet_01v8_lvt at L = 0.35 um. vb_lo is 1.27 V at tt.
+
+Follower noise referred through the wrong load impedance
+--------------------------------------------------------
+
+The first noise figure estimate referred the follower noise at 10 MHz through the static 915 MHz gain from the source to the load nodes. At tt this made the follower term 12.1 kohm, input-referred, and the estimate 22.2 dB double-sideband.
+
+*Cause.* In use the quad has moved the signal to 10 MHz before it reaches the load, where the load presents 4.15 kohm differentially and not the 0.51 kohm that it presents at 915 MHz.
+
+*Fix.* The follower term is scaled by abs(ZL(10 MHz)) / abs(ZL(915 MHz)), both from an AC run of the same deck. The follower term is now 180 ohm and the estimate 11.3 dB at tt.
+
+ngspice plots in the noise and operating-point decks
+----------------------------------------------------
+
+``setplot noise1`` failed after earlier AC runs, because ngspice numbers its plots over the whole session, and a vector made with ``let`` after one ``op`` was not visible after the next one.
+
+*Fix.* Each deck writes the current plot right after its ``noise`` command, and keeps values across analyses in ngspice variables (``set``) or recomputes them from the new plot.

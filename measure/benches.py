@@ -1,0 +1,157 @@
+import math
+import os
+from contextlib import contextmanager
+
+import numpy as np
+
+from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_checks, supply_drift
+from .noise import device_totals, nf_dsb_db, noise_factor_static, off_share_check, require_noisy, sum_power
+from .waveform import MeasureError, log_values, read
+
+
+def environment_float(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"environment variable {name} not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"environment variable {name}={text!r} is not a number") from None
+
+
+@contextmanager
+def naming(path):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+# function bench
+FUNCTION_FILE = "function.dat"
+FUNCTION_COLUMNS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", "i(vsupply)")
+FUNCTION_WINDOW = (3.0e-6, 3.2e-6)
+FUNCTION_RF = 915e6
+FUNCTION_IF = 10e6
+DRIFT_LIMIT = 0.01
+
+
+def function(folder):
+    path = folder / FUNCTION_FILE
+    table = read(path, FUNCTION_COLUMNS, min_rows=2)
+    time, rf_p, rf_n, if_p, if_n, current = (table[name] for name in FUNCTION_COLUMNS)
+    vdd = environment_float("SIGNOFF_VDD")
+    with naming(path):
+        drift = supply_drift(time, current, *FUNCTION_WINDOW)
+        yield "supply_drift_pct", 100 * drift
+        if drift > DRIFT_LIMIT:
+            raise MeasureError(f"supply current drifts {100 * drift:.3g} % over the window, above {100 * DRIFT_LIMIT:g} %")
+        yield "gain_db", conversion_gain_db(time, rf_p, rf_n, if_p, if_n, FUNCTION_RF, FUNCTION_IF, *FUNCTION_WINDOW)
+        yield "power_mw", power_mw(time, current, vdd, *FUNCTION_WINDOW)
+
+
+# conversion bench
+CONVERSION_LOW = ("conversion_915.dat", 915e6)
+CONVERSION_HIGH = ("conversion_1500.dat", 1500e6)
+CONVERSION_COLUMNS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
+CONVERSION_WINDOW = (100e-9, 300e-9)
+CONVERSION_IF = 10e6
+
+
+def _conversion_gain(path, rf_frequency):
+    table = read(path, CONVERSION_COLUMNS, min_rows=2)
+    with naming(path):
+        return conversion_gain_db(
+            *(table[name] for name in CONVERSION_COLUMNS), rf_frequency, CONVERSION_IF, *CONVERSION_WINDOW
+        )
+
+
+def conversion(folder):
+    low, high = (_conversion_gain(folder / file, rf) for file, rf in (CONVERSION_LOW, CONVERSION_HIGH))
+    yield "gain_db", low
+    yield "gain_1g5_db", high
+    yield "flatness_db", flatness_db(low, high)
+
+
+# offset bench
+OFFSET_FILE = "offset.dat"
+OFFSET_COLUMNS = ("time", "v(if_p)", "v(if_n)")
+OFFSET_LO = 905e6
+OFFSET_WINDOW = (100e-9, 100e-9 + 181 / OFFSET_LO)
+
+
+def offset(folder):
+    path = folder / OFFSET_FILE
+    table = read(path, OFFSET_COLUMNS, min_rows=2)
+    with naming(path):
+        yield "offset_mv", offset_mv(*(table[name] for name in OFFSET_COLUMNS), *OFFSET_WINDOW)
+
+
+# startup bench
+STARTUP_FILE = "startup.dat"
+STARTUP_COLUMNS = ("time", "supply", "reference", "startup_vgs")
+LN_K = math.log(8)
+# v(rb) sits at 1.47 ut ln k, not ut ln k: the kit's nfet_01v8 has a body-effect slope well under its
+# subthreshold slope factor, so the band is centred on the value the bias core gives at tt.
+BODY_FACTOR = 1.47
+SETTLE_TOLERANCE = 0.05
+
+
+def startup(folder):
+    path = folder / STARTUP_FILE
+    table = read(path, STARTUP_COLUMNS, min_rows=2)
+    time, supply, reference, startup_vgs = (table[name] for name in STARTUP_COLUMNS)
+    temp = environment_float("SIGNOFF_TEMP")
+    with naming(path):
+        startup_checks(reference[-1], temp, LN_K, startup_vgs[-1], factor=BODY_FACTOR)
+        settle = settle_time_us(time, supply, reference, SETTLE_TOLERANCE)
+    yield "reference_mv", 1e3 * reference[-1]
+    yield "settle_us", settle
+
+
+# noise bench
+NOISE_LOAD_FILE = "noise_load.dat"
+NOISE_LOAD_FREQUENCY = 915e6
+NOISE_IF_FILE = "noise_if.dat"
+NOISE_IF_FREQUENCY = 10e6
+NOISE_LOG = "run.log"
+NOISE_SCALARS = ("gain_load_915", "zl_10", "zl_915", "asf_10", "off_share")
+FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
+CORE_RESISTORS = tuple(rf"^r\.xcore\.x{name}\.x0\.rbody$" for name in ("rl1", "rl2", "rdeg1", "rdeg2"))
+
+
+def _noise_table(path, frequency, names=()):
+    table = read(path, ("frequency", *names))
+    first = np.real(table["frequency"][0])
+    if abs(first - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"{path}: first frequency {first:g} Hz, expected {frequency:g} Hz")
+    return table
+
+
+def noise(folder):
+    load_path, if_path = folder / NOISE_LOAD_FILE, folder / NOISE_IF_FILE
+    load = _noise_table(load_path, NOISE_LOAD_FREQUENCY, ("inoise_spectrum",))
+    output = _noise_table(if_path, NOISE_IF_FREQUENCY)
+    scalars = log_values(folder / NOISE_LOG, NOISE_SCALARS)
+    temp = environment_float("SIGNOFF_TEMP")
+    off_share_check(scalars["off_share"])
+    with naming(load_path):
+        totals = device_totals(load)
+        for pattern in CORE_RESISTORS:
+            require_noisy(totals, pattern)
+    with naming(if_path):
+        follower_density = math.sqrt(sum_power(device_totals(output), FOLLOWER_GENERATORS)[0])
+    inputs = (
+        load["inoise_spectrum"][0],
+        temp,
+        follower_density,
+        scalars["gain_load_915"],
+        scalars["zl_10"],
+        scalars["zl_915"],
+        scalars["asf_10"],
+    )
+    yield "f_static_db", 10 * math.log10(noise_factor_static(*inputs))
+    yield "nf_dsb_db", nf_dsb_db(*inputs)
+
+
+BENCHES = {"function": function, "conversion": conversion, "offset": offset, "startup": startup, "noise": noise}

@@ -1,0 +1,100 @@
+import math
+import re
+
+import numpy as np
+
+from .constants import BOLTZMANN, REFERENCE_KELVIN, ZERO_CELSIUS
+from .waveform import MeasureError
+
+PREFIXES = ("onoise_", "onoise.")
+SPECTRA = ("onoise_spectrum", "inoise_spectrum")
+# ngspice joins sub-terms with "_" for resistors and "." for bsim4 devices
+SEPARATORS = ("_", ".")
+
+
+def _extends(name, other):
+    return any(name.startswith(other + separator) for separator in SEPARATORS)
+
+
+def device_totals(table):
+    generators = {}
+    for name, values in table.items():
+        prefix = next((prefix for prefix in PREFIXES if name.startswith(prefix)), None)
+        if prefix and name not in SPECTRA:
+            generators[name[len(prefix):]] = np.asarray(values)
+    # a name with sub-terms of its own, as r1_b beside r1, is a total even though it extends another
+    totals = {}
+    for name, density in generators.items():
+        has_terms = any(_extends(other, name) for other in generators)
+        is_term = any(_extends(name, other) for other in generators if other != name)
+        if has_terms or not is_term:
+            if np.iscomplexobj(density):
+                raise MeasureError(f"noise density of {name} is complex")
+            totals[name] = density
+    if not totals:
+        raise MeasureError("no noise generators in the table")
+    return totals
+
+
+def _matches(totals, pattern):
+    matches = {name: density for name, density in totals.items() if re.search(pattern, name)}
+    if not matches:
+        raise MeasureError(f"no noise generator matches {pattern!r}")
+    return matches
+
+
+def sum_power(totals, pattern):
+    matches = _matches(totals, pattern)
+    for name, density in matches.items():
+        if not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise MeasureError(f"noise density of {name} is negative or not finite")
+    return np.sum([density**2 for density in matches.values()], axis=0)
+
+
+def require_noisy(totals, pattern):
+    for name, density in _matches(totals, pattern).items():
+        if not np.all(np.isfinite(density)) or not np.all(density > 0):
+            raise MeasureError(f"{name} makes no noise: its density is {density}")
+
+
+def noise_factor_static(
+    input_density_915, temp_celsius, follower_density_if, gain_load_915, zl_10, zl_915, asf_10, source_ohm=100.0
+):
+    kelvin = temp_celsius + ZERO_CELSIUS
+    inputs = {
+        "input density": input_density_915,
+        "temperature in kelvin": kelvin,
+        "follower density": follower_density_if,
+        "load gain": gain_load_915,
+        "load impedance at 10 MHz": zl_10,
+        "load impedance at 915 MHz": zl_915,
+        "follower gain": asf_10,
+        "source resistance": source_ohm,
+    }
+    for label, value in inputs.items():
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{label} is {value}, not a positive finite number")
+    source_power = input_density_915**2
+    own_power = 4 * BOLTZMANN * kelvin * source_ohm
+    if source_power < own_power:
+        raise MeasureError(
+            f"input-referred noise {source_power:.4g} V^2/Hz is below the source's own {own_power:.4g} V^2/Hz"
+        )
+    follower_power = follower_density_if**2 / (gain_load_915 * (zl_10 / zl_915) * asf_10) ** 2
+    available = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohm
+    return float(1 + (source_power - own_power + follower_power) / available)
+
+
+def nf_dsb_db(
+    input_density_915, temp_celsius, follower_density_if, gain_load_915, zl_10, zl_915, asf_10, source_ohm=100.0
+):
+    factor = noise_factor_static(
+        input_density_915, temp_celsius, follower_density_if, gain_load_915, zl_10, zl_915, asf_10, source_ohm
+    )
+    # an ideal commutating quad also folds in white noise from the odd lo harmonics
+    return 10 * math.log10(math.pi**2 / 8 * factor)
+
+
+def off_share_check(share, limit=0.01):
+    if not abs(share) <= limit:
+        raise MeasureError(f"off quad devices carry {100 * share:.3g} % of their side's current, above {100 * limit:g} %")

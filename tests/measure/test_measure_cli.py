@@ -1,0 +1,201 @@
+import math
+
+import numpy as np
+import pytest
+
+RF_AMPLITUDE = 0.01
+
+
+def mixer_columns(time, rf_frequency, gain):
+    rf = RF_AMPLITUDE * np.cos(2 * np.pi * rf_frequency * time)
+    output = gain * RF_AMPLITUDE * np.cos(2 * np.pi * 10e6 * time + 0.4)
+    return {
+        "time": time,
+        "v(rf_p)": 0.6 + rf / 2,
+        "v(rf_n)": 0.6 - rf / 2,
+        "v(if_p)": 0.9 + output / 2,
+        "v(if_n)": 0.9 - output / 2,
+    }
+
+
+def write_function(folder, uneven_time, write_table, current_end=-1.2e-3):
+    time = uneven_time(2.98e-6, 3.2e-6, 10e-12)
+    # a double-balanced quad draws its supply ripple at twice the lo
+    ripple = 0.1e-3 * np.sin(2 * np.pi * 1810e6 * time)
+    current = np.interp(time, (3.0e-6, 3.2e-6), (-1.2e-3, current_end)) + ripple
+    write_table(folder / "function.dat", {**mixer_columns(time, 915e6, 3.0), "i(vsupply)": current})
+
+
+def write_startup(folder, write_table, vgs_end=0.05):
+    time = np.linspace(0.0, 5e-6, 5001)
+    write_table(
+        folder / "startup.dat",
+        {
+            "time": time,
+            "supply": np.interp(time, (0.0, 0.5e-6), (0.0, 1.8)),
+            "reference": np.interp(time, (0, 1e-6, 2e-6, 2.1e-6, 2.3e-6, 2.4e-6), (0, 0.054, 0.054, 0.07, 0.07, 0.054)) * 1.47,
+            "startup_vgs": np.interp(time, (0.0, 1e-6), (0.6, vgs_end)),
+        },
+    )
+
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+gain_load_915 = 2.000000e+00
+zl_10 = 3.000000e+02
+zl_915 = 1.500000e+02
+asf_10 = 8.000000e-01
+off_share = 1.000000e-03
+"""
+
+
+def write_noise(folder, write_table, core_density=3e-9, log=LOG):
+    write_table(
+        folder / "noise_load.dat",
+        {
+            "frequency": np.array([915e6 + 0j]),
+            "inoise_spectrum": 2e-9,
+            **{f"onoise_r.xcore.x{name}.x0.rbody": core_density for name in ("rl1", "rl2", "rdeg1", "rdeg2")},
+            "onoise_r.xcore.xrl1.x0.rbody_1overf": 0.0,
+            "onoise_r.xcore.xrl1.x0.rbody_thermal": core_density,
+            "onoise.m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8": 5e-9,
+            "onoise_spectrum": 9e-9,
+        },
+    )
+    write_table(
+        folder / "noise_if.dat",
+        {
+            "frequency": np.array([10e6 + 0j, 20e6 + 0j]),
+            "inoise_spectrum": np.array([1e-8, 2e-8]),
+            "onoise.m.xbuf_n.xm1.msky130_fd_pr__nfet_01v8": np.array([8e-9, 1e-9]),
+            "onoise.m.xbuf_n.xm1.msky130_fd_pr__nfet_01v8.id": np.array([8e-9, 1e-9]),
+            "onoise.m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8": np.array([6e-9, 1e-9]),
+            "onoise.m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8.id": np.array([6e-9, 1e-9]),
+            "onoise_r.xcore.r1": np.array([4e-9, 1e-9]),
+            "onoise_spectrum": np.array([2e-8, 1e-8]),
+        },
+    )
+    (folder / "run.log").write_text(log)
+
+
+def test_function(tmp_path, uneven_time, write_table, run_cli):
+    write_function(tmp_path, uneven_time, write_table)
+    result, figures = run_cli("function", tmp_path, SIGNOFF_VDD="1.8")
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["supply_drift_pct", "gain_db", "power_mw"]
+    assert figures["supply_drift_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.05)
+    assert figures["power_mw"] == pytest.approx(2.16, rel=1e-3)
+
+
+def test_function_refuses_a_drifting_supply(tmp_path, uneven_time, write_table, run_cli):
+    write_function(tmp_path, uneven_time, write_table, current_end=-1.26e-3)
+    result, figures = run_cli("function", tmp_path, SIGNOFF_VDD="1.8")
+    assert result.returncode == 1
+    assert list(figures) == ["supply_drift_pct"]
+    # halves average 1.215 and 1.245 ma against 1.230 ma overall
+    assert figures["supply_drift_pct"] == pytest.approx(100 * 0.03 / 1.23, rel=1e-3)
+    assert "error: " in result.stderr and "above 1 %" in result.stderr
+
+
+def test_function_needs_the_supply_voltage(tmp_path, uneven_time, write_table, run_cli):
+    write_function(tmp_path, uneven_time, write_table)
+    result, _ = run_cli("function", tmp_path)
+    assert result.returncode == 1
+    assert "error: environment variable SIGNOFF_VDD not set" in result.stderr
+
+
+def test_conversion(tmp_path, uneven_time, write_table, run_cli):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "conversion_915.dat", mixer_columns(time, 915e6, 3.7))
+    write_table(tmp_path / "conversion_1500.dat", mixer_columns(time, 1500e6, 2.9))
+    result, figures = run_cli("conversion", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["gain_db", "gain_1g5_db", "flatness_db"]
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(3.7), abs=0.05)
+    assert figures["gain_1g5_db"] == pytest.approx(20 * math.log10(2.9), abs=0.05)
+    assert figures["flatness_db"] == pytest.approx(20 * math.log10(3.7 / 2.9), abs=0.01)
+
+
+def test_conversion_refuses_a_ragged_file(tmp_path, uneven_time, write_table, run_cli):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "conversion_915.dat", mixer_columns(time, 915e6, 3.7))
+    write_table(tmp_path / "conversion_1500.dat", mixer_columns(time, 1500e6, 2.9))
+    path = tmp_path / "conversion_1500.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].rsplit(maxsplit=1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    result, figures = run_cli("conversion", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and "conversion_1500.dat: ragged row at line 41" in result.stderr
+
+
+def test_offset(tmp_path, uneven_time, write_table, run_cli):
+    time = uneven_time(0.0, 320e-9, 10e-12)
+    ripple = 0.05 * np.sin(2 * np.pi * 905e6 * time)
+    write_table(tmp_path / "offset.dat", {"time": time, "v(if_p)": 0.894 + ripple, "v(if_n)": 0.9 - ripple})
+    result, figures = run_cli("offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"offset_mv": pytest.approx(-6.0, abs=0.01)}
+
+
+def test_offset_missing_file_and_folder(tmp_path, run_cli):
+    result, _ = run_cli("offset", tmp_path)
+    assert result.returncode == 1
+    assert "error: " in result.stderr and "offset.dat: file missing" in result.stderr
+    result, _ = run_cli("offset", None)
+    assert result.returncode == 1
+    assert "error: no output folder" in result.stderr
+    result, _ = run_cli("offset", None, SIGNOFF_DIR=str(tmp_path / "absent"))
+    assert result.returncode == 1
+    assert "absent: folder missing" in result.stderr
+
+
+def test_offset_reads_the_folder_from_the_environment(tmp_path, write_table, run_cli):
+    time = np.linspace(0.0, 320e-9, 32001)
+    write_table(tmp_path / "offset.dat", {"time": time, "v(if_p)": 0.91, "v(if_n)": 0.9})
+    result, figures = run_cli("offset", None, SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures == {"offset_mv": pytest.approx(10.0, abs=1e-6)}
+
+
+def test_startup(tmp_path, write_table, run_cli):
+    write_startup(tmp_path, write_table)
+    result, figures = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode == 0, result.stderr
+    # supply arrives at 0.4995 us, reference falls back through 1.05 * 79.38 mV at 2.3 + 0.1 * 13.3 / 16 us
+    assert figures == {"reference_mv": pytest.approx(79.38), "settle_us": pytest.approx(2.383125 - 0.4995, abs=1e-5)}
+
+
+def test_startup_refuses_a_conducting_start_up_branch(tmp_path, write_table, run_cli):
+    write_startup(tmp_path, write_table, vgs_end=0.3)
+    result, figures = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and "start-up branch still conducts" in result.stderr
+
+
+def test_noise(tmp_path, write_table, run_cli):
+    write_noise(tmp_path, write_table)
+    result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode == 0, result.stderr
+    # follower density sqrt(8^2 + 6^2) nV = 10 nV, the rest as in the noise figure unit test
+    assert figures == {"f_static_db": pytest.approx(9.324826, abs=1e-4), "nf_dsb_db": pytest.approx(10.236923, abs=1e-4)}
+
+
+@pytest.mark.parametrize(
+    "change, fault",
+    [
+        ({"core_density": 0.0}, "noise_load.dat: r.xcore.xrl1.x0.rbody makes no noise"),
+        ({"log": LOG[: LOG.index("asf_10") + len("asf_10 = 8.000000e")]}, "run.log: asf_10 has no finite number: '8.000000e'"),
+        ({"log": LOG.replace("zl_915 = 1.500000e+02\n", "")}, "run.log: zl_915 appears 0 times"),
+        ({"log": LOG.replace("1.000000e-03", "2.000000e-02")}, "off quad devices carry 2 %"),
+    ],
+)
+def test_noise_refuses_faults(tmp_path, write_table, run_cli, change, fault):
+    write_noise(tmp_path, write_table, **change)
+    result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and fault in result.stderr

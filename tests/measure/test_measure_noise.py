@@ -1,0 +1,123 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.noise import (
+    device_totals,
+    nf_dsb_db,
+    noise_factor_static,
+    off_share_check,
+    require_noisy,
+    sum_power,
+)
+from measure.waveform import MeasureError
+
+TABLE = {
+    "frequency": np.array([915e6 + 0j]),
+    "inoise_spectrum": np.array([2e-9]),
+    "onoise_spectrum": np.array([9e-9]),
+    "onoise_r1": np.array([3e-9]),
+    "onoise_r1_thermal": np.array([3e-9]),
+    "onoise_r1_1overf": np.array([0.0]),
+    "onoise_r1_b": np.array([4e-9]),
+    "onoise_r1_b_thermal": np.array([4e-9]),
+    "onoise_r1_b_1overf": np.array([0.0]),
+    "onoise_m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8": np.array([6e-9]),
+    "onoise_m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8_id": np.array([5e-9]),
+    "onoise.m.xbuf_n.xm1.msky130_fd_pr__nfet_01v8": np.array([8e-9]),
+    "onoise.m.xbuf_n.xm1.msky130_fd_pr__nfet_01v8.id": np.array([7e-9]),
+    "onoise.m.xbuf_n.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([1e-9]),
+}
+
+
+def test_device_totals_drop_sub_terms_and_spectra():
+    totals = device_totals(TABLE)
+    assert sorted(totals) == [
+        "m.xbuf_n.xm1.msky130_fd_pr__nfet_01v8",
+        "m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8",
+        "r1",
+        "r1_b",
+    ]
+
+
+def test_sum_power_of_matching_generators():
+    totals = device_totals(TABLE)
+    np.testing.assert_allclose(sum_power(totals, r"\.xbuf_[pn]\."), [1e-16])
+    np.testing.assert_allclose(sum_power(totals, r"^r1"), [2.5e-17])
+    with pytest.raises(MeasureError, match="no noise generator matches"):
+        sum_power(totals, r"^r\.xcore\.")
+    for bad in (-1e-9, math.nan, math.inf):
+        with pytest.raises(MeasureError, match="r1_b.*negative or not finite"):
+            sum_power({**totals, "r1_b": np.array([bad])}, r"^r1")
+
+
+def test_require_noisy():
+    totals = {"r.xcore.r1": np.array([3e-9, 2e-9]), "r.xcore.r2": np.array([1e-9, 1e-9])}
+    require_noisy(totals, r"^r\.xcore\.")
+    with pytest.raises(MeasureError, match="no noise generator matches"):
+        require_noisy(totals, r"^r\.xbias\.")
+    for silent in (0.0, math.nan):
+        with pytest.raises(MeasureError, match="r.xcore.r2 makes no noise"):
+            require_noisy({**totals, "r.xcore.r2": np.array([1e-9, silent])}, r"^r\.xcore\.")
+
+
+BASE = dict(
+    input_density_915=2e-9,
+    temp_celsius=27.0,
+    follower_density_if=1e-8,
+    gain_load_915=2.0,
+    zl_10=300.0,
+    zl_915=150.0,
+    asf_10=0.8,
+)
+
+
+def test_noise_figure_against_a_hand_computed_number():
+    # 4 k 300.15 K 100 ohm = 1.65761e-18, follower 1e-16 / (2 * 2 * 0.8)^2 = 9.76563e-18, 4 k 290 K 100 ohm = 1.60155e-18
+    factor = 1 + (4e-18 - 1.6576072e-18 + 9.765625e-18) / 1.60155284e-18
+    assert noise_factor_static(**BASE) == pytest.approx(8.560174, rel=1e-6)
+    assert nf_dsb_db(**BASE) == pytest.approx(10 * math.log10(math.pi**2 / 8 * factor), abs=1e-6)
+    assert nf_dsb_db(**BASE) == pytest.approx(10.236923, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "name, direction",
+    [
+        ("input_density_915", 1),
+        ("follower_density_if", 1),
+        ("zl_915", 1),
+        ("gain_load_915", -1),
+        ("zl_10", -1),
+        ("asf_10", -1),
+        ("source_ohm", -1),
+        ("temp_celsius", -1),
+    ],
+)
+def test_noise_figure_moves_with_every_input(name, direction):
+    moved = {**BASE, "source_ohm": 100.0}
+    moved[name] *= 2
+    # the simulation temperature only sets the source noise taken back out, so it moves the figure least
+    assert direction * (nf_dsb_db(**moved) - nf_dsb_db(**BASE)) > 0.04
+
+
+@pytest.mark.parametrize("name", ["input_density_915", "follower_density_if", "gain_load_915", "zl_10", "zl_915", "asf_10"])
+@pytest.mark.parametrize("bad", [0.0, -1.0, math.nan, math.inf])
+def test_noise_figure_refuses_bad_inputs(name, bad):
+    with pytest.raises(MeasureError, match="not a positive finite number"):
+        nf_dsb_db(**{**BASE, name: bad})
+
+
+def test_noise_figure_refuses_input_noise_below_the_source():
+    with pytest.raises(MeasureError, match="below the source's own"):
+        nf_dsb_db(**{**BASE, "input_density_915": 1e-9})
+    with pytest.raises(MeasureError, match="temperature in kelvin"):
+        nf_dsb_db(**{**BASE, "temp_celsius": -300.0})
+
+
+def test_off_share_check():
+    off_share_check(0.004)
+    off_share_check(-0.001)
+    for share in (0.02, -0.02, math.nan):
+        with pytest.raises(MeasureError, match="off quad devices carry"):
+            off_share_check(share)
