@@ -1,131 +1,9 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {weak pull-up, under 1 ua} -228 -788 0 0 0.2 0.2 {}
-T {copies mna, pulls st low} -228 -608 0 0 0.2 0.2 {}
-T {off once running} -48 -665 0 0 0.2 0.2 {}
-T {mirror, lvt for headroom} 50 -788 0 0 0.2 0.2 {}
-T {mirror reference side} 532 -788 0 0 0.2 0.2 {}
-T {unit device, weak inversion} 30 -608 0 0 0.2 0.2 {}
-T {k = 8, body at vss} 532 -608 0 0 0.2 0.2 {}
-T {7.9 kohm sets 10 ua} 535 -418 0 0 0.2 0.2 {}
-T {10 ua to the rf replica} 832 -788 0 0 0.2 0.2 {}
-T {one finger of m1, n = 20} 832 -608 0 0 0.2 0.2 {}
-T {20 times rdeg} 835 -418 0 0 0.2 0.2 {}
-T {10 ua to the quad replica} 1132 -788 0 0 0.2 0.2 {}
-T {one finger of a quad device} 1132 -608 0 0 0.2 0.2 {}
-T {one m1 finger, pair vds} 1132 -488 0 0 0.2 0.2 {}
-T {20 times rdeg} 1135 -358 0 0 0.2 0.2 {}
-T {10 ua to the sink reference} 1432 -788 0 0 0.2 0.2 {}
-T {1/15 of a follower sink} 1432 -608 0 0 0.2 0.2 {}
-T {wire to rfin} 1015 -170 0 0 0.2 0.2 {}
-T {wire to loin} 1215 -170 0 0 0.2 0.2 {}
-T {wire to both followers} 1415 -170 0 0 0.2 0.2 {}
-N -400 -900 -240 -900 {lab=vdd}
-N -240 -900 220 -900 {lab=vdd}
-N 220 -900 520 -900 {lab=vdd}
-N 520 -900 820 -900 {lab=vdd}
-N 820 -900 1120 -900 {lab=vdd}
-N 1120 -900 1420 -900 {lab=vdd}
-N -240 -900 -240 -850 {lab=vdd}
-N 220 -900 220 -850 {lab=vdd}
-N 520 -900 520 -850 {lab=vdd}
-N 820 -900 820 -850 {lab=vdd}
-N 1120 -900 1120 -850 {lab=vdd}
-N 1420 -900 1420 -850 {lab=vdd}
-N -400 -300 -240 -300 {lab=vss}
-N -240 -300 220 -300 {lab=vss}
-N 220 -300 520 -300 {lab=vss}
-N 520 -300 820 -300 {lab=vss}
-N 820 -300 1120 -300 {lab=vss}
-N 1120 -300 1420 -300 {lab=vss}
-N -240 -610 -240 -300 {lab=vss}
-N 220 -610 220 -300 {lab=vss}
-N 520 -420 520 -300 {lab=vss}
-N 820 -420 820 -300 {lab=vss}
-N 1120 -360 1120 -300 {lab=vss}
-N 1420 -610 1420 -300 {lab=vss}
-N -240 -790 -240 -730 {lab=st}
-N -240 -730 -240 -670 {lab=st}
-N -240 -730 -100 -730 {lab=st}
-N -320 -820 -280 -820 {lab=vss}
-N -320 -640 -280 -640 {lab=vn}
-N -60 -780 -60 -760 {lab=vp}
-N -60 -700 -60 -680 {lab=vn}
-N 260 -820 460 -820 {lab=vp}
-N 460 -820 480 -820 {lab=vp}
-N 460 -820 460 -760 {lab=vp}
-N 460 -760 520 -760 {lab=vp}
-N 520 -790 520 -760 {lab=vp}
-N 520 -760 520 -670 {lab=vp}
-N 220 -790 220 -700 {lab=vn}
-N 220 -700 220 -670 {lab=vn}
-N 220 -700 280 -700 {lab=vn}
-N 280 -700 280 -640 {lab=vn}
-N 260 -640 280 -640 {lab=vn}
-N 280 -640 480 -640 {lab=vn}
-N 520 -610 520 -550 {lab=vr}
-N 520 -550 520 -480 {lab=vr}
-N 740 -820 780 -820 {lab=vp}
-N 820 -790 820 -730 {lab=vb_rf}
-N 820 -730 820 -670 {lab=vb_rf}
-N 760 -730 820 -730 {lab=vb_rf}
-N 760 -730 760 -640 {lab=vb_rf}
-N 760 -640 780 -640 {lab=vb_rf}
-N 820 -730 860 -730 {lab=vb_rf}
-N 1040 -820 1080 -820 {lab=vp}
-N 1120 -790 1120 -730 {lab=vb_lo}
-N 1120 -730 1120 -670 {lab=vb_lo}
-N 1060 -730 1120 -730 {lab=vb_lo}
-N 1060 -730 1060 -640 {lab=vb_lo}
-N 1060 -640 1080 -640 {lab=vb_lo}
-N 1120 -730 1160 -730 {lab=vb_lo}
-N 1340 -820 1380 -820 {lab=vp}
-N 1420 -790 1420 -730 {lab=vb_sf}
-N 1420 -730 1420 -670 {lab=vb_sf}
-N 1360 -730 1420 -730 {lab=vb_sf}
-N 1360 -730 1360 -640 {lab=vb_sf}
-N 1360 -640 1380 -640 {lab=vb_sf}
-N 1420 -730 1460 -730 {lab=vb_sf}
-N 820 -610 820 -550 {lab=srf}
-N 820 -550 820 -480 {lab=srf}
-N 1120 -610 1120 -580 {lab=dq}
-N 1120 -580 1120 -550 {lab=dq}
-N 1060 -580 1120 -580 {lab=dq}
-N 1060 -580 1060 -520 {lab=dq}
-N 1060 -520 1080 -520 {lab=dq}
-N 1120 -490 1120 -460 {lab=sq}
-N 1120 -460 1120 -420 {lab=sq}
-N -240 -820 -220 -820 {lab=vdd}
-N 520 -820 540 -820 {lab=vdd}
-N 820 -820 840 -820 {lab=vdd}
-N 1120 -820 1140 -820 {lab=vdd}
-N 1420 -820 1440 -820 {lab=vdd}
-N 200 -820 220 -820 {lab=vdd}
-N -240 -640 -220 -640 {lab=vss}
-N -60 -730 -40 -730 {lab=vss}
-N 520 -640 540 -640 {lab=vss}
-N 820 -640 840 -640 {lab=vss}
-N 1120 -640 1140 -640 {lab=vss}
-N 1120 -520 1140 -520 {lab=vss}
-N 1420 -640 1440 -640 {lab=vss}
-N 200 -640 220 -640 {lab=vss}
-N 480 -450 500 -450 {lab=vss}
-N 780 -450 800 -450 {lab=vss}
-N 1080 -390 1100 -390 {lab=vss}
-N -400 -300 -400 -150 {lab=vss}
-N 1000 -260 1000 -240 {lab=vb_rf}
-N 1000 -180 1000 -150 {lab=vss}
-N 1200 -260 1200 -240 {lab=vb_lo}
-N 1200 -180 1200 -150 {lab=vss}
-N 1400 -260 1400 -240 {lab=vb_sf}
-N 1400 -180 1400 -150 {lab=vss}
-N -400 -150 1000 -150 {lab=vss}
-N 1000 -150 1200 -150 {lab=vss}
-N 1200 -150 1400 -150 {lab=vss}
 C {devices/iopin.sym} -400 -900 0 1 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -400 -300 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/opin.sym} 1640 -800 0 0 {name=p3 lab=vb_rf sim_pinnumber=3}
@@ -145,6 +23,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+T {weak pull-up, under 1 ua} -228 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 -640 0 0 {name=MS3
 L=1
 W=50
@@ -159,6 +38,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {copies mna, pulls st low} -228 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -80 -730 0 0 {name=MS1
 L=1
 W=1
@@ -173,6 +53,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {off once running} -48 -665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -820 0 1 {name=MPa
 L=1
 W=20
@@ -187,6 +68,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+T {mirror, lvt for headroom} 50 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -820 0 0 {name=MPb
 L=1
 W=20
@@ -201,6 +83,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+T {mirror reference side} 532 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -640 0 1 {name=MNa
 L=1
 W=50
@@ -215,6 +98,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {unit device, weak inversion} 30 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -640 0 0 {name=MNb
 L=1
 W=400
@@ -229,11 +113,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {k = 8, body at vss} 532 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 520 -450 2 1 {name=Rb
 L=68
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
+T {7.9 kohm sets 10 ua} 535 -418 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -820 0 0 {name=MPrf
 L=1
 W=20
@@ -248,6 +134,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+T {10 ua to the rf replica} 832 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -640 0 0 {name=MNrf
 L=0.15
 W=12
@@ -262,11 +149,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {one finger of m1, n = 20} 832 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 820 -450 2 1 {name=Rrf
 L=60
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
+T {20 times rdeg} 835 -418 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -820 0 0 {name=MPlo
 L=1
 W=20
@@ -281,6 +170,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+T {10 ua to the quad replica} 1132 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -640 0 0 {name=MNq
 L=0.35
 W=10
@@ -295,6 +185,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
+T {one finger of a quad device} 1132 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -520 0 0 {name=MNr2
 L=0.15
 W=12
@@ -309,11 +200,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {one m1 finger, pair vds} 1132 -488 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1120 -390 2 1 {name=Rq
 L=60
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
+T {20 times rdeg} 1135 -358 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -820 0 0 {name=MPsf
 L=1
 W=20
@@ -328,6 +221,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+T {10 ua to the sink reference} 1432 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -640 0 0 {name=MNsf
 L=0.5
 W=4
@@ -342,49 +236,156 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {1/15 of a follower sink} 1432 -608 0 0 0.2 0.2 {}
+N -400 -900 -240 -900 {lab=vdd}
+N -240 -900 220 -900 {lab=vdd}
+N 220 -900 520 -900 {lab=vdd}
+N 520 -900 820 -900 {lab=vdd}
+N 820 -900 1120 -900 {lab=vdd}
+N 1120 -900 1420 -900 {lab=vdd}
+N -240 -850 -240 -900 {lab=vdd}
+N 220 -850 220 -900 {lab=vdd}
+N 520 -850 520 -900 {lab=vdd}
+N 820 -850 820 -900 {lab=vdd}
+N 1120 -850 1120 -900 {lab=vdd}
+N 1420 -850 1420 -900 {lab=vdd}
+N -400 -300 -240 -300 {lab=vss}
+N -240 -300 220 -300 {lab=vss}
+N 220 -300 520 -300 {lab=vss}
+N 520 -300 820 -300 {lab=vss}
+N 820 -300 1120 -300 {lab=vss}
+N 1120 -300 1420 -300 {lab=vss}
+N -240 -610 -240 -300 {lab=vss}
+N 220 -610 220 -300 {lab=vss}
+N 520 -420 520 -300 {lab=vss}
+N 820 -420 820 -300 {lab=vss}
+N 1120 -360 1120 -300 {lab=vss}
+N 1420 -610 1420 -300 {lab=vss}
+N -240 -790 -240 -730 {lab=st}
+N -240 -730 -240 -670 {lab=st}
+N -240 -730 -100 -730 {lab=st}
 C {devices/lab_pin.sym} -240 -730 0 0 {name=l1 sig_type=std_logic lab=st}
+N -280 -820 -320 -820 {lab=vss}
 C {devices/lab_pin.sym} -320 -820 0 0 {name=l2 sig_type=std_logic lab=vss}
+N -280 -640 -320 -640 {lab=vn}
 C {devices/lab_pin.sym} -320 -640 0 0 {name=l3 sig_type=std_logic lab=vn}
+N -60 -760 -60 -780 {lab=vp}
 C {devices/lab_pin.sym} -60 -780 0 1 {name=l4 sig_type=std_logic lab=vp}
+N -60 -700 -60 -680 {lab=vn}
 C {devices/lab_pin.sym} -60 -680 0 1 {name=l5 sig_type=std_logic lab=vn}
+N 260 -820 460 -820 {lab=vp}
+N 460 -820 480 -820 {lab=vp}
+N 460 -820 460 -760 {lab=vp}
+N 460 -760 520 -760 {lab=vp}
+N 520 -790 520 -760 {lab=vp}
+N 520 -760 520 -670 {lab=vp}
 C {devices/lab_pin.sym} 460 -760 0 0 {name=l6 sig_type=std_logic lab=vp}
+N 220 -790 220 -700 {lab=vn}
+N 220 -700 220 -670 {lab=vn}
+N 220 -700 280 -700 {lab=vn}
+N 280 -700 280 -640 {lab=vn}
+N 260 -640 280 -640 {lab=vn}
+N 280 -640 480 -640 {lab=vn}
 C {devices/lab_pin.sym} 280 -700 0 1 {name=l7 sig_type=std_logic lab=vn}
+N 520 -610 520 -550 {lab=vr}
+N 520 -550 520 -480 {lab=vr}
 C {devices/lab_pin.sym} 520 -550 0 1 {name=l8 sig_type=std_logic lab=vr}
+N 780 -820 740 -820 {lab=vp}
 C {devices/lab_pin.sym} 740 -820 0 0 {name=l9 sig_type=std_logic lab=vp}
+N 820 -790 820 -730 {lab=vb_rf}
+N 820 -730 820 -670 {lab=vb_rf}
+N 820 -730 760 -730 {lab=vb_rf}
+N 760 -730 760 -640 {lab=vb_rf}
+N 760 -640 780 -640 {lab=vb_rf}
+N 820 -730 860 -730 {lab=vb_rf}
 C {devices/lab_pin.sym} 860 -730 0 1 {name=l10 sig_type=std_logic lab=vb_rf}
+N 1080 -820 1040 -820 {lab=vp}
 C {devices/lab_pin.sym} 1040 -820 0 0 {name=l11 sig_type=std_logic lab=vp}
+N 1120 -790 1120 -730 {lab=vb_lo}
+N 1120 -730 1120 -670 {lab=vb_lo}
+N 1120 -730 1060 -730 {lab=vb_lo}
+N 1060 -730 1060 -640 {lab=vb_lo}
+N 1060 -640 1080 -640 {lab=vb_lo}
+N 1120 -730 1160 -730 {lab=vb_lo}
 C {devices/lab_pin.sym} 1160 -730 0 1 {name=l12 sig_type=std_logic lab=vb_lo}
+N 1380 -820 1340 -820 {lab=vp}
 C {devices/lab_pin.sym} 1340 -820 0 0 {name=l13 sig_type=std_logic lab=vp}
+N 1420 -790 1420 -730 {lab=vb_sf}
+N 1420 -730 1420 -670 {lab=vb_sf}
+N 1420 -730 1360 -730 {lab=vb_sf}
+N 1360 -730 1360 -640 {lab=vb_sf}
+N 1360 -640 1380 -640 {lab=vb_sf}
+N 1420 -730 1460 -730 {lab=vb_sf}
 C {devices/lab_pin.sym} 1460 -730 0 1 {name=l14 sig_type=std_logic lab=vb_sf}
+N 820 -610 820 -550 {lab=srf}
+N 820 -550 820 -480 {lab=srf}
 C {devices/lab_pin.sym} 820 -550 0 1 {name=l15 sig_type=std_logic lab=srf}
+N 1120 -610 1120 -580 {lab=dq}
+N 1120 -580 1120 -550 {lab=dq}
+N 1120 -580 1060 -580 {lab=dq}
+N 1060 -580 1060 -520 {lab=dq}
+N 1060 -520 1080 -520 {lab=dq}
 C {devices/lab_pin.sym} 1060 -580 0 0 {name=l16 sig_type=std_logic lab=dq}
+N 1120 -490 1120 -460 {lab=sq}
+N 1120 -460 1120 -420 {lab=sq}
 C {devices/lab_pin.sym} 1120 -460 0 1 {name=l17 sig_type=std_logic lab=sq}
+N -240 -820 -220 -820 {lab=vdd}
 C {devices/lab_pin.sym} -220 -820 0 1 {name=l18 sig_type=std_logic lab=vdd}
+N 520 -820 540 -820 {lab=vdd}
 C {devices/lab_pin.sym} 540 -820 0 1 {name=l19 sig_type=std_logic lab=vdd}
+N 820 -820 840 -820 {lab=vdd}
 C {devices/lab_pin.sym} 840 -820 0 1 {name=l20 sig_type=std_logic lab=vdd}
+N 1120 -820 1140 -820 {lab=vdd}
 C {devices/lab_pin.sym} 1140 -820 0 1 {name=l21 sig_type=std_logic lab=vdd}
+N 1420 -820 1440 -820 {lab=vdd}
 C {devices/lab_pin.sym} 1440 -820 0 1 {name=l22 sig_type=std_logic lab=vdd}
+N 220 -820 200 -820 {lab=vdd}
 C {devices/lab_pin.sym} 200 -820 0 0 {name=l23 sig_type=std_logic lab=vdd}
+N -240 -640 -220 -640 {lab=vss}
 C {devices/lab_pin.sym} -220 -640 0 1 {name=l24 sig_type=std_logic lab=vss}
+N -60 -730 -40 -730 {lab=vss}
 C {devices/lab_pin.sym} -40 -730 0 1 {name=l25 sig_type=std_logic lab=vss}
+N 520 -640 540 -640 {lab=vss}
 C {devices/lab_pin.sym} 540 -640 0 1 {name=l26 sig_type=std_logic lab=vss}
+N 820 -640 840 -640 {lab=vss}
 C {devices/lab_pin.sym} 840 -640 0 1 {name=l27 sig_type=std_logic lab=vss}
+N 1120 -640 1140 -640 {lab=vss}
 C {devices/lab_pin.sym} 1140 -640 0 1 {name=l28 sig_type=std_logic lab=vss}
+N 1120 -520 1140 -520 {lab=vss}
 C {devices/lab_pin.sym} 1140 -520 0 1 {name=l29 sig_type=std_logic lab=vss}
+N 1420 -640 1440 -640 {lab=vss}
 C {devices/lab_pin.sym} 1440 -640 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 220 -640 200 -640 {lab=vss}
 C {devices/lab_pin.sym} 200 -640 0 0 {name=l31 sig_type=std_logic lab=vss}
+N 500 -450 480 -450 {lab=vss}
 C {devices/lab_pin.sym} 480 -450 0 0 {name=l32 sig_type=std_logic lab=vss}
+N 800 -450 780 -450 {lab=vss}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l33 sig_type=std_logic lab=vss}
+N 1100 -390 1080 -390 {lab=vss}
 C {devices/lab_pin.sym} 1080 -390 0 0 {name=l34 sig_type=std_logic lab=vss}
+N -400 -300 -400 -150 {lab=vss}
 C {devices/capa.sym} 1000 -210 0 0 {name=Cwire_vb_rf
 m=1
 value=20f}
+T {wire to rfin} 1015 -170 0 0 0.2 0.2 {}
+N 1000 -240 1000 -260 {lab=vb_rf}
 C {devices/lab_pin.sym} 1000 -260 0 0 {name=l35 sig_type=std_logic lab=vb_rf}
+N 1000 -180 1000 -150 {lab=vss}
 C {devices/capa.sym} 1200 -210 0 0 {name=Cwire_vb_lo
 m=1
 value=20f}
+T {wire to loin} 1215 -170 0 0 0.2 0.2 {}
+N 1200 -240 1200 -260 {lab=vb_lo}
 C {devices/lab_pin.sym} 1200 -260 0 0 {name=l36 sig_type=std_logic lab=vb_lo}
+N 1200 -180 1200 -150 {lab=vss}
 C {devices/capa.sym} 1400 -210 0 0 {name=Cwire_vb_sf
 m=1
 value=30f}
+T {wire to both followers} 1415 -170 0 0 0.2 0.2 {}
+N 1400 -240 1400 -260 {lab=vb_sf}
 C {devices/lab_pin.sym} 1400 -260 0 0 {name=l37 sig_type=std_logic lab=vb_sf}
+N 1400 -180 1400 -150 {lab=vss}
+N -400 -150 1000 -150 {lab=vss}
+N 1000 -150 1200 -150 {lab=vss}
+N 1200 -150 1400 -150 {lab=vss}
+T {generated by python3 cells/drafting/bias.py, run from the project's root; edit the script, not this file} -400 -980 0 0 0.3 0.3 {}

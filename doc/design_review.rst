@@ -25,7 +25,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
    * - R3
      - settle_us was negative on the 20 us ramp, and a start-up that never lets go read as settled.
      - serious
-     - settle_us counts from the instant the supply reaches its final value, is zero if V(Rb) never leaves the 5 % band after it, and there is no figure when the end value is outside 20 % of its expected value or the start-up device still conducts.
+     - settle_us counts from the instant the supply reaches its final value and is zero if V(Rb) never leaves the 5 % band after it. When the end value is outside 20 % of its expected value or the start-up device still conducts, the bias has not settled, and settle_us is the whole 4 us tail after the supply arrives, twice the limit.
      - startup bench at both ramps and every corner; test_measure_mixer; the planted fault startup_never_conducts.
    * - R4
      - The model had no input impedance, so its IIP3 in available power is off by the transistors' pin-to-EMF ratio.
@@ -41,12 +41,12 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The gain chain was about 2 dB short of its target.
      - serious
      - Gm budgeted at gm, IC at most 0.3, RL 2.1 kohm, worst-corner target 7.5 dB.
-     - conversion bench at every corner: 11.06 to 12.58 dB at tt over supply and temperature. The datasheet's gain budget is not written yet.
+     - conversion bench at every corner: 10.10 to 13.01 dB on the schematic over process, supply and temperature. The datasheet's gain budget is not written yet.
    * - m1
      - The abs(Gm)/gm term moves with the Rdeg Cdeg and Rdeg Cc products, so the spread budget was too small.
      - minor
      - 1.5 dB budgeted for that term.
-     - goal gain_spread_db in signoff/downmix.toml.
+     - goal gain_spread_db of the sign-off run (2.91 dB against at most 4 dB on the schematic).
    * - m2
      - A trapezoid LO that starts at a flat level leaves loin's capacitors charged 300 mV off.
      - minor
@@ -61,12 +61,12 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The degeneration zero sits at 1/(Rdeg (Cdeg + 2 Cc)), not 1/(Rdeg Cdeg).
      - minor
      - The plan states the real zero, and the model fits its zero from AC.
-     - flatness row (0.51 to 0.83 dB at tt). The model is not built yet.
+     - flatness row (at most 1.02 dB on the schematic). The model is not built yet.
    * - m5
      - The LO moves the quad's common sources by about 0.27 V, and the replica sits at another VDS than the pair.
      - minor
      - The operating point shows the flat-top shift and the pair-to-replica current ratio.
-     - operating_point bench: 218 mV shift and a ratio of 19.6 against 20 at tt (README).
+     - operating_point bench: 218 mV shift and a ratio of 19.6 against 20 at tt, given in the Operating point section of mobile-downmix.
    * - m6
      - The IIP3 budget used the wrong scaling with loop gain and pin division.
      - minor

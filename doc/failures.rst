@@ -45,3 +45,12 @@ ngspice plots in the noise and operating-point decks
 ``setplot noise1`` failed after earlier AC runs, because ngspice numbers its plots over the whole session, and a vector made with ``let`` after one ``op`` was not visible after the next one.
 
 *Fix.* Each deck writes the current plot right after its ``noise`` command, and keeps values across analyses in ngspice variables (``set``) or recomputes them from the new plot.
+
+Planted start-up fault counted as an error
+------------------------------------------
+
+With the start-up device's gate tied to vss, the first full sign-off run did not catch the fault. The bias self-started at tt and ff_hot through leakage, and at ss_cold the startup bench refused to give a figure.
+
+*Cause.* A bench that gives no figure is an error, not a miss, so no item of the startup row went from pass to fail.
+
+*Fix.* A bias that ends outside 20 % of its expected reference, or whose start-up branch still conducts, has not settled. The bench then prints settled = 0 and takes settle_us as the whole 4 us tail after the supply arrives, which fails the 2 us limit. With the fault, the ss_cold runs read 4.0 us, and the tt run settles in 0.70 us instead of 0.11 us.

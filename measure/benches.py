@@ -1,10 +1,11 @@
 import math
 import os
+import sys
 from contextlib import contextmanager
 
 import numpy as np
 
-from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_checks, supply_drift
+from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_problems, supply_drift, tail_us
 from .noise import device_totals, nf_dsb_db, noise_factor_static, off_share_check, require_noisy, sum_power
 from .waveform import MeasureError, log_values, read
 
@@ -95,6 +96,8 @@ LN_K = math.log(8)
 # subthreshold slope factor, so the band is centred on the value the bias core gives at tt.
 BODY_FACTOR = 1.47
 SETTLE_TOLERANCE = 0.05
+# the deck runs 4 us past the ramp, twice the settle limit, so that a bias that never settles reads as a miss
+STARTUP_TAIL_US = 3.9
 
 
 def startup(folder):
@@ -103,9 +106,15 @@ def startup(folder):
     time, supply, reference, startup_vgs = (table[name] for name in STARTUP_COLUMNS)
     temp = environment_float("SIGNOFF_TEMP")
     with naming(path):
-        startup_checks(reference[-1], temp, LN_K, startup_vgs[-1], factor=BODY_FACTOR)
-        settle = settle_time_us(time, supply, reference, SETTLE_TOLERANCE)
+        tail = tail_us(time, supply)
+        if not tail >= STARTUP_TAIL_US:
+            raise MeasureError(f"run ends {tail:.4g} us after the supply arrives, short of {STARTUP_TAIL_US:g} us")
+        problems = startup_problems(reference[-1], temp, LN_K, startup_vgs[-1], factor=BODY_FACTOR)
+        settle = tail if problems else settle_time_us(time, supply, reference, SETTLE_TOLERANCE)
+    for text in problems:
+        print(f"note: {path}: {text}; the bias has not settled, so settle_us is the whole tail after the supply arrives", file=sys.stderr)
     yield "reference_mv", 1e3 * reference[-1]
+    yield "settled", 0 if problems else 1
     yield "settle_us", settle
 
 

@@ -47,11 +47,16 @@ def _crossing(time, deviation, index):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def supply_arrival(time, supply):
+    time, supply = samples(time, supply)
+    deviation = np.abs(supply - supply[-1]) - SUPPLY_ARRIVAL * abs(supply[-1])
+    entry = int(np.argmax(deviation <= 0))
+    return float(time[0] if entry == 0 else _crossing(time, deviation, entry - 1))
+
+
 def settle_time_us(time, supply, reference, tolerance=0.05):
     time, supply, reference = samples(time, supply, reference)
-    supply_deviation = np.abs(supply - supply[-1]) - SUPPLY_ARRIVAL * abs(supply[-1])
-    entry = int(np.argmax(supply_deviation <= 0))
-    arrival = time[0] if entry == 0 else _crossing(time, supply_deviation, entry - 1)
+    arrival = supply_arrival(time, supply)
     reference_deviation = np.abs(reference - reference[-1]) - tolerance * abs(reference[-1])
     outside = np.flatnonzero(reference_deviation > 0)
     if outside.size == 0:
@@ -60,17 +65,22 @@ def settle_time_us(time, supply, reference, tolerance=0.05):
     return float(max(0.0, leaving - arrival) * 1e6)
 
 
+def tail_us(time, supply):
+    time, supply = samples(time, supply)
+    return float((time[-1] - supply_arrival(time, supply)) * 1e6)
+
+
 def thermal_voltage(temp_celsius):
     return BOLTZMANN * (temp_celsius + ZERO_CELSIUS) / CHARGE
 
 
-def startup_checks(reference_end, temp_celsius, ln_k, startup_vgs_end, vgs_off=0.15, factor=1.0):
+def startup_problems(reference_end, temp_celsius, ln_k, startup_vgs_end, vgs_off=0.15, factor=1.0):
     expected = factor * thermal_voltage(temp_celsius) * ln_k
+    problems = []
     if not abs(abs(reference_end) - expected) <= REFERENCE_SPREAD * expected:
-        raise MeasureError(
+        problems.append(
             f"reference ends at {1e3 * reference_end:.4g} mV, outside 20 % of {factor:g} UT ln K = {1e3 * expected:.4g} mV"
         )
     if not startup_vgs_end <= vgs_off:
-        raise MeasureError(
-            f"start-up branch still conducts: gate-source voltage {startup_vgs_end:.4g} V above {vgs_off:g} V"
-        )
+        problems.append(f"start-up branch still conducts: gate-source voltage {startup_vgs_end:.4g} V above {vgs_off:g} V")
+    return problems

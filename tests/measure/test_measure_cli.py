@@ -26,14 +26,14 @@ def write_function(folder, uneven_time, write_table, current_end=-1.2e-3):
     write_table(folder / "function.dat", {**mixer_columns(time, 915e6, 3.0), "i(vsupply)": current})
 
 
-def write_startup(folder, write_table, vgs_end=0.05):
-    time = np.linspace(0.0, 5e-6, 5001)
+def write_startup(folder, write_table, vgs_end=0.05, scale=1.47, stop=5e-6):
+    time = np.linspace(0.0, stop, 5001)
     write_table(
         folder / "startup.dat",
         {
             "time": time,
             "supply": np.interp(time, (0.0, 0.5e-6), (0.0, 1.8)),
-            "reference": np.interp(time, (0, 1e-6, 2e-6, 2.1e-6, 2.3e-6, 2.4e-6), (0, 0.054, 0.054, 0.07, 0.07, 0.054)) * 1.47,
+            "reference": np.interp(time, (0, 1e-6, 2e-6, 2.1e-6, 2.3e-6, 2.4e-6), (0, 0.054, 0.054, 0.07, 0.07, 0.054)) * scale,
             "startup_vgs": np.interp(time, (0.0, 1e-6), (0.6, vgs_end)),
         },
     )
@@ -165,15 +165,32 @@ def test_startup(tmp_path, write_table, run_cli):
     result, figures = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode == 0, result.stderr
     # supply arrives at 0.4995 us, reference falls back through 1.05 * 79.38 mV at 2.3 + 0.1 * 13.3 / 16 us
-    assert figures == {"reference_mv": pytest.approx(79.38), "settle_us": pytest.approx(2.383125 - 0.4995, abs=1e-5)}
+    assert figures == {"reference_mv": pytest.approx(79.38), "settled": 1, "settle_us": pytest.approx(2.383125 - 0.4995, abs=1e-5)}
 
 
-def test_startup_refuses_a_conducting_start_up_branch(tmp_path, write_table, run_cli):
+def test_startup_reads_a_conducting_start_up_branch_as_unsettled(tmp_path, write_table, run_cli):
     write_startup(tmp_path, write_table, vgs_end=0.3)
+    result, figures = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode == 0, result.stderr
+    # the whole tail after the supply arrives at 0.4995 us
+    assert figures == {"reference_mv": pytest.approx(79.38), "settled": 0, "settle_us": pytest.approx(5 - 0.4995, abs=1e-5)}
+    assert "start-up branch still conducts" in result.stderr
+
+
+def test_startup_reads_a_dead_bias_as_unsettled(tmp_path, write_table, run_cli):
+    write_startup(tmp_path, write_table, scale=0.0)
+    result, figures = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
+    assert result.returncode == 0, result.stderr
+    assert figures == {"reference_mv": 0.0, "settled": 0, "settle_us": pytest.approx(5 - 0.4995, abs=1e-5)}
+    assert "outside 20 %" in result.stderr
+
+
+def test_startup_refuses_a_short_run(tmp_path, write_table, run_cli):
+    write_startup(tmp_path, write_table, stop=4e-6)
     result, figures = run_cli("startup", tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode == 1
     assert figures == {}
-    assert "error: " in result.stderr and "start-up branch still conducts" in result.stderr
+    assert "short of 3.9 us" in result.stderr
 
 
 def test_noise(tmp_path, write_table, run_cli):

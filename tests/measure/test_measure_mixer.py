@@ -9,7 +9,9 @@ from measure.mixer import (
     offset_mv,
     power_mw,
     settle_time_us,
-    startup_checks,
+    startup_problems,
+    supply_arrival,
+    tail_us,
     supply_drift,
 )
 from measure.waveform import MeasureError
@@ -102,21 +104,32 @@ def test_settle_is_zero_when_the_reference_settles_before_the_supply():
     assert settle_time_us(time, supply, reference) == 0.0
 
 
-def test_startup_checks():
+def test_startup_problems():
     # UT ln 8 is 53.75 mV at 27 C and 41.75 mV at -40 C
-    startup_checks(0.054, 27.0, math.log(8), 0.05)
-    startup_checks(-0.054, 27.0, math.log(8), 0.05)
-    startup_checks(0.045, -40.0, math.log(8), 0.05)
+    assert startup_problems(0.054, 27.0, math.log(8), 0.05) == []
+    assert startup_problems(-0.054, 27.0, math.log(8), 0.05) == []
+    assert startup_problems(0.045, -40.0, math.log(8), 0.05) == []
     for reference_end, temp in ((0.066, 27.0), (0.042, 27.0), (0.0, 27.0), (0.054, -40.0)):
-        with pytest.raises(MeasureError, match="outside 20 %"):
-            startup_checks(reference_end, temp, math.log(8), 0.05)
-    with pytest.raises(MeasureError, match="still conducts"):
-        startup_checks(0.054, 27.0, math.log(8), 0.2)
+        (problem,) = startup_problems(reference_end, temp, math.log(8), 0.05)
+        assert "outside 20 %" in problem
+    (problem,) = startup_problems(0.054, 27.0, math.log(8), 0.2)
+    assert "still conducts" in problem
+    assert len(startup_problems(0.0, 27.0, math.log(8), 0.2)) == 2
 
 
-def test_startup_checks_centre_on_the_body_factor():
+def test_startup_problems_centre_on_the_body_factor():
     # 1.47 UT ln 8 is 79.0 mV at 27 C
-    startup_checks(0.079, 27.0, math.log(8), 0.05, factor=1.47)
+    assert startup_problems(0.079, 27.0, math.log(8), 0.05, factor=1.47) == []
     for reference_end in (0.054, 0.0975, 0.062):
-        with pytest.raises(MeasureError, match="outside 20 %"):
-            startup_checks(reference_end, 27.0, math.log(8), 0.05, factor=1.47)
+        (problem,) = startup_problems(reference_end, 27.0, math.log(8), 0.05, factor=1.47)
+        assert "outside 20 %" in problem
+
+
+def test_supply_arrival_and_tail():
+    time = np.linspace(0.0, 24e-6, 24001)
+    supply = supply_ramp(time, 20e-6)
+    # within 0.1 % of 1.8 V at 19.98 us
+    assert supply_arrival(time, supply) == pytest.approx(19.98e-6, abs=1e-12)
+    assert tail_us(time, supply) == pytest.approx(24 - 19.98, abs=1e-6)
+    # a 10 us ramp arrives at 9.99 us
+    assert supply_arrival(time, supply_ramp(time, 10e-6)) == pytest.approx(9.99e-6, abs=1e-12)
