@@ -103,7 +103,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - Once the core is drawn, every mixer bench and the model's block runs instantiate the extracted core at the same corner, and a missing or stale extraction fails the run. signoff does this when the core gets its layout key, which also takes the estimated wire loads out of the schematic.
      - not built yet: the drawn core and its extracted runs are listed in signoff/pending.
    * - S2
-     - Follower noise at 10 MHz was referred through the 915 MHz gain to the load nodes, which the load pole cuts by 8.2 at tt. The estimate came to 22.2 dB instead of 11.3 dB.
+     - Follower noise at 10 MHz was referred through the 915 MHz gain to the load nodes, which the load pole cuts by 8.2 at tt. In a run of the noise deck at tt, 1.8 V and 27 C, on the schematic, the estimate came to 22.2 dB instead of 11.3 dB.
      - serious
      - The follower term is scaled by abs(ZL(10 MHz)) / abs(ZL(915 MHz)), both from an AC run of the noise deck at the same corner.
      - noise bench, which prints zl_10 and zl_915; test_measure_noise.
