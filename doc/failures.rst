@@ -33,7 +33,7 @@ With nfet_01v8 for the quad, vb_lo is the RF replica's gate voltage (0.65 to 0.7
 Follower noise referred through the wrong load impedance
 --------------------------------------------------------
 
-In a run of the noise deck at tt, 1.8 V and 27 C, on the schematic, the first noise figure estimate referred the follower noise at 10 MHz through the static 915 MHz gain from the source to the load nodes. At tt this made the follower term 12.1 kohm, input-referred, and the estimate 22.2 dB double-sideband.
+The first noise figure estimate referred the follower noise at 10 MHz through the static 915 MHz gain from the source to the load nodes. In a run of the noise deck at tt, 1.8 V and 27 C, on the schematic, this made the follower term 12.1 kohm, input-referred, and the estimate 22.2 dB double-sideband.
 
 *Cause.* In use the quad has moved the signal to 10 MHz before it reaches the load, where the load presents 4.15 kohm differentially and not the 0.51 kohm that it presents at 915 MHz.
 

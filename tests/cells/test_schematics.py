@@ -1,23 +1,16 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[2]
-GENERATORS = {
-    "core": ["core.py"],
-    "bias": ["bias.py"],
-    "sfbuf": ["sfbuf.py"],
-    "rfin": ["coupling.py", "rfin"],
-    "loin": ["coupling.py", "loin"],
-}
+CELLS = ("core", "bias", "rfin", "loin", "sfbuf")
 
 
-@pytest.mark.parametrize("cell", sorted(GENERATORS))
-def test_schematic_is_its_generator_output(tmp_path, cell):
+def test_schematics_are_their_generators_output(tmp_path):
     shutil.copytree(ROOT / "cells" / "drafting", tmp_path / "cells" / "drafting")
-    script, *arguments = GENERATORS[cell]
-    subprocess.run([sys.executable, f"cells/drafting/{script}", *arguments], cwd=tmp_path, check=True)
-    assert (tmp_path / "cells" / f"{cell}.sch").read_text() == (ROOT / "cells" / f"{cell}.sch").read_text()
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    subprocess.run(["make", "--no-print-directory", "schematics"], cwd=tmp_path, check=True, capture_output=True)
+    written = sorted(path.stem for path in (tmp_path / "cells").glob("*.sch"))
+    assert written == sorted(CELLS)
+    for cell in CELLS:
+        assert (tmp_path / "cells" / f"{cell}.sch").read_text() == (ROOT / "cells" / f"{cell}.sch").read_text(), cell
