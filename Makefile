@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist schematics test typical operating-point signoff clean
+.PHONY: netlist test typical operating-point signoff clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -17,13 +17,6 @@ $(NETLIST_DIR)/%.spice: cells/%.sch | $(NETLIST_DIR)
 
 $(NETLIST_DIR):
 	mkdir -p $@
-
-schematics:
-	python3 cells/drafting/core.py
-	python3 cells/drafting/bias.py
-	python3 cells/drafting/sfbuf.py
-	python3 cells/drafting/coupling.py rfin
-	python3 cells/drafting/coupling.py loin
 
 test:
 	python3 -m pytest -q tests
