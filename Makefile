@@ -25,7 +25,7 @@ typical: netlist
 	signoff sim signoff/downmix.toml function --corner tt
 
 operating-point: netlist
-	signoff sim signoff/downmix.toml operating_point --corner tt
+	signoff sim signoff/downmix.toml operating_point --corner tt --schematic
 
 signoff: netlist
 	signoff run signoff/downmix.toml

@@ -26,6 +26,11 @@ vlo_n lo_source_n 0 1
 rlo_p lo_source_p lo_gp 50
 rlo_n lo_source_n lo_gn 50
 
+* pair gate pulls for the off-share runs, open and noiseless at zero gain
+* each returns its current to vb_rf, so that the other side keeps its bias
+gpull_p g_p vb_rf g_p 0 0
+gpull_n g_n vb_rf g_n 0 0
+
 * test current into the load nodes for their impedance
 iload out_n out_p dc 0 ac 0
 
@@ -38,15 +43,20 @@ op
 let lo_mid = v(vb_lo)
 alter vlo_p dc = lo_mid + alo
 alter vlo_n dc = lo_mid - alo
-op
 
-* off devices of the quad against their side's current
-let on_1 = abs(@m.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[id])
-let off_1 = abs(@m.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[id])
-let on_2 = abs(@m.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt[id])
-let off_2 = abs(@m.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[id])
-let off_share = max(off_1 / (on_1 + off_1), off_2 / (on_2 + off_2))
-print off_share
+* load drops with one side of the pair conducting at a time, the other side's gate pulled to vss
+alter gpull_n gain = 1
+op
+let side_1_drop_p_mv = 1e3 * (v(vdd) - v(out_p))
+let side_1_drop_n_mv = 1e3 * (v(vdd) - v(out_n))
+print side_1_drop_p_mv side_1_drop_n_mv
+alter gpull_n gain = 0
+alter gpull_p gain = 1
+op
+let side_2_drop_p_mv = 1e3 * (v(vdd) - v(out_p))
+let side_2_drop_n_mv = 1e3 * (v(vdd) - v(out_n))
+print side_2_drop_p_mv side_2_drop_n_mv
+alter gpull_p gain = 0
 
 * static gain, source emf to load nodes
 ac lin 1 915e6 915e6

@@ -6,7 +6,7 @@ from contextlib import contextmanager
 import numpy as np
 
 from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_problems, supply_drift, tail_us
-from .noise import device_totals, nf_dsb_db, noise_factor_static, off_share_check, require_noisy, sum_power
+from .noise import device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, require_noisy, sum_power
 from .waveform import MeasureError, log_values, read
 
 
@@ -124,9 +124,13 @@ NOISE_LOAD_FREQUENCY = 915e6
 NOISE_IF_FILE = "noise_if.dat"
 NOISE_IF_FREQUENCY = 10e6
 NOISE_LOG = "run.log"
-NOISE_SCALARS = ("gain_load_915", "zl_10", "zl_915", "asf_10", "off_share")
+LOAD_DROPS = ("side_1_drop_p_mv", "side_1_drop_n_mv", "side_2_drop_p_mv", "side_2_drop_n_mv")
+NOISE_SCALARS = ("gain_load_915", "zl_10", "zl_915", "asf_10", *LOAD_DROPS)
 FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
-CORE_RESISTORS = tuple(rf"^r\.xcore\.x{name}\.x0\.rbody$" for name in ("rl1", "rl2", "rdeg1", "rdeg2"))
+# extraction renumbers the core's instances; rbody is the body of the kit's poly resistor model
+CORE_RESISTORS = r"^r\.xcore\."
+CORE_POLY_BODIES = r"^r\.xcore\..+\.rbody$"
+CORE_POLY_COUNT = 4
 
 
 def _noise_table(path, frequency, names=()):
@@ -141,13 +145,16 @@ def noise(folder):
     load_path, if_path = folder / NOISE_LOAD_FILE, folder / NOISE_IF_FILE
     load = _noise_table(load_path, NOISE_LOAD_FREQUENCY, ("inoise_spectrum",))
     output = _noise_table(if_path, NOISE_IF_FREQUENCY)
-    scalars = log_values(folder / NOISE_LOG, NOISE_SCALARS)
+    log_path = folder / NOISE_LOG
+    scalars = log_values(log_path, NOISE_SCALARS)
     temp = environment_float("SIGNOFF_TEMP")
-    off_share_check(scalars["off_share"])
+    with naming(log_path):
+        share = off_share(*(scalars[name] for name in LOAD_DROPS))
+        off_share_check(share)
     with naming(load_path):
         totals = device_totals(load)
-        for pattern in CORE_RESISTORS:
-            require_noisy(totals, pattern)
+        require_noisy(totals, CORE_RESISTORS)
+        require_noisy(totals, CORE_POLY_BODIES, minimum=CORE_POLY_COUNT)
     with naming(if_path):
         follower_density = math.sqrt(sum_power(device_totals(output), FOLLOWER_GENERATORS)[0])
     inputs = (
@@ -159,6 +166,7 @@ def noise(folder):
         scalars["zl_915"],
         scalars["asf_10"],
     )
+    yield "off_share", share
     yield "f_static_db", 10 * math.log10(noise_factor_static(*inputs))
     yield "nf_dsb_db", nf_dsb_db(*inputs)
 

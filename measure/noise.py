@@ -51,8 +51,11 @@ def sum_power(totals, pattern):
     return np.sum([density**2 for density in matches.values()], axis=0)
 
 
-def require_noisy(totals, pattern):
-    for name, density in _matches(totals, pattern).items():
+def require_noisy(totals, pattern, minimum=1):
+    matches = _matches(totals, pattern)
+    if len(matches) < minimum:
+        raise MeasureError(f"{len(matches)} noise generators match {pattern!r}, need at least {minimum}")
+    for name, density in matches.items():
         if not np.all(np.isfinite(density)) or not np.all(density > 0):
             raise MeasureError(f"{name} makes no noise: its density is {density}")
 
@@ -93,6 +96,27 @@ def nf_dsb_db(
     )
     # an ideal commutating quad also folds in white noise from the odd lo harmonics
     return 10 * math.log10(math.pi**2 / 8 * factor)
+
+
+def side_share(on_drop, off_drop, side):
+    if not (math.isfinite(on_drop) and math.isfinite(off_drop)):
+        raise MeasureError(f"side {side}: load drops {on_drop} and {off_drop} are not finite")
+    if not on_drop > 0:
+        raise MeasureError(f"side {side}: the on device's load drop is {on_drop:.4g}, not positive")
+    if not off_drop < on_drop:
+        raise MeasureError(
+            f"side {side}: the off device's load drop {off_drop:.4g} is not below the on device's {on_drop:.4g}; "
+            "the sides or the lo may be swapped"
+        )
+    return off_drop / (on_drop + off_drop)
+
+
+def off_share(side_1_drop_p, side_1_drop_n, side_2_drop_p, side_2_drop_n):
+    # each side's drops come from a run with the other side off, through matched loads: side 1 conducts
+    # through m3 into out_p and leaks through m4 into out_n, side 2 conducts through m6 into out_n and leaks
+    # through m5 into out_p. the off device's load then carries nothing else and sits near vdd, so the share
+    # reads high, by about a sixth near 1 %
+    return max(side_share(side_1_drop_p, side_1_drop_n, 1), side_share(side_2_drop_n, side_2_drop_p, 2), key=abs)
 
 
 def off_share_check(share, limit=0.01):

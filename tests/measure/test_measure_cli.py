@@ -45,19 +45,28 @@ gain_load_915 = 2.000000e+00
 zl_10 = 3.000000e+02
 zl_915 = 1.500000e+02
 asf_10 = 8.000000e-01
-off_share = 1.000000e-03
+side_1_drop_p_mv = 5.000000e+02
+side_1_drop_n_mv = 5.000000e-02
+side_2_drop_p_mv = 1.000000e-01
+side_2_drop_n_mv = 5.000000e+02
 """
+SWAPPED_LOG = LOG.replace("side_1_drop_p", "side_0").replace("side_1_drop_n", "side_1_drop_p").replace("side_0", "side_1_drop_n")
 
 
-def write_noise(folder, write_table, core_density=3e-9, log=LOG):
+# the core's resistors as extraction might number them
+def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG):
+    resistors = {}
+    for number in range(core_resistors):
+        for part in ("rbody", "rhead"):
+            resistors[f"onoise_r.xcore.x{number}.x0.{part}"] = core_density if (number, part) == (0, "rbody") else 1e-9
+            resistors[f"onoise_r.xcore.x{number}.x0.{part}_1overf"] = 0.0
     write_table(
         folder / "noise_load.dat",
         {
             "frequency": np.array([915e6 + 0j]),
             "inoise_spectrum": 2e-9,
-            **{f"onoise_r.xcore.x{name}.x0.rbody": core_density for name in ("rl1", "rl2", "rdeg1", "rdeg2")},
-            "onoise_r.xcore.xrl1.x0.rbody_1overf": 0.0,
-            "onoise_r.xcore.xrl1.x0.rbody_thermal": core_density,
+            **resistors,
+            "onoise_r.xcore.r7": wire_density,
             "onoise.m.xbuf_p.xm1.msky130_fd_pr__nfet_01v8": 5e-9,
             "onoise_spectrum": 9e-9,
         },
@@ -198,16 +207,27 @@ def test_noise(tmp_path, write_table, run_cli):
     result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode == 0, result.stderr
     # follower density sqrt(8^2 + 6^2) nV = 10 nV, the rest as in the noise figure unit test
-    assert figures == {"f_static_db": pytest.approx(9.324826, abs=1e-4), "nf_dsb_db": pytest.approx(10.236923, abs=1e-4)}
+    assert figures == {
+        "off_share": pytest.approx(0.1 / 500.1, rel=1e-6),
+        "f_static_db": pytest.approx(9.324826, abs=1e-4),
+        "nf_dsb_db": pytest.approx(10.236923, abs=1e-4),
+    }
 
 
 @pytest.mark.parametrize(
     "change, fault",
     [
-        ({"core_density": 0.0}, "noise_load.dat: r.xcore.xrl1.x0.rbody makes no noise"),
+        ({"core_density": 0.0}, "noise_load.dat: r.xcore.x0.x0.rbody makes no noise"),
+        ({"core_resistors": 3}, r"noise_load.dat: 3 noise generators match '^r\\.xcore\\..+\\.rbody$', need at least 4"),
+        ({"core_resistors": 0}, r"noise_load.dat: no noise generator matches '^r\\.xcore\\..+\\.rbody$'"),
+        ({"wire_density": 0.0}, "noise_load.dat: r.xcore.r7 makes no noise"),
         ({"log": LOG[: LOG.index("asf_10") + len("asf_10 = 8.000000e")]}, "run.log: asf_10 has no finite number: '8.000000e'"),
         ({"log": LOG.replace("zl_915 = 1.500000e+02\n", "")}, "run.log: zl_915 appears 0 times"),
-        ({"log": LOG.replace("1.000000e-03", "2.000000e-02")}, "off quad devices carry 2 %"),
+        ({"log": LOG.replace("side_2_drop_n_mv = 5.000000e+02\n", "")}, "run.log: side_2_drop_n_mv appears 0 times"),
+        ({"log": LOG.replace("5.000000e-02", "5.00x")}, "run.log: side_1_drop_n_mv has no finite number: '5.00x'"),
+        ({"log": LOG.replace("1.000000e-01", "1.000000e+01")}, "run.log: off quad devices carry 1.96 %"),
+        ({"log": LOG.replace("1.000000e-01", "-1.000000e+01")}, "run.log: off quad devices carry -2.04 %"),
+        ({"log": SWAPPED_LOG}, "run.log: side 1: the off device's load drop 500 is not below"),
     ],
 )
 def test_noise_refuses_faults(tmp_path, write_table, run_cli, change, fault):

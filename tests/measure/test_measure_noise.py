@@ -7,8 +7,10 @@ from measure.noise import (
     device_totals,
     nf_dsb_db,
     noise_factor_static,
+    off_share,
     off_share_check,
     require_noisy,
+    side_share,
     sum_power,
 )
 from measure.waveform import MeasureError
@@ -60,6 +62,9 @@ def test_require_noisy():
     for silent in (0.0, math.nan):
         with pytest.raises(MeasureError, match="r.xcore.r2 makes no noise"):
             require_noisy({**totals, "r.xcore.r2": np.array([1e-9, silent])}, r"^r\.xcore\.")
+    require_noisy(totals, r"^r\.xcore\.", minimum=2)
+    with pytest.raises(MeasureError, match="2 noise generators match.*need at least 3"):
+        require_noisy(totals, r"^r\.xcore\.", minimum=3)
 
 
 BASE = dict(
@@ -121,3 +126,35 @@ def test_off_share_check():
     for share in (0.02, -0.02, math.nan):
         with pytest.raises(MeasureError, match="off quad devices carry"):
             off_share_check(share)
+
+
+def test_off_share_against_a_hand_computed_number():
+    # side 1 into out_p 500 mV and out_n 0.05 mV, side 2 into out_n 400 mV and out_p 0.2 mV
+    assert side_share(500.0, 0.05, 1) == pytest.approx(0.05 / 500.05, rel=1e-12)
+    assert off_share(500.0, 0.05, 0.2, 400.0) == pytest.approx(0.2 / 400.2, rel=1e-12)
+
+
+def test_off_share_takes_the_worse_side_in_either_order():
+    assert off_share(500.0, 2.0, 1.0, 500.0) == pytest.approx(2.0 / 502.0, rel=1e-12)
+    assert off_share(500.0, 1.0, 2.0, 500.0) == pytest.approx(2.0 / 502.0, rel=1e-12)
+
+
+def test_off_share_catches_swapped_sides_and_signs():
+    with pytest.raises(MeasureError, match="side 1: the off device's load drop 500 is not below"):
+        off_share(0.05, 500.0, 0.05, 500.0)
+    with pytest.raises(MeasureError, match="side 2: the off device's load drop 500 is not below"):
+        off_share(500.0, 0.05, 500.0, 0.05)
+    with pytest.raises(MeasureError, match="side 1: the on device's load drop is -500, not positive"):
+        off_share(-500.0, -0.05, 0.05, 500.0)
+    # a negative off drop beyond the solver's tolerance reads as a negative share, which the check refuses
+    with pytest.raises(MeasureError, match="off quad devices carry -2"):
+        off_share_check(off_share(500.0, -10.0, 0.05, 500.0))
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("position", range(4))
+def test_off_share_refuses_a_missing_drop(bad, position):
+    drops = [500.0, 0.05, 0.05, 500.0]
+    drops[position] = bad
+    with pytest.raises(MeasureError, match="not finite"):
+        off_share(*drops)

@@ -65,7 +65,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ## Operating point
 
-From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-23), with the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it.
+From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-23), with the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
 
 | Branch | Current | Note |
 |---|---|---|
