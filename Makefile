@@ -30,5 +30,10 @@ operating-point: netlist
 signoff: netlist
 	signoff run signoff/downmix.toml
 
+# run once outside ci, not by .ci/run
+.PHONY: crossings
+crossings: netlist
+	signoff run crossings/crossings.toml
+
 clean:
 	rm -rf build
