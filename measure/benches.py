@@ -6,7 +6,7 @@ from contextlib import contextmanager
 import numpy as np
 
 from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_problems, supply_drift, tail_us
-from .noise import device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, require_noisy, sum_power
+from .noise import count_noisy, device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, sum_power
 from .waveform import MeasureError, log_values, read
 
 
@@ -127,8 +127,8 @@ NOISE_LOG = "run.log"
 LOAD_DROPS = ("side_1_drop_p_mv", "side_1_drop_n_mv", "side_2_drop_p_mv", "side_2_drop_n_mv")
 NOISE_SCALARS = ("gain_load_915", "zl_10", "zl_915", "asf_10", *LOAD_DROPS)
 FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
-# extraction renumbers the core's instances; rbody is the body of the kit's poly resistor model
-CORE_RESISTORS = r"^r\.xcore\."
+# extraction renumbers the core's instances; rbody is the body of the kit's poly resistor model.
+# The drawn load dummies have both ends on vdd and make none, so the four that carry signal are counted.
 CORE_POLY_BODIES = r"^r\.xcore\..+\.rbody$"
 CORE_POLY_COUNT = 4
 
@@ -153,8 +153,9 @@ def noise(folder):
         off_share_check(share)
     with naming(load_path):
         totals = device_totals(load)
-        require_noisy(totals, CORE_RESISTORS)
-        require_noisy(totals, CORE_POLY_BODIES, minimum=CORE_POLY_COUNT)
+        noisy = count_noisy(totals, CORE_POLY_BODIES)
+        if noisy < CORE_POLY_COUNT:
+            raise MeasureError(f"{noisy} core resistor bodies make noise, need at least {CORE_POLY_COUNT}")
     with naming(if_path):
         follower_density = math.sqrt(sum_power(device_totals(output), FOLLOWER_GENERATORS)[0])
     inputs = (

@@ -51,13 +51,12 @@ def sum_power(totals, pattern):
     return np.sum([density**2 for density in matches.values()], axis=0)
 
 
-def require_noisy(totals, pattern, minimum=1):
+def count_noisy(totals, pattern):
     matches = _matches(totals, pattern)
-    if len(matches) < minimum:
-        raise MeasureError(f"{len(matches)} noise generators match {pattern!r}, need at least {minimum}")
     for name, density in matches.items():
-        if not np.all(np.isfinite(density)) or not np.all(density > 0):
-            raise MeasureError(f"{name} makes no noise: its density is {density}")
+        if not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise MeasureError(f"noise density of {name} is negative or not finite")
+    return sum(1 for density in matches.values() if np.all(density > 0))
 
 
 def noise_factor_static(

@@ -53,12 +53,13 @@ side_2_drop_n_mv = 5.000000e+02
 SWAPPED_LOG = LOG.replace("side_1_drop_p", "side_0").replace("side_1_drop_n", "side_1_drop_p").replace("side_0", "side_1_drop_n")
 
 
-# the core's resistors as extraction might number them
+# the core's resistors as extraction might number them, with two shorted dummies that make none
 def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG):
     resistors = {}
-    for number in range(core_resistors):
+    for number in range(core_resistors + 2):
+        density = 0.0 if number >= core_resistors else core_density if number == 0 else 1e-9
         for part in ("rbody", "rhead"):
-            resistors[f"onoise_r.xcore.x{number}.x0.{part}"] = core_density if (number, part) == (0, "rbody") else 1e-9
+            resistors[f"onoise_r.xcore.x{number}.x0.{part}"] = density if part == "rbody" else 1e-9
             resistors[f"onoise_r.xcore.x{number}.x0.{part}_1overf"] = 0.0
     write_table(
         folder / "noise_load.dat",
@@ -217,10 +218,11 @@ def test_noise(tmp_path, write_table, run_cli):
 @pytest.mark.parametrize(
     "change, fault",
     [
-        ({"core_density": 0.0}, "noise_load.dat: r.xcore.x0.x0.rbody makes no noise"),
-        ({"core_resistors": 3}, r"noise_load.dat: 3 noise generators match '^r\\.xcore\\..+\\.rbody$', need at least 4"),
-        ({"core_resistors": 0}, r"noise_load.dat: no noise generator matches '^r\\.xcore\\..+\\.rbody$'"),
-        ({"wire_density": 0.0}, "noise_load.dat: r.xcore.r7 makes no noise"),
+        ({"core_density": 0.0}, "noise_load.dat: 3 core resistor bodies make noise, need at least 4"),
+        ({"core_density": -3e-9}, "noise_load.dat: noise density of r.xcore.x0.x0.rbody is negative or not finite"),
+        ({"core_density": math.nan}, "noise_load.dat: non-finite cell at line 2"),
+        ({"core_resistors": 3}, "noise_load.dat: 3 core resistor bodies make noise, need at least 4"),
+        ({"core_resistors": 0}, "noise_load.dat: 0 core resistor bodies make noise, need at least 4"),
         ({"log": LOG[: LOG.index("asf_10") + len("asf_10 = 8.000000e")]}, "run.log: asf_10 has no finite number: '8.000000e'"),
         ({"log": LOG.replace("zl_915 = 1.500000e+02\n", "")}, "run.log: zl_915 appears 0 times"),
         ({"log": LOG.replace("side_2_drop_n_mv = 5.000000e+02\n", "")}, "run.log: side_2_drop_n_mv appears 0 times"),

@@ -4,12 +4,12 @@ import numpy as np
 import pytest
 
 from measure.noise import (
+    count_noisy,
     device_totals,
     nf_dsb_db,
     noise_factor_static,
     off_share,
     off_share_check,
-    require_noisy,
     side_share,
     sum_power,
 )
@@ -54,17 +54,16 @@ def test_sum_power_of_matching_generators():
             sum_power({**totals, "r1_b": np.array([bad])}, r"^r1")
 
 
-def test_require_noisy():
-    totals = {"r.xcore.r1": np.array([3e-9, 2e-9]), "r.xcore.r2": np.array([1e-9, 1e-9])}
-    require_noisy(totals, r"^r\.xcore\.")
+def test_count_noisy():
+    totals = {"r.xcore.r1": np.array([3e-9, 2e-9]), "r.xcore.r2": np.array([1e-9, 1e-9]), "r.xcore.r3": np.array([0.0, 0.0])}
+    assert count_noisy(totals, r"^r\.xcore\.") == 2
+    assert count_noisy(totals, r"^r\.xcore\.r[13]") == 1
+    assert count_noisy({**totals, "r.xcore.r2": np.array([1e-9, 0.0])}, r"^r\.xcore\.") == 1
     with pytest.raises(MeasureError, match="no noise generator matches"):
-        require_noisy(totals, r"^r\.xbias\.")
-    for silent in (0.0, math.nan):
-        with pytest.raises(MeasureError, match="r.xcore.r2 makes no noise"):
-            require_noisy({**totals, "r.xcore.r2": np.array([1e-9, silent])}, r"^r\.xcore\.")
-    require_noisy(totals, r"^r\.xcore\.", minimum=2)
-    with pytest.raises(MeasureError, match="2 noise generators match.*need at least 3"):
-        require_noisy(totals, r"^r\.xcore\.", minimum=3)
+        count_noisy(totals, r"^r\.xbias\.")
+    for bad in (-1e-9, math.nan, math.inf):
+        with pytest.raises(MeasureError, match="r.xcore.r2 is negative or not finite"):
+            count_noisy({**totals, "r.xcore.r2": np.array([1e-9, bad])}, r"^r\.xcore\.")
 
 
 BASE = dict(
