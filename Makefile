@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist test typical operating-point signoff clean
+.PHONY: netlist layout test typical operating-point signoff clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -18,6 +18,11 @@ $(NETLIST_DIR)/%.spice: cells/%.sch | $(NETLIST_DIR)
 $(NETLIST_DIR):
 	mkdir -p $@
 
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
 test:
 	python3 -m pytest -q tests
 
@@ -27,8 +32,9 @@ typical: netlist
 operating-point: netlist
 	signoff sim signoff/downmix.toml operating_point --corner tt --schematic
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/downmix.toml
+	signoff run signoff/core.toml
 
 # run once outside ci, not by .ci/run
 .PHONY: crossings

@@ -91,7 +91,7 @@ T {quad, same as m3} 1272 -548 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 370 -400 0 0 {name=M1
 L=0.15
 W=240
-nf=20
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,11 +102,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {12 um fingers, ic near 0.3} 402 -368 0 0 0.2 0.2 {}
+T {6 um fingers for gate resistance, ic near 0.3} 402 -368 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1070 -400 0 0 {name=M2
 L=0.15
 W=240
-nf=20
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -232,68 +232,3 @@ N 230 -240 210 -240 {lab=vss}
 C {devices/lab_pin.sym} 210 -240 0 0 {name=l19 sig_type=std_logic lab=vss}
 N 970 -240 950 -240 {lab=vss}
 C {devices/lab_pin.sym} 950 -240 0 0 {name=l20 sig_type=std_logic lab=vss}
-N 0 -170 0 -20 {lab=vss}
-C {devices/capa.sym} 160 -80 0 0 {name=Cwire_d1
-m=1
-value=60f}
-T {quad common source} 175 -40 0 0 0.2 0.2 {}
-N 160 -110 160 -130 {lab=d1}
-C {devices/lab_pin.sym} 160 -130 0 0 {name=l21 sig_type=std_logic lab=d1}
-N 160 -50 160 -20 {lab=vss}
-C {devices/capa.sym} 340 -80 0 0 {name=Cwire_d2
-m=1
-value=60f}
-T {quad common source} 355 -40 0 0 0.2 0.2 {}
-N 340 -110 340 -130 {lab=d2}
-C {devices/lab_pin.sym} 340 -130 0 0 {name=l22 sig_type=std_logic lab=d2}
-N 340 -50 340 -20 {lab=vss}
-C {devices/capa.sym} 520 -80 0 0 {name=Cwire_s1
-m=1
-value=30f}
-T {pair source} 535 -40 0 0 0.2 0.2 {}
-N 520 -110 520 -130 {lab=s1}
-C {devices/lab_pin.sym} 520 -130 0 0 {name=l23 sig_type=std_logic lab=s1}
-N 520 -50 520 -20 {lab=vss}
-C {devices/capa.sym} 700 -80 0 0 {name=Cwire_s2
-m=1
-value=30f}
-T {pair source} 715 -40 0 0 0.2 0.2 {}
-N 700 -110 700 -130 {lab=s2}
-C {devices/lab_pin.sym} 700 -130 0 0 {name=l24 sig_type=std_logic lab=s2}
-N 700 -50 700 -20 {lab=vss}
-C {devices/capa.sym} 880 -80 0 0 {name=Cwire_out_p
-m=1
-value=30f}
-T {load node} 895 -40 0 0 0.2 0.2 {}
-N 880 -110 880 -130 {lab=out_p}
-C {devices/lab_pin.sym} 880 -130 0 0 {name=l25 sig_type=std_logic lab=out_p}
-N 880 -50 880 -20 {lab=vss}
-C {devices/capa.sym} 1060 -80 0 0 {name=Cwire_out_n
-m=1
-value=30f}
-T {load node} 1075 -40 0 0 0.2 0.2 {}
-N 1060 -110 1060 -130 {lab=out_n}
-C {devices/lab_pin.sym} 1060 -130 0 0 {name=l26 sig_type=std_logic lab=out_n}
-N 1060 -50 1060 -20 {lab=vss}
-C {devices/capa.sym} 1240 -80 0 0 {name=Cwire_g_p
-m=1
-value=20f}
-T {pair gate} 1255 -40 0 0 0.2 0.2 {}
-N 1240 -110 1240 -130 {lab=g_p}
-C {devices/lab_pin.sym} 1240 -130 0 0 {name=l27 sig_type=std_logic lab=g_p}
-N 1240 -50 1240 -20 {lab=vss}
-C {devices/capa.sym} 1420 -80 0 0 {name=Cwire_g_n
-m=1
-value=20f}
-T {pair gate} 1435 -40 0 0 0.2 0.2 {}
-N 1420 -110 1420 -130 {lab=g_n}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l28 sig_type=std_logic lab=g_n}
-N 1420 -50 1420 -20 {lab=vss}
-N 0 -20 160 -20 {lab=vss}
-N 160 -20 340 -20 {lab=vss}
-N 340 -20 520 -20 {lab=vss}
-N 520 -20 700 -20 {lab=vss}
-N 700 -20 880 -20 {lab=vss}
-N 880 -20 1060 -20 {lab=vss}
-N 1060 -20 1240 -20 {lab=vss}
-N 1240 -20 1420 -20 {lab=vss}

@@ -31,9 +31,11 @@ N 80 -400 270 -400 {lab=rf_p}
 N 0 -100 80 -100 {lab=rf_n}
 N 80 -100 270 -100 {lab=rf_n}
 N 330 -400 480 -400 {lab=g_p}
-N 480 -400 820 -400 {lab=g_p}
+N 480 -400 650 -400 {lab=g_p}
+N 650 -400 820 -400 {lab=g_p}
 N 330 -100 480 -100 {lab=g_n}
-N 480 -100 820 -100 {lab=g_n}
+N 480 -100 650 -100 {lab=g_n}
+N 650 -100 820 -100 {lab=g_n}
 N 480 -355 480 -400 {lab=g_p}
 N 480 -145 480 -100 {lab=g_n}
 N 0 -250 480 -250 {lab=vb_rf}
@@ -53,3 +55,13 @@ value=20f}
 T {wire from the pin} 95 -164 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -160 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 650 -370 0 0 {name=Cwire_g_p
+m=1
+value=20f}
+T {wire to the core} 665 -328 0 0 0.2 0.2 {}
+C {devices/capa.sym} 650 -130 2 1 {name=Cwire_g_n
+m=1
+value=20f}
+T {wire to the core} 665 -164 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 650 -340 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 650 -160 0 0 {name=l6 sig_type=std_logic lab=vss}

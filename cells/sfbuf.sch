@@ -49,7 +49,8 @@ N 60 60 220 60 {lab=vss}
 N 220 60 440 60 {lab=vss}
 N 220 -10 220 60 {lab=vss}
 N 440 -10 440 60 {lab=vss}
-N 60 -160 180 -160 {lab=in}
+N 60 -160 120 -160 {lab=in}
+N 120 -160 180 -160 {lab=in}
 N 60 -40 180 -40 {lab=vb_sf}
 N 220 -130 220 -100 {lab=out}
 N 220 -100 220 -70 {lab=out}
@@ -60,3 +61,8 @@ N 220 -160 240 -160 {lab=vss}
 C {devices/lab_pin.sym} 240 -160 0 1 {name=l1 sig_type=std_logic lab=vss}
 N 220 -40 240 -40 {lab=vss}
 C {devices/lab_pin.sym} 240 -40 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 120 -130 0 0 {name=Cwire_in
+m=1
+value=30f}
+T {wire from the core} 135 -88 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=l3 sig_type=std_logic lab=vss}

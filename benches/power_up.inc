@@ -1,0 +1,31 @@
+.param vdd=1.8
+.param frf=915e6 flo=905e6 tlo={1/flo} edge=80p
+.param arf=4.472e-3 alo=0.3
+
+* supply ramp from 0 V
+vsupply vdd 0 pwl(0 0 100n {vdd})
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n downmix
+
+* rf at -40 dBm available, 50 ohm a leg
+vrf_p rf_source_p 0 sin(0 {arf} {frf})
+vrf_n rf_source_n 0 sin(0 {-arf} {frf})
+rrf_p rf_source_p rf_p 50
+rrf_n rf_source_n rf_n 50
+
+* lo trapezoid, 600 mV peak differential, starting at its mid level
+vlo_p lo_source_p 0 pwl(0 0 {edge/2} {alo} {tlo/2-edge/2} {alo} {tlo/2+edge/2} {-alo} {tlo-edge/2} {-alo} {tlo+edge/2} {alo}) r={edge/2}
+vlo_n lo_source_n 0 pwl(0 0 {edge/2} {-alo} {tlo/2-edge/2} {-alo} {tlo/2+edge/2} {alo} {tlo-edge/2} {alo} {tlo+edge/2} {-alo}) r={edge/2}
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* next stage
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)
+tran 10p 3.2u 2.95u 10p
+wrdata function.dat v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)
+.endc

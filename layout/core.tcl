@@ -1,0 +1,287 @@
+load core
+box 0 0 0 0
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.23}] [expr {$y - 0.2}] [expr {$x + 0.23}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+set devices 0
+proc device {kind x y orientation args} {
+    global devices
+    set parameters [sky130::sky130_fd_pr__${kind}_defaults]
+    foreach {key value} $args { dict set parameters $key $value }
+    box 0 0 0 0
+    set name generated[incr devices]
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$parameters
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    if {$orientation eq "h"} {
+        getcell $cell h child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    label $name c $layer
+    port make $index
+}
+
+# rf pair: ten islands of 6 um fingers, D A B B A B A A B D, A = M1, B = M2
+# each island has a dummy finger at each end, shorted to the outer source strip
+set pitch 7.5
+set pair_units {D A B B A B A A B D}
+set g_track(A) 4.3
+set g_track(B) -4.3
+set d_track(A) 2.2
+set d_track(B) 1.2
+set s_track(A) -1.2
+set s_track(B) -2.2
+for {set k 0} {$k < 10} {incr k} {
+    set x [expr {($k - 4.5) * $pitch}]
+    set unit [lindex $pair_units $k]
+    device nfet_01v8 $x 0 0 w 6 l 0.15 nf 12
+    if {$k < 9} {
+        foreach y {3.7 -3.87} {
+            rect li [expr {$x + 3.5}] $y [expr {$x + $pitch - 3.5}] [expr {$y + 0.17}]
+        }
+    }
+    if {$unit eq "D"} {
+        set side [expr {$k == 0 ? -1 : 1}]
+        rect li [expr {$x + $side * 3.4}] -3.0 [expr {$x + $side * 4.1}] 3.0
+        rect m1 [expr {$x + $side * 3.25}] -3.39 [expr {$x + $side * 4.15}] 3.39
+        foreach y {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+            rect mcon [expr {$x + $side * 3.8}] [expr {$y - 0.085}] [expr {$x + $side * 3.97}] [expr {$y + 0.085}]
+        }
+        rect m1 [expr {$x - 3.55}] 3.16 [expr {$x + 3.55}] 3.39
+        rect m1 [expr {$x - 3.55}] -3.39 [expr {$x + 3.55}] -3.16
+        rect m1 [expr {$x - 3.55}] -0.2 [expr {$x + 3.55}] 0.2
+        continue
+    }
+    for {set i 0} {$i <= 12} {incr i} {
+        set sx [expr {$x - 2.88 + 0.48 * $i}]
+        if {$i % 2 == 0 && $i > 0 && $i < 12} {
+            via1 $sx $d_track($unit)
+        } else {
+            via1 $sx $s_track($unit)
+        }
+    }
+    # dummy fingers 0 and 11
+    rect li [expr {$x - 2.965}] -3.36 [expr {$x - 2.725}] -3.02
+    rect li [expr {$x + 2.725}] 3.02 [expr {$x + 2.965}] 3.36
+    rect m1 [expr {$x - 2.785}] -3.49 [expr {$x - 2.495}] -3.16
+    rect m1 [expr {$x + 2.495}] 3.16 [expr {$x + 2.785}] 3.49
+    # gates: top pads out to the left, bottom pads out to the right
+    rect m1 [expr {$x - 3.55}] 3.16 [expr {$x + 1.825}] 3.39
+    rect m1 [expr {$x - 1.825}] -3.39 [expr {$x + 3.55}] -3.16
+    set track $g_track($unit)
+    set far [expr {$track > 0 ? 4.5 : -4.5}]
+    rect m1 [expr {$x - 3.55}] [expr {min(3.16, $far)}] [expr {$x - 3.25}] [expr {max(3.39, $far)}]
+    rect m1 [expr {$x + 3.25}] [expr {min(-3.39, $far)}] [expr {$x + 3.55}] [expr {max(-3.16, $far)}]
+    via1 [expr {$x - 3.4}] $track
+    via1 [expr {$x + 3.4}] $track
+}
+foreach {net y} {g_p 4.3 g_n -4.3} {
+    rect m2 -31.3 [expr {$y - 0.2}] 31.3 [expr {$y + 0.2}]
+}
+foreach y {2.2 1.2 -1.2 -2.2} {
+    rect m2 -29.6 [expr {$y - 0.2}] 29.6 [expr {$y + 0.2}]
+}
+# pair row ties to the core ring
+rect m1 -39.5 -0.2 -37.5 0.2
+rect m1 37.5 -0.2 39.5 0.2
+
+# switching quad: one island a side, drains M3 M4 M4 M3 on a shared source
+set quad_y 12.5
+foreach {side x} {-1 -5.0 1 5.0} {
+    device nfet_01v8_lvt $x $quad_y 0 w 10 l 0.35 nf 10
+    set drains [expr {$side < 0 ? {2 15.8 4 14.8 6 14.8 8 15.8} : {2 14.8 4 15.8 6 15.8 8 14.8}}]
+    for {set i 0} {$i <= 10} {incr i} {
+        set sx [expr {$x - 3.2 + 0.64 * $i}]
+        if {[dict exists $drains $i]} {
+            via1 $sx [dict get $drains $i]
+        } else {
+            via1 $sx [expr {$quad_y - 2.8}]
+        }
+    }
+    rect m2 [expr {$x - 3.4}] [expr {$quad_y - 3.0}] [expr {$x + 3.4}] [expr {$quad_y - 2.6}]
+    # pads left off a strap get area for met1.6
+    for {set f 0} {$f < 10} {incr f} {
+        set fx [expr {$x - 2.88 + 0.64 * $f}]
+        if {$f < 3 || $f > 6} {
+            rect m1 [expr {$fx - 0.155}] [expr {$quad_y - 5.49}] [expr {$fx + 0.155}] [expr {$quad_y - 5.16}]
+        }
+        if {$f == 0 || $f > 2 && $f < 7 || $f == 9} {
+            rect m1 [expr {$fx - 0.155}] [expr {$quad_y + 5.16}] [expr {$fx + 0.155}] [expr {$quad_y + 5.49}]
+        }
+    }
+    # dummy fingers 0 and 9 shorted to the outer source strips
+    rect li [expr {$x - 3.285}] [expr {$quad_y - 5.36}] [expr {$x - 2.975}] [expr {$quad_y - 5.02}]
+    rect li [expr {$x + 2.975}] [expr {$quad_y - 5.36}] [expr {$x + 3.285}] [expr {$quad_y - 5.02}]
+    # lo_gp on the top pads of fingers 1 2 7 8, lo_gn on the bottom pads of fingers 3 to 6
+    foreach centre {-1.92 1.92} {
+        set cx [expr {$x + $centre}]
+        rect m1 [expr {$cx - 0.475}] [expr {$quad_y + 5.16}] [expr {$cx + 0.475}] [expr {$quad_y + 5.39}]
+        rect m1 [expr {$cx - 0.15}] [expr {$quad_y + 5.16}] [expr {$cx + 0.15}] [expr {$quad_y + 6.5}]
+        via1 $cx [expr {$quad_y + 6.3}]
+    }
+    rect m1 [expr {$x - 1.115}] [expr {$quad_y - 5.39}] [expr {$x + 1.115}] [expr {$quad_y - 5.16}]
+    rect m1 [expr {$x - 0.15}] [expr {$quad_y - 6.5}] [expr {$x + 0.15}] [expr {$quad_y - 5.16}]
+    via1 $x [expr {$quad_y - 6.3}]
+    # guard ring to the core ring
+    set ring [expr {$x + $side * 3.72}]
+    set tab [expr {$x + $side * 4.4}]
+    rect li $ring [expr {$quad_y - 5.0}] $tab [expr {$quad_y + 5.0}]
+    rect m1 [expr {$x + $side * 3.7}] [expr {$quad_y - 5.0}] [expr {$x + $side * 4.45}] [expr {$quad_y + 5.0}]
+    foreach dy {-4.0 -2.0 0.0 2.0 4.0} {
+        rect mcon [expr {$x + $side * 4.1}] [expr {$quad_y + $dy - 0.085}] [expr {$x + $side * 4.27}] [expr {$quad_y + $dy + 0.085}]
+    }
+    rect m1 $tab [expr {$quad_y - 0.2}] [expr {$side * 39.5}] [expr {$quad_y + 0.2}]
+}
+foreach y {15.8 14.8} {
+    rect m2 -8.4 [expr {$y - 0.2}] 8.4 [expr {$y + 0.2}]
+}
+foreach y {18.8 6.2} {
+    rect m2 -8.4 [expr {$y - 0.2}] 8.4 [expr {$y + 0.2}]
+}
+
+# common sources up to the quad, both links the same length
+foreach {x low high} {-5.0 2.2 9.7 5.0 1.2 9.7} {
+    rect m3 [expr {$x - 0.2}] 1.0 [expr {$x + 0.2}] 9.9
+    via2 $x $low
+    via2 $x $high
+}
+
+# loads: RL1 and RL2 side by side between dummies tied to vdd
+set load_y 32.0
+foreach x {-6.6 -2.2 2.2 6.6} {
+    device res_high_po_2p85 $x $load_y 0 l 17.1 guard 0
+}
+rect m1 -20.0 40.5 20.0 42.6
+foreach side {-1 1} {
+    set x [expr {$side * 6.6}]
+    rect m1 [expr {$side * 8.5}] 21.43 [expr {$side * 8.9}] 42.6
+    rect m1 $x 21.43 [expr {$side * 8.9}] 23.475
+}
+
+# load nodes from the quad to the loads and the load capacitors, both links the same length
+foreach {side x track} {-1 -2.2 15.8 1 2.2 14.8} {
+    rect m3 [expr {$x - 0.2}] 14.6 [expr {$x + 0.2}] 42.5
+    via2 $x $track
+    stack $x 22.45
+    via3 $x 42.3
+    rect m4 [expr {$x - 0.2}] 42.1 [expr {$side * 3.8}] 42.5
+    rect m4 [expr {$side * 3.6}] 42.1 [expr {$side * 4.0}] 44.6
+}
+
+# load capacitors, mirror images, bottom plates on vdd
+set cap_y 52.5
+device cap_mim_m3_1 -11.0 $cap_y 0 w 17 l 17
+device cap_mim_m3_1 11.0 $cap_y h w 17 l 17
+foreach side {-1 1} {
+    set x [expr {$side * 17.5}]
+    rect m3 [expr {$x - 1.5}] 41.35 [expr {$x + 1.5}] 44.0
+    stack $x 41.55
+}
+
+# cross-coupling capacitors, mirror images: Cc2 (g_n to s1) left, Cc1 (g_p to s2) right
+set coupling_y -14.8
+device cap_mim_m3_1 -12.0 $coupling_y 0 w 17.2 l 17.2
+device cap_mim_m3_1 12.0 $coupling_y h w 17.2 l 17.2
+foreach {side source_track gate_track} {-1 -1.2 -4.3 1 -2.2 4.3} {
+    set x [expr {$side * 12.0}]
+    rect m3 [expr {$x - 0.2}] -6.2 [expr {$x + 0.2}] -1.0
+    via2 $x $source_track
+    set trunk [expr {$side * 31.0}]
+    rect m4 [expr {$side * 20.5}] -8.3 [expr {$trunk + $side * 0.2}] -7.7
+    via3 $trunk -8.0
+    rect m3 [expr {$trunk - 0.2}] -8.2 [expr {$trunk + 0.2}] 4.5
+    via2 $trunk $gate_track
+}
+
+# degeneration: Rdeg beside Cc, Cdeg below, mirror images
+set deg_y -38.0
+device cap_mim_m3_1 -14.0 $deg_y 0 w 22.2 l 22.2
+device cap_mim_m3_1 14.0 $deg_y h w 22.2 l 22.2
+device res_high_po_5p73 -26.0 $coupling_y 0 l 1.7 guard 0
+device res_high_po_5p73 26.0 $coupling_y 0 l 1.7 guard 0
+foreach side {-1 1} {
+    set x [expr {$side * 12.0}]
+    rect m3 [expr {$x - 0.4}] -25.3 [expr {$x + 0.4}] -23.4
+    rect m4 [expr {$x - 0.2}] -27.3 [expr {$x + 0.2}] -24.7
+    via3 $x -24.9
+    stack [expr {$side * 23.6}] -12.95
+    rect m3 [expr {$side * 23.8}] -13.15 [expr {$side * 21.3}] -12.75
+    rect m1 [expr {$side * 26.0}] -16.85 [expr {$side * 39.5}] -16.45
+    rect m3 [expr {$side * 25.8}] -39.0 [expr {$side * 39.8}] -37.0
+    stack [expr {$side * 39.8}] -38.0
+}
+
+# core guard ring on vss, contacts to the substrate on its inner half and to met1 on its outer half
+set ring_x 40.3
+set ring_y1 -51.0
+set ring_y2 63.0
+set width 1.0
+foreach {x1 y1 x2 y2 dx dy} [list -$ring_x $ring_y1 $ring_x [expr {$ring_y1 + $width}] 0 1 \
+        -$ring_x [expr {$ring_y2 - $width}] $ring_x $ring_y2 0 -1 \
+        -$ring_x $ring_y1 [expr {$width - $ring_x}] $ring_y2 1 0 \
+        [expr {$ring_x - $width}] $ring_y1 $ring_x $ring_y2 -1 0] {
+    rect psd $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    if {$dx != 0} {
+        rect psc [expr {$dx > 0 ? $x1 + 0.55 : $x1 + 0.15}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.15 : $x2 - 0.55}] [expr {$y2 - 1.2}]
+        rect mcon [expr {$dx > 0 ? $x1 + 0.15 : $x1 + 0.6}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.6 : $x2 - 0.15}] [expr {$y2 - 1.2}]
+    } else {
+        rect psc [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.55 : $y1 + 0.15}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.15 : $y2 - 0.55}]
+        rect mcon [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.15 : $y1 + 0.6}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.6 : $y2 - 0.15}]
+    }
+}
+
+# ports
+pin vdd m1 -1.0 40.5 1.0 42.6 1
+pin vss m1 -1.0 62.0 1.0 63.0 2
+pin g_p m2 30.6 4.1 31.3 4.5 3
+pin g_n m2 -31.3 -4.5 -30.6 -4.1 4
+pin lo_gp m2 -8.4 18.6 -7.7 19.0 5
+pin lo_gn m2 7.7 6.0 8.4 6.4 6
+pin out_p m3 -2.4 41.0 -2.0 41.6 7
+pin out_n m3 2.0 41.0 2.4 41.6 8
+
+foreach {name x y} {d1 -5.0 2.2 d2 5.0 1.2 s1 -12.0 -1.2 s2 12.0 -2.2} {
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c m2
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/core.gds
+
+quit -noprompt
