@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist layout test typical operating-point signoff clean
+.PHONY: netlist layout layout-plot test typical operating-point signoff clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -22,6 +22,11 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+doc/core_layout.png: build/layout/core.gds doc/layout_plot.py
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/core.gds $@
+
+layout-plot: doc/core_layout.png
 
 test:
 	python3 -m pytest -q tests
