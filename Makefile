@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist layout layout-plot test typical operating-point signoff clean
+.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -28,6 +28,15 @@ doc/core_layout.png: build/layout/core.gds doc/layout_plot.py
 
 layout-plot: doc/core_layout.png
 
+# signoff calls a run "schematic" while any block is undrawn, so the core of each run is read here
+extracted-check:
+	@runs=$$(grep -l '^\.subckt core ' build/signoff/downmix/spec/*/*/cells.spice); \
+	test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates the core"; exit 1; }; \
+	for run in $$runs; do \
+		grep -q '^\* core, extracted by Magic' $$run || { echo "$$run: the core is not the extracted layout"; exit 1; }; \
+	done; \
+	echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the extracted core"
+
 test:
 	python3 -m pytest -q tests
 
@@ -43,7 +52,7 @@ signoff: netlist layout
 
 # run once outside ci, not by .ci/run
 .PHONY: crossings
-crossings: netlist
+crossings: netlist layout
 	signoff run crossings/crossings.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, and P from the first simulations of the schematic.
+The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, P from the first simulations of the schematic, and F from the review of the first cut and of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The noise bench cannot hold the quad static: loin's series capacitors are open at DC, so both quad gates sit at vb_lo, the static differential gain is zero and the noise figure is infinite.
      - serious
      - The noise deck leaves loin out and drives lo_gp and lo_gn through 50 ohm at v(vb_lo) +/- 300 mV, set after a first op. It prints the static gain and gives no figure when an off device carries more than 1 % of its side's current.
-     - noise bench at every corner and condition (off share about 1e-7 at tt); test_measure_noise. The model's AC fit is not built yet (signoff/pending).
+     - noise bench at every corner and condition, on the extracted core, where the off share reads at most 1e-5; test_measure_noise. The model's AC fit is not built yet (signoff/pending).
    * - R2
      - The function window opens while vb_rf is still charging the input capacitors, so a window at 1.2 us reads several dB low.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The specification's rows are taken on the extracted core, but the benches would go on simulating build/netlist, which loses its estimated wire loads once the core is drawn. A core 0.5 dB short after extraction would still pass.
      - serious
      - Once the core is drawn, every mixer bench and the model's block runs instantiate the extracted core at the same corner, and a missing or stale extraction fails the run. signoff does this when the core gets its layout key, which also takes the estimated wire loads out of the schematic.
-     - not built yet: the drawn core and its extracted runs are listed in signoff/pending.
+     - every bench of signoff/downmix.toml, whose core entry has its layout, so each run's netlist holds the core as Magic extracted it. ``make extracted-check``, which .ci/run calls, fails when a run that instantiates the core holds anything else. signoff's table calls these rows "met on the schematic", because the other blocks stay schematics.
    * - S2
      - Follower noise at 10 MHz was referred through the 915 MHz gain to the load nodes, which the load pole cuts by 8.2 at tt. In a run of the noise deck at tt, 1.8 V and 27 C, on the schematic, the estimate came to 22.2 dB instead of 11.3 dB.
      - serious
@@ -112,3 +112,33 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - serious
      - Rb set for 10 uA at the real V(Rb), and the guard centred on 1.47 UT ln K with the same 20 % band.
      - startup bench; test_measure_mixer.
+   * - F1
+     - The noise deck read the quad's off share from ``@m.xcore.xm3`` and the like. Extraction renumbers the core's devices, so once the core is drawn the probe names no device and every noise run gives no figure.
+     - serious
+     - Two extra operating points turn one pair device off at a time through a noiseless controlled source on its gate, and the off share is taken from the load drops (vdd - v(out_p), vdd - v(out_n)), which use only the core's ports. The core's resistor check counts noisy resistor bodies without naming an instance.
+     - noise bench on the extracted core at every corner and condition; test_measure_noise and test_measure_cli. A weak LO (alo = 0.02 V) read 0.334 against 0.326 from the device probes on the schematic at tt.
+   * - F2
+     - The pair's 20 fingers of 12 um at L = 0.15 um carry about 64 ohm of gate resistance per device, because the kit's generator contacts each finger at one end only below 0.26 um of gate length. That costs about 0.5 dB of noise figure, which neither the models nor a capacitance-only extraction sees.
+     - serious
+     - Each pair device is 40 fingers of 6 um, drawn as four islands of 10 fingers. From the drawn geometry, one finger is 48.2 ohm x 6 / 0.15 = 1.93 kohm of poly, a third of that for a finger contacted at one end, so 16 ohm per device in 40 fingers. The two gates put 32 ohm in series with the 100 ohm source, which adds 0.32 to the noise factor: 0.13 dB at a static noise factor of 10 dB and 0.08 dB at 12.5 dB. The quad's fingers (L = 0.35 um, 10 um) are contacted at one end too, about 115 ohm per device, which the LO's 80 ps edges do not notice.
+     - layout/core.tcl and core.sch (nf = 40). The estimate is by hand from the drawn geometry and is not simulated.
+   * - F3
+     - ``.ci/run`` printed the open items with a ``grep`` that exits 1 under ``set -e`` once only comments are left, so CI would fail on the day every row is met.
+     - minor
+     - The list is printed with ``sed``, which exits 0 on any content.
+     - .ci/run.
+   * - F4
+     - The leaf schematics were written by a project script, and a test compared them with its output. A schematic writer is tooling, not IP, and hides the design source.
+     - minor
+     - The scripts and their test are gone, and the schematics are edited as the sources.
+     - the schematics under cells/.
+   * - F5
+     - Taking the estimated wire capacitors out of the core's schematic would also drop the wiring between blocks on g_p, g_n, out_p and out_n, which neither the core's extraction nor the other schematics carry.
+     - minor
+     - rfin carries 20 fF on each of g_p and g_n, and sfbuf 30 fF on its input. Inside the core, ``signoff extract`` gives 486 fF of wiring capacitance in all. Against the estimates that left the core's schematic, each main node now carries: d1 and d2 73 fF (60 fF estimated), s1 and s2 151 fF (30 fF, of which 61 fF to vss and 40 fF to its own drain node), out_p and out_n 47 fF (30 fF), g_p and g_n 62 fF (20 fF, of which 28 fF to the opposite source, in parallel with Cc).
+     - every bench on the extracted core.
+   * - F8
+     - The layout fault patches the layout script, but without a rebuild the faulted copy keeps the clean GDS and LVS passes.
+     - minor
+     - The fault's build is ``make layout``, and ``.ci/run`` builds the layout before it signs off.
+     - faults check of signoff/core.toml.

@@ -54,3 +54,28 @@ With the start-up device's gate tied to vss, the first full sign-off run did not
 *Cause.* A bench that gives no figure is an error, not a miss, so no item of the startup row went from pass to fail.
 
 *Fix.* A bias that ends outside 20 % of its expected reference, or whose start-up branch still conducts, has not settled. The bench then prints settled = 0 and takes settle_us as the whole 4 us tail after the supply arrives, which fails the 2 us limit. With the fault, the ss_cold runs read 4.0 us, and the tt run settles in 0.70 us instead of 0.11 us.
+
+Dummy fingers counted as devices by LVS
+---------------------------------------
+
+The first drawing tied the gate of each island's end dummy finger to its guard ring, with the dummy's source and drain both on the outer source strip. LVS found 4 nfet_01v8 and 6 nfet_01v8_lvt devices against 2 and 4 in the schematic, and extra gate and body pins on vss.
+
+*Cause.* A dummy with its gate on vss and its source and drain on s1 is not shorted in every terminal, so the comparison keeps it as a device of its own.
+
+*Fix.* Each dummy finger's gate pad is joined in local interconnect to the outer source strip beside it, so gate, source and drain share one net (s1, s2, d1 or d2) and the dummy is dropped as shorted. The dummies still carry their junction capacitance in the extracted netlist.
+
+Load-node links too close to the load capacitors
+-------------------------------------------------
+
+The met3 links that carry out_p and out_n up to the load capacitors' top plates first ended 0.8 um from the capacitors' MIM layer, and Magic's rules reported capm.11 (1.34 um from a MIM capacitor to unrelated metal3) at four places.
+
+*Fix.* The via3 at the end of each link moved 0.7 um down, and the top plate is reached by a short met4 jog.
+
+Shorted load dummies failed the resistor noise check
+-----------------------------------------------------
+
+The first noise run on the extracted core gave no figure, because the noise bench required every resistor body in the core to make noise, and the two dummy load resistors make none.
+
+*Cause.* Each dummy has both ends on vdd, so its thermal noise reaches no output.
+
+*Fix.* The bench counts the core's resistor bodies that make noise and requires at least the four that carry signal (RL1, RL2, Rdeg1, Rdeg2). A negative or non-finite density still refuses the run.

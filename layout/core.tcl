@@ -1,9 +1,19 @@
 load core
 box 0 0 0 0
+units internal
 snap internal
 
+# coordinates in um; the internal grid is 5 nm
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc area {x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    area $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -35,7 +45,7 @@ proc device {kind x y orientation args} {
     global devices
     set parameters [sky130::sky130_fd_pr__${kind}_defaults]
     foreach {key value} $args { dict set parameters $key $value }
-    box 0 0 0 0
+    box values 0 0 0 0
     set name generated[incr devices]
     magic::gencell sky130::sky130_fd_pr__$kind $name {*}$parameters
     set cell [instance list celldef $name]
@@ -49,7 +59,7 @@ proc device {kind x y orientation args} {
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    area $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -275,8 +285,8 @@ pin lo_gn m2 7.7 6.0 8.4 6.4 6
 pin out_p m3 -2.4 41.0 -2.0 41.6 7
 pin out_n m3 2.0 41.0 2.4 41.6 8
 
-foreach {name x y} {d1 -5.0 2.2 d2 5.0 1.2 s1 -12.0 -1.2 s2 12.0 -2.2} {
-    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+foreach {name x y} {d1 -6.0 2.2 d2 6.0 1.2 s1 -13.0 -1.2 s2 13.0 -2.2} {
+    area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c m2
 }
 

@@ -24,7 +24,7 @@ Cc1 runs from g_p to s2 and Cc2 from g_n to s1. The core holds M1, M2, Cc1, Cc2,
 
 | Block | Source | Contents |
 |---|---|---|
-| core | cells/core.sch | RF pair (nfet_01v8), Cc1, Cc2, Cdeg1, Cdeg2 and CL1, CL2 (cap_mim_m3_1), Rdeg1, Rdeg2, RL1, RL2 (res_high_po), quad M3 to M6 (nfet_01v8_lvt) |
+| core | cells/core.sch, layout/core.tcl | RF pair (nfet_01v8), Cc1, Cc2, Cdeg1, Cdeg2 and CL1, CL2 (cap_mim_m3_1), Rdeg1, Rdeg2, RL1, RL2 (res_high_po), quad M3 to M6 (nfet_01v8_lvt) |
 | bias | cells/bias.sch | weak-inversion constant-gm core (K = 8, Rb res_high_po), start-up, RF gate replica, quad gate replica stack, follower sink reference |
 | rfin | cells/rfin.sch | series MIM coupling capacitors and gate bias resistors of the RF pair |
 | loin | cells/loin.sch | series MIM coupling capacitors and gate bias resistors of the quad (RC 9 ns) |
@@ -45,42 +45,75 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from the schematic, with the kit's junction areas and the estimated wire loads that the leaf schematics carry. No part is drawn yet. They were made by `signoff run signoff/downmix.toml`, as `.ci/run` calls it, on 2026-12-23, whose verdict was SIGNOFF OPEN: every binding row that has a bench is met, and the rows listed in `signoff/pending` are open. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C.
+The figures below were made by `signoff run signoff/downmix.toml` and `signoff run signoff/core.toml`, as `.ci/run` calls them, on 2026-12-23 in this tree. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin and sfbuf are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` confirms that each run's netlist holds the extracted core. The verdicts were SIGNOFF OPEN for `signoff/downmix.toml` (every binding row with a bench is met, and the rows listed in `signoff/pending` are open) and SIGNOFF PASS for `signoff/core.toml`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C.
 
-| Row | Limit | Result | Worst condition |
+| Row | Limit | Result (extracted core) | Worst condition |
 |---|---|---|---|
-| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.68 dB | tt |
-| function, the same at every corner | at least 6 dB | 11.13 dB (11.13 to 11.68) | ff_hot |
-| power | at most 2.4 mW at tt | 1.52 mW | tt (0.92 mW at ss_cold, 2.35 mW at ff_hot) |
-| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 10.10 dB (10.10 to 13.01) | ff_hot, 85 C, 1.62 V |
-| gain spread (goal) | at most 4 dB | 2.91 dB | |
-| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.02 dB | ff_hot, -40 C, 1.98 V |
-| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 12.77 dB (10.12 to 12.77) | ss_cold, 85 C, 1.62 V |
-| noise_figure_stretch | at most 12 dB | missed, 12.77 dB at 6 of 12 conditions above 12 dB | ss_cold, 85 C, 1.62 V |
-| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | 14.17 mV (mean -0.64 mV, sigma 4.51 mV) | tt |
-| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.19 us | ss_cold, 20 ns ramp |
+| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.33 dB | tt |
+| function, the same at every corner | at least 6 dB | 10.30 dB (10.30 to 11.63) | ss_cold |
+| core_function, the same in the core's own configuration | at least 6 dB | 10.30 dB (10.30 to 11.63) | ss_cold |
+| power | at most 2.4 mW at tt | 1.49 mW | tt |
+| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 10.35 dB (10.35 to 12.61) | ss_cold, 85 C, 1.62 V |
+| gain spread (goal) | at most 4 dB | 2.26 dB | |
+| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.07 dB | ss_cold, 85 C, 1.62 V |
+| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 14.18 dB (9.37 to 14.18) | ss_cold, 85 C, 1.62 V |
+| noise_figure_stretch | at most 12 dB | missed, 14.18 dB, 6 of 12 conditions above 12 dB | ss_cold, 85 C, 1.62 V |
+| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | 12.39 mV (mean -1.44 mV, sigma 3.65 mV) | tt |
+| startup, settling after 20 ns and 20 us supply ramps (bias only, no core) | at most 2 us | 0.19 us | ss_cold, 20 ns ramp |
 | iip3, iip3_stretch, model_gain, model_iip3 | | not measured: the model is not built yet | |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught: with it the bias stays off at ss_cold and the startup row reads 4.0 us.
+Against the schematic of the first cut, the function row fell from 11.68 to 11.33 dB at tt and its worst from 11.13 dB (ff_hot) to 10.30 dB (ss_cold), and the worst noise figure rose from 12.77 to 14.18 dB at ss_cold, 85 C and 1.62 V. The extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (design review, finding F5).
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) is caught by LVS.
+
+## Corner crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-23, with the extracted core. The startup bench covers bias, the noise bench core, rfin and sfbuf with the quad static, and the conversion bench every block. Every row held, and its verdict was SIGNOFF PASS.
+
+| Crossing | Devices | Resistors and capacitors | Supply | Temperature | Gain | Gain at 1.5 GHz | Flatness | Noise figure | Off share | Startup, 20 ns ramp |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 9.13 dB | 9.13 dB | 0.00 dB | 11.88 dB | 4.1e-7 | 0.18 us |
+| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 12.34 dB | 11.81 dB | 0.52 dB | 12.39 dB | 1.0e-5 | 0.14 us |
+| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 11.51 dB | 11.34 dB | 0.17 dB | 12.38 dB | 9.7e-6 | 0.14 us |
+| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 9.75 dB | 9.01 dB | 0.74 dB | 14.03 dB | 6.9e-6 | 0.20 us |
+
+The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 9.13 dB, is at slow devices with low passives and -40 C, 1.2 dB under the worst locked corner. Taken with the locked corners, the gain runs from 9.13 to 12.61 dB, a spread of 3.48 dB.
+
+## Layout
+
+`layout/core.tcl` draws the core in Magic with the kit's device generators and explicit placement and wires, and `make layout` writes `build/layout/core.gds`. The core measures 80.9 um by 114.3 um (9237 um2) over its guard ring, and carries 486 fF of extracted wiring capacitance. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic (`signoff run signoff/core.toml`).
+
+![The drawn core](doc/core_layout.png)
+
+| Part | How it is drawn |
+|---|---|
+| M1, M2 | ten islands of 6 um fingers in one row, D A B B A B A A B D, where A is M1, B is M2 and D a dummy island on vss. Each island has 10 fingers and a dummy finger at each end, shorted to its outer source strip, and its generator's guard ring. |
+| M3 to M6 | one island for each quad pair on its shared source: drains M3 M4 M4 M3 on d1 and M6 M5 M5 M6 on d2, with a dummy finger at each end |
+| Cc1, Cc2 | mirror images below the pair row; each link to the pair's source and gate tracks has the same length and layer as the other |
+| Rdeg, Cdeg, CL | mirror images |
+| RL1, RL2 | side by side between two dummies with both ends on vdd |
+| substrate | one 1 um guard ring on vss around the core, to which every island ring is tied; no other net taps the substrate |
+
+Inside each device the straps are on met1. Tracks along the device rows are on met2, links between rows on met3, and the MIM top plates are reached on met4. `make layout-plot` draws the picture above from the GDS with KLayout's Python module (`doc/layout_plot.py`).
 
 ## Operating point
 
-From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-23), with the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
+From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-23 with the pair at 40 fingers of 6 um), with the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
 
 | Branch | Current | Note |
 |---|---|---|
-| RF pair, each side | 215 uA | gm 4.32 mS, gm/ID 20.1 per volt, VGS 617 mV against VTH 733 mV, VDS 565 mV |
-| quad device, each of four | 108 uA | VDS 748 mV at the LO's mid level |
-| source follower, each | 160 uA | output at 574 mV |
+| RF pair, each side | 206 uA | gm 4.34 mS, gm/ID 21.1 per volt, VGS 619 mV against VTH 725 mV, VDS 569 mV |
+| quad device, each of four | 103 uA | VDS 766 mV at the LO's mid level |
+| source follower, each | 161 uA | output at 591 mV |
 | bias core, K device | 10.0 uA | V(Rb) 79.0 mV |
 | bias core, diode branch | 11.1 uA | |
 | RF gate replica | 11.0 uA | vb_rf 654 mV |
 | quad gate replica stack | 9.9 uA | vb_lo 1274 mV |
 | follower sink reference | 10.9 uA | vb_sf 709 mV |
 | start-up inverter | 1.1 uA | the injecting device is off |
-| total | 805 uA | 1.45 mW at 1.8 V |
+| total | 787 uA | 1.42 mW at 1.8 V |
 
-The pair runs at 19.6 times the RF replica's current, against 20 by sizing (design review, finding m5). The replica's drain sits at its own gate voltage, 654 mV, and the pair's drains at 602 mV. At the LO's flat top the quad's common sources rise by 218 mV from their rest level of 602 mV, so the pair's VDS is 779 mV and the conducting quad device keeps 473 mV.
+The pair runs at 18.8 times the RF replica's current, against 20 by sizing (design review, finding m5); the pair's 6 um fingers carry a little less current per micron than the replica's single 12 um finger. The replica's drain sits at its own gate voltage, 654 mV, and the pair's drains at 604 mV. At the LO's flat top the quad's common sources rise by 219 mV from their rest level of 604 mV, so the pair's VDS is 784 mV and the conducting quad device keeps 493 mV.
 
 ## Use
 
@@ -96,7 +129,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, runs the tests and the sign-off of each configuration in `signoff/`, and prints the open items.
+`make signoff` draws the core and runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out.
 
 ## Tools
 
@@ -104,6 +137,8 @@ make test
 |---|---|
 | sky130A kit under `$PDK_ROOT` | device models and xschem symbols |
 | xschem | netlisting the leaf schematics into `build/netlist/` |
+| Magic | drawing the core with the kit's device generators |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout plot, outside CI |
 | ngspice 45 | every bench |
 | signoff | sign-off over corners, mismatch and planted faults |
 | Python 3 with numpy, scipy and pytest | the measurement package `measure/` and its tests |
