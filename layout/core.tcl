@@ -83,6 +83,7 @@ for {set k 0} {$k < 10} {incr k} {
             rect li [expr {$x + 3.5}] $y [expr {$x + $pitch - 3.5}] [expr {$y + 0.17}]
         }
     }
+    # end islands: every terminal and the ring on vss, strapped out to the core ring
     if {$unit eq "D"} {
         set side [expr {$k == 0 ? -1 : 1}]
         rect li [expr {$x + $side * 3.4}] -3.0 [expr {$x + $side * 4.1}] 3.0
@@ -118,7 +119,8 @@ for {set k 0} {$k < 10} {incr k} {
     via1 [expr {$x - 3.4}] $track
     via1 [expr {$x + 3.4}] $track
 }
-foreach {net y} {g_p 4.3 g_n -4.3} {
+# gate tracks out to the cc trunks, then drain and source tracks
+foreach y {4.3 -4.3} {
     rect m2 -31.3 [expr {$y - 0.2}] 31.3 [expr {$y + 0.2}]
 }
 foreach y {2.2 1.2 -1.2 -2.2} {
@@ -221,7 +223,8 @@ foreach side {-1 1} {
     stack $x 41.55
 }
 
-# cross-coupling capacitors, mirror images: Cc2 (g_n to s1) left, Cc1 (g_p to s2) right
+# cross-coupling capacitors, mirror images: Cc2 (g_n to s1) left, Cc1 (g_p to s2) right.
+# Each link runs on past its own track to the height of the other side's, so both are the same length.
 set coupling_y -14.8
 device cap_mim_m3_1 -12.0 $coupling_y 0 w 17.2 l 17.2
 device cap_mim_m3_1 12.0 $coupling_y h w 17.2 l 17.2
