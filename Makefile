@@ -40,7 +40,7 @@ extracted-check:
 test:
 	python3 -m pytest -q tests
 
-typical: netlist
+typical: netlist layout
 	signoff sim signoff/downmix.toml function --corner tt
 
 operating-point: netlist

@@ -116,7 +116,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The noise deck read the quad's off share from ``@m.xcore.xm3`` and the like. Extraction renumbers the core's devices, so once the core is drawn the probe names no device and every noise run gives no figure.
      - serious
      - Two extra operating points turn one pair device off at a time through a noiseless controlled source on its gate, and the off share is taken from the load drops (vdd - v(out_p), vdd - v(out_n)), which use only the core's ports. The core's resistor check counts noisy resistor bodies without naming an instance.
-     - noise bench on the extracted core at every corner and condition; test_measure_noise and test_measure_cli. A weak LO (alo = 0.02 V) read 0.334 against 0.326 from the device probes on the schematic at tt.
+     - noise bench on the extracted core at every corner and condition; test_measure_noise and test_measure_cli. A weak LO (alo = 0.02 V) read 0.334 against 0.326 from the device probes on the schematic at tt. Near 1 % the load-drop share reads about a sixth high, because the off device's load then sits near vdd, so the check trips at a true share near 0.85 %.
    * - F2
      - The pair's 20 fingers of 12 um at L = 0.15 um carry about 64 ohm of gate resistance per device, because the kit's generator contacts each finger at one end only below 0.26 um of gate length. That costs about 0.5 dB of noise figure, which neither the models nor a capacitance-only extraction sees.
      - serious
