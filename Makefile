@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff clean
+.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff crossings clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -51,7 +51,6 @@ signoff: netlist layout
 	signoff run signoff/core.toml
 
 # run once outside ci, not by .ci/run
-.PHONY: crossings
 crossings: netlist layout
 	signoff run crossings/crossings.toml
 
