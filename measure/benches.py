@@ -7,7 +7,8 @@ import numpy as np
 
 from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_problems, supply_drift, tail_us
 from .noise import count_noisy, device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, sum_power
-from .waveform import MeasureError, log_values, read
+from .spectrum import tone
+from .waveform import MeasureError, average, log_values, read
 
 
 def environment_float(name):
@@ -72,6 +73,35 @@ def conversion(folder):
     yield "gain_db", low
     yield "gain_1g5_db", high
     yield "flatness_db", flatness_db(low, high)
+
+
+# gain sweep bench, one rf frequency a run
+GAIN_SWEEP_FILE = "gain_sweep.dat"
+# the rf frequency comes from the environment, not the deck, so the pins must show that it is the one simulated
+RF_TONE_SHARE = 0.9
+
+
+def _tone_share(time, signal, frequency, start, stop):
+    mean = average(time, signal, start, stop)
+    power = average(time, (signal - mean) ** 2, start, stop)
+    if not power > 0:
+        return 0.0
+    return abs(tone(time, signal, frequency, start, stop)) / math.sqrt(2 * power)
+
+
+def gain_sweep(folder):
+    path = folder / GAIN_SWEEP_FILE
+    rf_frequency = environment_float("SIGNOFF_FRF")
+    if not rf_frequency > CONVERSION_IF:
+        raise MeasureError(f"rf frequency {rf_frequency:g} Hz is not above the {CONVERSION_IF:g} Hz if")
+    table = read(path, CONVERSION_COLUMNS, min_rows=2)
+    time, rf_p, rf_n, if_p, if_n = (table[name] for name in CONVERSION_COLUMNS)
+    with naming(path):
+        share = _tone_share(time, rf_p - rf_n, rf_frequency, *CONVERSION_WINDOW)
+        if share < RF_TONE_SHARE:
+            raise MeasureError(f"the {rf_frequency:g} Hz tone holds {share:.3g} of the rf pins' amplitude, below {RF_TONE_SHARE:g}")
+        gain = conversion_gain_db(time, rf_p, rf_n, if_p, if_n, rf_frequency, CONVERSION_IF, *CONVERSION_WINDOW)
+    yield "gain_db", gain
 
 
 # offset bench
@@ -172,4 +202,4 @@ def noise(folder):
     yield "nf_dsb_db", nf_dsb_db(*inputs)
 
 
-BENCHES = {"function": function, "conversion": conversion, "offset": offset, "startup": startup, "noise": noise}
+BENCHES = {"function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise}

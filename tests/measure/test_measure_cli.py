@@ -238,3 +238,42 @@ def test_noise_refuses_faults(tmp_path, write_table, run_cli, change, fault):
     assert result.returncode == 1
     assert figures == {}
     assert "error: " in result.stderr and fault in result.stderr
+
+
+def test_gain_sweep(tmp_path, uneven_time, write_table, run_cli):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "gain_sweep.dat", mixer_columns(time, 1800e6, 2.2))
+    result, figures = run_cli("gain_sweep", tmp_path, SIGNOFF_FRF="1.8e9")
+    assert result.returncode == 0, result.stderr
+    assert figures == {"gain_db": pytest.approx(20 * math.log10(2.2), abs=0.05)}
+
+
+@pytest.mark.parametrize(
+    "frequency, fault",
+    [
+        (None, "environment variable SIGNOFF_FRF not set"),
+        ("1.5e9", "the 1.5e+09 Hz tone holds"),
+        ("1.802e9", "not a whole number"),
+        ("5e6", "not above the 1e+07 Hz if"),
+    ],
+)
+def test_gain_sweep_refuses_another_frequency(tmp_path, uneven_time, write_table, run_cli, frequency, fault):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "gain_sweep.dat", mixer_columns(time, 1800e6, 2.2))
+    environment = {} if frequency is None else {"SIGNOFF_FRF": frequency}
+    result, figures = run_cli("gain_sweep", tmp_path, **environment)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and fault in result.stderr
+
+
+def test_gain_sweep_refuses_a_missing_or_cut_file(tmp_path, uneven_time, write_table, run_cli):
+    result, _ = run_cli("gain_sweep", tmp_path, SIGNOFF_FRF="1.8e9")
+    assert result.returncode == 1
+    assert "gain_sweep.dat: file missing" in result.stderr
+    time = uneven_time(0.0, 250e-9, 10e-12)
+    write_table(tmp_path / "gain_sweep.dat", mixer_columns(time, 1800e6, 2.2))
+    result, figures = run_cli("gain_sweep", tmp_path, SIGNOFF_FRF="1.8e9")
+    assert result.returncode == 1
+    assert figures == {}
+    assert "window needs 1e-07 to 3e-07 s" in result.stderr

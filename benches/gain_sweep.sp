@@ -1,0 +1,37 @@
+mobile-downmix gain sweep: conversion gain at one rf frequency, 10 MHz if
+.include ../spice/downmix.spice
+
+.param vdd=1.8
+* frf is set for each run; keep it a multiple of 5 MHz, so that the 200 ns window holds whole periods
+.param frf=915e6 fif=10e6 flo={frf-fif} tlo={1/flo} edge=80p
+.param arf=4.472e-3 alo=0.3
+
+* supply
+vsupply vdd 0 {vdd}
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n downmix
+
+* rf at -40 dBm available, 50 ohm a leg
+vrf_p rf_source_p 0 sin(0 {arf} {frf})
+vrf_n rf_source_n 0 sin(0 {-arf} {frf})
+rrf_p rf_source_p rf_p 50
+rrf_n rf_source_n rf_n 50
+
+* lo trapezoid, 600 mV peak differential, starting at its mid level
+vlo_p lo_source_p 0 pwl(0 0 {edge/2} {alo} {tlo/2-edge/2} {alo} {tlo/2+edge/2} {-alo} {tlo-edge/2} {-alo} {tlo+edge/2} {alo}) r={edge/2}
+vlo_n lo_source_n 0 pwl(0 0 {edge/2} {-alo} {tlo/2-edge/2} {-alo} {tlo/2+edge/2} {alo} {tlo-edge/2} {alo} {tlo+edge/2} {-alo}) r={edge/2}
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* next stage
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_p) v(rf_n) v(if_p) v(if_n)
+tran 5p 300n 95n 5p
+wrdata gain_sweep.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
+.endc
+.end
