@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff crossings clean
+.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff crossings curves clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -53,6 +53,18 @@ signoff: netlist layout
 # run once outside ci, not by .ci/run
 crossings: netlist layout
 	signoff run crossings/crossings.toml
+
+CURVES := doc/curves/curves.toml
+CURVE_RUNS := build/signoff/curves.sim
+
+# run once outside ci, not by .ci/run; -j 4 leaves half the machine to other runs
+curves: netlist layout
+	signoff sim -j 4 $(CURVES) gain_sweep
+	python3 -m measure.curves frequency --config $(CURVES) --runs $(CURVE_RUNS).gain_sweep --output doc/curves/gain_frequency.csv
+	signoff sim -j 4 $(CURVES) conversion noise
+	python3 -m measure.curves temperature --config $(CURVES) --runs $(CURVE_RUNS).conversion+noise --output doc/curves/gain_noise_temperature.csv
+	signoff sim -j 4 $(CURVES) offset
+	python3 -m measure.curves offset --config $(CURVES) --runs $(CURVE_RUNS).offset --output doc/curves/offset_samples.csv
 
 clean:
 	rm -rf build

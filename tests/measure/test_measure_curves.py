@@ -1,0 +1,142 @@
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from measure.curves import check_extracted, config_corners, frequency_table, offset_table, parse_where, read_values, temperature_table
+from measure.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+CONFIG = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+"""
+HEADER = "row,where,value,unit,netlist\n"
+FREQUENCY = HEADER + "".join(
+    f"gain_frequency,{corner} frf={rf},{gain},dB,schematic\n"
+    for corner, rf, gain in [("tt", 2e9, 10.5), ("tt", 5e8, 11.25), ("ss_cold", 5e8, 9.75), ("ss_cold", 2e9, -1.5)]
+)
+TEMPERATURE = HEADER + "".join(
+    f"{row},{corner} temp={temp},{value},dB,schematic\n"
+    for row, base in (("gain_temperature", 11), ("noise_temperature", 12))
+    for corner in ("tt", "ss_cold")
+    for temp, value in ((-40, base + 0.5), (85, base - 0.5))
+)
+OFFSET = HEADER + "".join(f'offset_samples,"tt sample {sample}",{value},mV,schematic\n' for sample, value in ((2, -3.25), (1, 4.5), (3, 0.125)))
+EXTRACTED = "* The cells of bench offset\n* core, extracted by Magic\n.subckt core vdd vss\n.ends\n"
+
+
+def runs(tmp_path, values, cells=EXTRACTED):
+    (tmp_path / "spec" / "offset" / "tt_sample_1").mkdir(parents=True)
+    (tmp_path / "spec" / "values.csv").write_text(values)
+    (tmp_path / "spec" / "offset" / "tt_sample_1" / "cells.spice").write_text(cells)
+    (tmp_path / "curves.toml").write_text(CONFIG)
+    return tmp_path
+
+
+def test_where_of_conditions_and_samples():
+    assert parse_where("ss_cold temp=-40") == ("ss_cold", {"temp": -40.0}, 0)
+    assert parse_where("tt frf=2000000000.0 vdd=1.62") == ("tt", {"frf": 2e9, "vdd": 1.62}, 0)
+    assert parse_where("tt sample 17") == ("tt", {}, 17)
+    with pytest.raises(MeasureError, match="cannot read 'sample'"):
+        parse_where("tt sample")
+    with pytest.raises(MeasureError, match="temp is not a number"):
+        parse_where("tt temp=cold")
+
+
+def test_frequency_table_in_corner_and_frequency_order(tmp_path):
+    folder = runs(tmp_path, FREQUENCY)
+    header, rows = frequency_table(read_values(folder), config_corners(folder / "curves.toml"))
+    assert header == ["corner", "rf_mhz", "lo_mhz", "gain_db"]
+    assert rows == [
+        ["tt", "500", "490", "11.250"],
+        ["tt", "2000", "1990", "10.500"],
+        ["ss_cold", "500", "490", "9.750"],
+        ["ss_cold", "2000", "1990", "-1.500"],
+    ]
+
+
+def test_temperature_table_joins_gain_and_noise(tmp_path):
+    folder = runs(tmp_path, TEMPERATURE)
+    _, rows = temperature_table(read_values(folder), config_corners(folder / "curves.toml"))
+    assert rows[0] == ["tt", "tt", "1.8", "-40", "11.500", "12.500"]
+    assert rows[3] == ["ss_cold", "ss", "1.62", "85", "10.500", "11.500"]
+    with pytest.raises(MeasureError, match="no value of row noise_temperature"):
+        temperature_table(read_values(runs(tmp_path / "gain", TEMPERATURE.split("noise_temperature")[0])), config_corners(folder / "curves.toml"))
+
+
+def test_offset_table_in_sample_order(tmp_path):
+    folder = runs(tmp_path, OFFSET)
+    _, rows = offset_table(read_values(folder), config_corners(folder / "curves.toml"))
+    assert rows == [["tt", "1", "4.500"], ["tt", "2", "-3.250"], ["tt", "3", "0.125"]]
+
+
+@pytest.mark.parametrize(
+    "values, fault",
+    [
+        ("", "header is not row,where,value,unit,netlist"),
+        (FREQUENCY.replace("10.5,", "10.5x,"), "line 2: value '10.5x' is not a finite number"),
+        (FREQUENCY.replace("11.25,", "nan,"), "line 3: value 'nan' is not a finite number"),
+        (FREQUENCY.replace(",schematic\n", "\n", 1), "line 2 has 4 cells"),
+        (FREQUENCY.replace("tt frf=2000000000.0", "tt frf=2e9 extra"), "cannot read 'extra'"),
+        ("\n".join(FREQUENCY.splitlines()[:-1]) + "\n", "ss_cold has frf [500000000.0], not [500000000.0, 2000000000.0]"),
+        (FREQUENCY.replace("ss_cold frf=2", "ff_hot frf=2"), "corner ff_hot is not in the configuration"),
+        (FREQUENCY.replace("ss_cold frf=2", "tt frf=2"), "tt frf=2e+09 appears twice"),
+        (FREQUENCY.replace("tt frf=500000000.0", "tt temp=27"), "conditions ['temp'], expected frf"),
+    ],
+)
+def test_frequency_table_refuses_garbled_values(tmp_path, values, fault):
+    folder = runs(tmp_path, values)
+    with pytest.raises(MeasureError, match=re.escape(fault)):
+        frequency_table(read_values(folder), config_corners(folder / "curves.toml"))
+
+
+def test_offset_table_refuses_a_repeated_sample(tmp_path):
+    folder = runs(tmp_path, OFFSET.replace("sample 3", "sample 1"))
+    with pytest.raises(MeasureError, match="a sample twice"):
+        offset_table(read_values(folder), config_corners(folder / "curves.toml"))
+
+
+def test_runs_must_hold_the_extracted_core(tmp_path):
+    check_extracted(runs(tmp_path / "extracted", OFFSET))
+    with pytest.raises(MeasureError, match="the core is not the extracted layout"):
+        check_extracted(runs(tmp_path / "schematic", OFFSET, cells=EXTRACTED.replace("extracted by Magic", "schematic")))
+    with pytest.raises(MeasureError, match="no run instantiates the core"):
+        check_extracted(runs(tmp_path / "none", OFFSET, cells="* no cells\n"))
+
+
+def test_command_writes_a_commented_table(tmp_path):
+    folder = runs(tmp_path, FREQUENCY)
+    output = tmp_path / "gain_frequency.csv"
+    arguments = ["--config", str(folder / "curves.toml"), "--runs", str(folder), "--output", str(output)]
+    result = subprocess.run([sys.executable, "-m", "measure.curves", "frequency", *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith("# written by make curves (python3 -m measure.curves frequency) on ")
+    assert lines[1:3] == ["corner,rf_mhz,lo_mhz,gain_db", "tt,500,490,11.250"]
+    (folder / "spec" / "values.csv").unlink()
+    output.unlink()
+    result = subprocess.run([sys.executable, "-m", "measure.curves", "frequency", *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "values.csv: file missing" in result.stderr
+    assert not output.exists()
+
+
+def test_curves_keep_the_locked_corners():
+    def corners(path):
+        return tomllib.loads((ROOT / path).read_text())["corner"]
+
+    assert corners("doc/curves/curves.toml") == corners("signoff/downmix.limits.toml")
