@@ -6,7 +6,7 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff crossings curves clean
+.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff crossings curves curves-plot clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -65,6 +65,10 @@ curves: netlist layout
 	python3 -m measure.curves temperature --config $(CURVES) --runs $(CURVE_RUNS).conversion+noise --output doc/curves/gain_noise_temperature.csv
 	signoff sim -j 4 $(CURVES) offset
 	python3 -m measure.curves offset --config $(CURVES) --runs $(CURVE_RUNS).offset --output doc/curves/offset_samples.csv
+
+# outside ci, with matplotlib
+curves-plot:
+	python3 doc/curves_plot.py doc/curves doc
 
 clean:
 	rm -rf build
