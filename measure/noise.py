@@ -87,6 +87,16 @@ def noise_factor_static(
     return float(1 + (source_power - own_power + follower_power) / available)
 
 
+def noise_factor_referred(input_density, temp_celsius, source_ohm=100.0):
+    """noise factor from the total noise density referred to the source emf, the source at its own temperature"""
+    if not (math.isfinite(input_density) and input_density > 0):
+        raise MeasureError(f"input density is {input_density}, not a positive finite number")
+    own_power = 4 * BOLTZMANN * (temp_celsius + ZERO_CELSIUS) * source_ohm
+    if input_density**2 < own_power:
+        raise MeasureError(f"input-referred noise {input_density**2:.4g} V^2/Hz is below the source's own {own_power:.4g} V^2/Hz")
+    return float(1 + (input_density**2 - own_power) / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohm))
+
+
 def nf_dsb_db(
     input_density_915, temp_celsius, follower_density_if, gain_load_915, zl_10, zl_915, asf_10, source_ohm=100.0
 ):

@@ -7,6 +7,7 @@ from measure.noise import (
     count_noisy,
     device_totals,
     nf_dsb_db,
+    noise_factor_referred,
     noise_factor_static,
     off_share,
     off_share_check,
@@ -157,3 +158,15 @@ def test_off_share_refuses_a_missing_drop(bad, position):
     drops[position] = bad
     with pytest.raises(MeasureError, match="not finite"):
         off_share(*drops)
+
+
+def test_referred_noise_factor_against_a_hand_computed_number():
+    # 100 ohm at 290 K with as much noise again doubles the noise power: factor 2
+    density = math.sqrt(2 * 4 * 1.380649e-23 * 290 * 100)
+    assert noise_factor_referred(density, 290 - 273.15) == pytest.approx(2.0, rel=1e-6)
+    # a hot source leaves less of the same density to the circuit
+    assert noise_factor_referred(density, 85) < 2.0
+    with pytest.raises(MeasureError, match="below the source"):
+        noise_factor_referred(density / 2, 27)
+    with pytest.raises(MeasureError, match="not a positive"):
+        noise_factor_referred(float("nan"), 27)

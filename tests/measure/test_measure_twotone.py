@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import twotone
+from measure.spectrum import hann_tone
+from measure.waveform import MeasureError
+
+A1, A3 = 3.0, -40.0
+TONES = (10e6, 15e6)
+
+
+def cubic_run(power_dbm, a3=A3, tilt=1.0, order=TONES):
+    """two tones through a cubic, the second output tone scaled by tilt, read as the bench reads them"""
+    time = np.linspace(0, 500e-9, 100001)
+    amplitude = twotone.emf_amplitude(power_dbm)
+    x = amplitude * (np.cos(2 * np.pi * TONES[0] * time) + np.cos(2 * np.pi * TONES[1] * time))
+    y = A1 * x + a3 * x**3
+    frequencies = (*order, *twotone.products(*order))
+    found = {f: abs(hann_tone(time, y, f, 100e-9, 500e-9)) for f in frequencies}
+    found[TONES[1]] *= tilt
+    return found
+
+
+def known_intercept(power_dbm, a3=A3):
+    """what a two-tone run reads from a cubic: the tones are compressed by 9/4 a3 A^2, the products are 3/4 a3 A^3"""
+    square = twotone.emf_amplitude(power_dbm) ** 2
+    return power_dbm + 10 * math.log10(abs(A1 + 9 / 4 * a3 * square) / abs(3 / 4 * a3 * square))
+
+
+def test_available_power_of_the_bench_source():
+    assert twotone.available_dbm(2 * 4.472136e-3) == pytest.approx(-40.0, abs=1e-4)
+    assert twotone.emf_amplitude(-40.0) == pytest.approx(8.944272e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        twotone.available_dbm(0.0)
+
+
+def test_products_sit_beside_their_tones():
+    assert twotone.products(10e6, 15e6) == (5e6, 20e6)
+    assert twotone.products(15e6, 10e6) == (20e6, 5e6)
+    with pytest.raises(MeasureError):
+        twotone.products(10e6, 10e6)
+
+
+def test_cubic_intercept_is_found_and_a3_twice_as_large_moves_it():
+    found = twotone.two_tone(-30.0, cubic_run(-30.0), *TONES)
+    assert found == pytest.approx(known_intercept(-30.0), abs=0.02)
+    # far below compression the read intercept is the cubic's own
+    assert known_intercept(-60.0) == pytest.approx(twotone.available_dbm(math.sqrt(4 * A1 / (3 * abs(A3)))), abs=0.01)
+    doubled = twotone.two_tone(-30.0, cubic_run(-30.0, a3=2 * A3), *TONES)
+    assert doubled == pytest.approx(known_intercept(-30.0, a3=2 * A3), abs=0.02)
+    assert found - doubled > 2.9
+
+
+def test_worst_product_is_taken_in_both_tone_orders():
+    # a weaker upper tone at the output lowers the intercept of the product beside it
+    found = cubic_run(-30.0, tilt=0.5)
+    forward = twotone.two_tone(-30.0, found, *TONES)
+    backward = twotone.two_tone(-30.0, found, *reversed(TONES))
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(known_intercept(-30.0) - 10 * math.log10(2), abs=0.02)
+
+
+def test_slopes_of_a_cubic_and_of_a_square():
+    low, high = cubic_run(-35.0), cubic_run(-30.0)
+    slopes, cubic = twotone.cubic_slopes(-35.0, low, -30.0, high, *TONES)
+    assert slopes == pytest.approx([3.0, 3.0], abs=0.02)
+    assert cubic
+    square = dict(high)
+    square[5e6] = low[5e6] * 10 ** (10 / 20)
+    slopes, cubic = twotone.cubic_slopes(-35.0, low, -30.0, square, *TONES)
+    assert slopes[0] == pytest.approx(2.0, abs=0.02)
+    assert not cubic
+    with pytest.raises(MeasureError, match="rising order"):
+        twotone.cubic_slopes(-30.0, high, -35.0, low, *TONES)
+
+
+def test_missing_or_garbled_amplitudes_fail():
+    found = cubic_run(-30.0)
+    del found[20e6]
+    with pytest.raises(MeasureError, match="20 MHz|2e\\+07"):
+        twotone.two_tone(-30.0, found, *TONES)
+    found = cubic_run(-30.0)
+    found[5e6] = float("nan")
+    with pytest.raises(MeasureError, match="product"):
+        twotone.two_tone(-30.0, found, *TONES)
+    found = cubic_run(-30.0)
+    found[5e6] = 2 * found[10e6]
+    with pytest.raises(MeasureError, match="not below"):
+        twotone.two_tone(-30.0, found, *TONES)
