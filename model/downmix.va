@@ -1,0 +1,93 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n);
+    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
+    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
+    electrical rf_pole_1, rf_pole_2, rf_pole_3, lo_gate, load_p, load_n;
+
+    // rf pins, each to vss
+    parameter real g_rf_p = 0 from [0:inf);
+    parameter real c_rf_p = 0 from [0:inf);
+    parameter real g_rf_n = 0 from [0:inf);
+    parameter real c_rf_n = 0 from [0:inf);
+
+    // lo pins, each to vss
+    parameter real g_lo_p = 0 from [0:inf);
+    parameter real c_lo_p = 0 from [0:inf);
+    parameter real g_lo_n = 0 from [0:inf);
+    parameter real c_lo_n = 0 from [0:inf);
+
+    // lo path to the quad gates, and the steering curve
+    parameter real lo_gain = 1 from (0:inf);
+    parameter real f_lo_pole = 10e9 from (0:inf);
+    // steering curve: a fast knee, and a slow tail as the on device gains overdrive
+    parameter real v_steer = 0.1 from (0:inf);
+    parameter real v_steer_tail = 0.5 from (0:inf);
+    parameter real steer_tail = 0 from [0:1];
+
+    // rf transconductance, differential, with its degeneration zero and three poles
+    parameter real gm = 1e-3;
+    parameter real f_zero = 0.5e9 from (0:inf);
+    parameter real f_pole_1 = 1e9 from (0:inf);
+    parameter real f_pole_2 = 3e9 from (0:inf);
+    parameter real f_pole_3 = 3e9 from (0:inf);
+    parameter real k3 = 0;
+
+    // loads, followers and supply
+    parameter real r_load = 2e3 from (0:inf);
+    parameter real c_load = 0.5e-12 from [0:inf);
+    parameter real follower_gain = 0.8 from (0:inf);
+    parameter real r_out = 500 from (0:inf);
+    parameter real c_out = 0 from [0:inf);
+    parameter real v_out = 0.6;
+    parameter real i_supply = 0.8e-3 from [0:inf);
+
+    // white noise referred to the rf pins, differential, in V^2/Hz
+    parameter real input_noise = 0 from [0:inf);
+
+    // unit impedance of the internal rc nodes
+    parameter real r_unit = 1e3 from (0:inf);
+
+    real v_rf, u, i_rf, steer, i_if;
+
+    analog begin
+        // pin admittances
+        I(rf_p, vss) <+ g_rf_p * V(rf_p, vss) + c_rf_p * ddt(V(rf_p, vss));
+        I(rf_n, vss) <+ g_rf_n * V(rf_n, vss) + c_rf_n * ddt(V(rf_n, vss));
+        I(lo_p, vss) <+ g_lo_p * V(lo_p, vss) + c_lo_p * ddt(V(lo_p, vss));
+        I(lo_n, vss) <+ g_lo_n * V(lo_n, vss) + c_lo_n * ddt(V(lo_n, vss));
+
+        // lo swing at the quad gates, one pole
+        I(lo_gate, vss) <+ (V(lo_gate, vss) - lo_gain * V(lo_p, lo_n)) / r_unit;
+        I(lo_gate, vss) <+ ddt(V(lo_gate, vss)) / (`M_TWO_PI * f_lo_pole * r_unit);
+
+        // rf poles, with the input noise entering ahead of them
+        v_rf = V(rf_p, rf_n);
+        I(rf_pole_1, vss) <+ (V(rf_pole_1, vss) - v_rf) / r_unit;
+        I(rf_pole_1, vss) <+ ddt(V(rf_pole_1, vss)) / (`M_TWO_PI * f_pole_1 * r_unit);
+        I(rf_pole_1, vss) <+ white_noise(input_noise / (r_unit * r_unit), "input");
+        I(rf_pole_2, vss) <+ (V(rf_pole_2, vss) - V(rf_pole_1, vss)) / r_unit;
+        I(rf_pole_2, vss) <+ ddt(V(rf_pole_2, vss)) / (`M_TWO_PI * f_pole_2 * r_unit);
+        I(rf_pole_3, vss) <+ (V(rf_pole_3, vss) - V(rf_pole_2, vss)) / r_unit;
+        I(rf_pole_3, vss) <+ ddt(V(rf_pole_3, vss)) / (`M_TWO_PI * f_pole_3 * r_unit);
+
+        // degeneration zero and third-order term
+        u = V(rf_pole_3, vss) + ddt(V(rf_pole_3, vss)) / (`M_TWO_PI * f_zero);
+        i_rf = gm * (u + k3 * u * u * u);
+
+        // commutation by the quad
+        steer = (1 - steer_tail) * tanh(V(lo_gate, vss) / v_steer) + steer_tail * tanh(V(lo_gate, vss) / v_steer_tail);
+        i_if = i_rf * steer;
+
+        // loads, signal part only
+        I(load_p, vss) <+ V(load_p, vss) / r_load + c_load * ddt(V(load_p, vss)) - i_if;
+        I(load_n, vss) <+ V(load_n, vss) / r_load + c_load * ddt(V(load_n, vss)) + i_if;
+
+        // source followers
+        I(if_p, vss) <+ (V(if_p, vss) - v_out - follower_gain * V(load_p, vss)) / r_out + c_out * ddt(V(if_p, vss));
+        I(if_n, vss) <+ (V(if_n, vss) - v_out - follower_gain * V(load_n, vss)) / r_out + c_out * ddt(V(if_n, vss));
+
+        I(vdd, vss) <+ i_supply;
+    end
+endmodule
