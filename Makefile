@@ -6,7 +6,9 @@ CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist layout layout-plot extracted-check test typical operating-point signoff crossings curves curves-plot clean
+MODEL := build/model/downmix.osdi
+
+.PHONY: netlist model layout layout-plot extracted-check test typical operating-point elements noise-budget signoff crossings curves curves-plot two-tone-curve clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -17,6 +19,12 @@ $(NETLIST_DIR)/%.spice: cells/%.sch | $(NETLIST_DIR)
 
 $(NETLIST_DIR):
 	mkdir -p $@
+
+model: $(MODEL)
+
+$(MODEL): model/downmix.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 layout: build/layout/core.gds
 
@@ -46,7 +54,17 @@ typical: netlist layout
 operating-point: netlist
 	signoff sim signoff/downmix.toml operating_point --corner tt --schematic
 
-signoff: netlist layout
+# the passives' values at each corner, for the datasheet
+elements:
+	signoff sim signoff/downmix.toml elements --corner tt,ss_cold,ff_hot
+
+# the noise budget by block at tt, on the schematic, whose device names it groups
+NOISE_TT := build/signoff/downmix.sim.noise/spec/noise/tt_temp_27.0_vdd_1.8
+noise-budget: netlist
+	signoff sim signoff/downmix.toml noise --corner tt --schematic --at temp=27 --at vdd=1.8
+	python3 doc/noise_budget.py $(NOISE_TT) 27
+
+signoff: netlist layout model
 	signoff run signoff/downmix.toml
 	signoff run signoff/core.toml
 
@@ -66,9 +84,16 @@ curves: netlist layout
 	signoff sim -j 4 $(CURVES) offset
 	python3 -m measure.curves offset --config $(CURVES) --runs $(CURVE_RUNS).offset --output doc/curves/offset_samples.csv
 
+# outside ci: the model bench at tt, then two-tone runs of its transistors and its fitted model over input power
+MODEL_TT := build/signoff/downmix.sim.model/spec/model/tt
+two-tone-curve: netlist layout model
+	signoff sim signoff/downmix.toml model --corner tt
+	python3 doc/two_tone.py run $(MODEL_TT) doc/curves/two_tone.csv
+
 # outside ci, with matplotlib
 curves-plot:
 	python3 doc/curves_plot.py doc/curves doc
+	python3 doc/two_tone.py plot doc/curves/two_tone.csv doc/two_tone.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,119 @@
+mobile-downmix model bench: block runs with the quad held static
+.include ../../spice/downmix.spice
+
+.param vdd=1.8
+.csparam alo=0.3
+
+* supply
+vsupply vdd 0 {vdd}
+
+* the blocks of downmix without loin, whose capacitors would leave the quad gates at vb_lo
+xbias vdd 0 vb_rf vb_lo vb_sf bias
+xrfin rf_p rf_n g_p g_n vb_rf 0 rfin
+xcore vdd 0 g_p g_n lo_gp lo_gn out_p out_n core
+xbuf_p vdd 0 out_p if_p vb_sf sfbuf
+xbuf_n vdd 0 out_n if_n vb_sf sfbuf
+
+* one floating rf source for ac and .noise, 50 ohm a leg; the noiseless resistor only gives it a dc path
+vrf rf_source_p rf_source_n dc 0 ac 1
+rrf_p rf_source_p rf_p 50
+rrf_n rf_source_n rf_n 50
+rdc rf_source_n 0 1e9 noisy=0
+
+* quad gates through the 50 ohm legs, set after the first op
+vlo_p lo_source_p 0 1
+vlo_n lo_source_n 0 1
+rlo_p lo_source_p lo_gp 50
+rlo_n lo_source_n lo_gn 50
+
+* pair gate pulls for the off-share runs, open and noiseless at zero gain
+gpull_p g_p vb_rf g_p 0 0
+gpull_n g_n vb_rf g_n 0 0
+
+* test currents into the load nodes and the if pins
+iload out_n out_p dc 0 ac 0
+iout if_n if_p dc 0 ac 0
+
+* next stage
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let lo_mid = v(vb_lo)
+* kept as a variable, which later plots see
+set lo_mid = $&lo_mid
+alter vlo_p dc = lo_mid + alo
+alter vlo_n dc = lo_mid - alo
+
+* load drops with one side of the pair conducting at a time
+alter gpull_n gain = 1
+op
+let side_1_drop_p_mv = 1e3 * (v(vdd) - v(out_p))
+let side_1_drop_n_mv = 1e3 * (v(vdd) - v(out_n))
+print side_1_drop_p_mv side_1_drop_n_mv
+alter gpull_n gain = 0
+alter gpull_p gain = 1
+op
+let side_2_drop_p_mv = 1e3 * (v(vdd) - v(out_p))
+let side_2_drop_n_mv = 1e3 * (v(vdd) - v(out_n))
+print side_2_drop_p_mv side_2_drop_n_mv
+alter gpull_p gain = 0
+
+* rf path from the source emf, over the band and at 915 MHz
+ac dec 10 100e6 4e9
+wrdata rf_sweep.dat v(rf_source_p) v(rf_source_n) v(rf_p) v(rf_n) v(out_p) v(out_n)
+ac lin 1 915e6 915e6
+wrdata rf_915.dat v(rf_source_p) v(rf_source_n) v(rf_p) v(rf_n) v(out_p) v(out_n)
+let gain_load_915 = mag(v(out_p) - v(out_n))
+print gain_load_915
+
+* load-node impedance over the band and at 10 MHz, and the follower gain
+alter vrf acmag = 0
+alter iload acmag = 1
+ac dec 10 100e6 4e9
+wrdata load_sweep.dat v(out_p) v(out_n)
+ac lin 1 915e6 915e6
+let zl_915 = mag(v(out_p) - v(out_n))
+print zl_915
+ac lin 1 10e6 10e6
+wrdata load_10.dat v(out_p) v(out_n) v(if_p) v(if_n)
+let zl_10 = mag(v(out_p) - v(out_n))
+let asf_10 = mag(v(if_p) - v(if_n)) / zl_10
+print zl_10 asf_10
+alter iload acmag = 0
+
+* follower output impedance at 10 MHz with the next stage in place
+alter iout acmag = 1
+ac lin 1 10e6 10e6
+wrdata output_10.dat v(if_p) v(if_n)
+alter iout acmag = 0
+alter vrf acmag = 1
+
+* rf-side noise at the load nodes, 915 MHz, and follower noise at the if pins, 10 MHz
+noise v(out_p, out_n) vrf lin 1 915e6 915e6 1
+wrdata noise_load.dat all
+noise v(if_p, if_n) vrf lin 1 10e6 10e6 1
+wrdata noise_if.dat all
+
+* steering: static gain at 915 MHz against the differential quad gate voltage, about vb_lo
+setplot const
+let delta = -0.6
+while delta < 0.6001
+  alter vlo_p dc = $lo_mid + delta / 2
+  alter vlo_n dc = $lo_mid - delta / 2
+  op
+  let gate = v(lo_gp) - v(lo_gn)
+  set gate = $&gate
+  ac lin 1 915e6 915e6
+  let load_real = real(v(out_p) - v(out_n))
+  let load_imaginary = imag(v(out_p) - v(out_n))
+  echo steering $gate $&load_real $&load_imaginary
+  setplot const
+  let delta = delta + 0.05
+end
+.endc
+.end

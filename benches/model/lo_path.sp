@@ -1,0 +1,35 @@
+mobile-downmix model bench: lo path from the pins to the quad gates, at the balanced operating point
+.include ../../spice/downmix.spice
+
+.param vdd=1.8
+
+* supply
+vsupply vdd 0 {vdd}
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n downmix
+
+* rf source at rest, 50 ohm a leg
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+* lo source, 50 ohm a leg
+vlo_p lo_source_p 0 dc 0 ac 0.5
+vlo_n lo_source_n 0 dc 0 ac 0.5 180
+rlo_p lo_source_p lo_p 50
+rlo_n lo_source_n lo_n 50
+
+* next stage
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let output_mid = (v(if_p) + v(if_n)) / 2
+let supply_current = -i(vsupply)
+print output_mid supply_current
+ac lin 1 905e6 905e6
+wrdata lo_905.dat v(lo_source_p) v(lo_source_n) v(lo_p) v(lo_n) v(xdut.lo_gp) v(xdut.lo_gn)
+.endc
+.end
