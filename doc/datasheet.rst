@@ -1,0 +1,532 @@
+mobile-downmix datasheet
+========================
+
+mobile-downmix is a double-balanced active down-conversion mixer for a low-power wideband receiver in SKY130 at 1.8 V. It takes a differential RF input from the receiver's LNA, near 915 MHz and up to 2 GHz, and a differential LO, and delivers a differential IF near 10 MHz from source followers that drive 1 pF on each pin. Its conversion gain is 10.4 to 12.6 dB over process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C, for 1.5 mW at the typical corner.
+
+The RF stage is a pseudo-differential NMOS pair below threshold with RC source degeneration and capacitive cross-coupling. A switching quad steers the pair's current into resistive loads. A weak-inversion constant-gm bias with its start-up sets the pair's transconductance by one resistor.
+
+Every figure below names the run that made it and whether it comes from the extracted layout of the core (with bias, rfin, loin and sfbuf as schematics with their estimated wire loads), from the schematic, or from the Verilog-A model.
+
+Block diagram
+-------------
+
+::
+
+             vdd ──┬───────────────┬──────────────┐
+                 RL1 ∥ CL1       RL2 ∥ CL2        │
+                   │ out_p         │ out_n        │
+                   ├──────────────────────────────│── [sfbuf] ── if_p
+                   │               ├──────────────│── [sfbuf] ── if_n
+  lo_p, lo_n ─[loin]─ quad M3 to M6 (lo_gp, lo_gn)│
+                   │ d1            │ d2           │
+  rf_p, rf_n ─[rfin]─ M1 (g_p) ─Cc×Cc─ M2 (g_n)   │
+                   │ s1            │ s2           │
+                 Rdeg1 ∥ Cdeg1   Rdeg2 ∥ Cdeg2    │
+             vss ──┴───────────────┴──── [bias] ── vb_rf, vb_lo, vb_sf
+
+Cc1 runs from g_p to s2 and Cc2 from g_n to s1. The core (M1 to M6, Cc, Rdeg, Cdeg, RL and CL) is drawn; rfin and loin are the coupling capacitors and gate bias resistors of the pair and the quad.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.8 V nominal, 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground and the body of every NMOS
+   * - rf_p, rf_n
+     - input
+     - differential RF, AC-coupled; about 0.77 mS in parallel with 0.93 pF to vss on each pin at 915 MHz
+   * - lo_p, lo_n
+     - input
+     - differential LO, AC-coupled; about 77 uS in parallel with 0.17 pF to vss on each pin at 905 MHz
+   * - if_p, if_n
+     - output
+     - differential IF from source followers at about 0.59 V, 320 ohm output resistance at the typical corner
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - RF source, differential
+     -
+     - 100
+     -
+     - ohm
+   * - RF frequency
+     - 0.5
+     - 0.915
+     - 2
+     - GHz
+   * - LO drive, trapezoid with 80 ps edges, peak differential EMF from 100 ohm
+     -
+     - 600
+     -
+     - mV
+   * - IF frequency
+     -
+     - 10
+     -
+     - MHz
+   * - IF load on each pin
+     -
+     - 1
+     -
+     - pF
+
+The corners are tt (tt devices, nominal resistors and capacitors), ss_cold (ss devices, high resistors and capacitors) and ff_hot (ff devices, low resistors and capacitors). Each is run at 1.62 and 1.98 V and at -40 and 85 C where a row asks for supply and temperature, and at its own supply and temperature (1.8 V and 27 C, 1.62 V and -40 C, 1.98 V and 85 C) otherwise.
+
+Electrical characteristics
+--------------------------
+
+The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the curves are ``make curves`` and ``make two-tone-curve``, which CI does not run. Typical is tt at 1.8 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 6 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - conversion gain, RF pins to IF pins
+     - 915 MHz RF, 10 MHz IF, -40 dBm
+     - 10.35
+     - 11.39
+     - 12.61
+     - dB
+     - conversion bench, sign-off run, extracted
+   * - conversion gain after power-up
+     - supply ramp from 0 V, each corner's own supply and temperature
+     - 10.30
+     - 11.33
+     - 11.63
+     - dB
+     - function bench, sign-off run, extracted
+   * - gain spread over corners, supplies and temperatures
+     -
+     -
+     -
+     - 2.26
+     - dB
+     - goal gain_spread_db, sign-off run, extracted
+   * - gain at 1.5 GHz against 915 MHz, magnitude
+     - LO 1490 MHz
+     -
+     -
+     - 1.07
+     - dB
+     - conversion bench, sign-off run, extracted
+   * - conversion gain, 0.5 to 2 GHz
+     - each corner's own supply and temperature
+     - 8.86
+     -
+     - 12.14
+     - dB
+     - make curves, extracted
+   * - noise figure, double-sideband estimate
+     - quad held static, see Noise
+     - 9.37
+     - 12.10
+     - 14.18
+     - dB
+     - noise bench, sign-off run, extracted
+   * - IIP3, available from the 100 ohm source
+     - 915 and 920 MHz, LO 905 MHz
+     - -3.76
+     - -3.76
+     - -2.90
+     - dBm
+     - model bench, model fitted on the extracted core
+   * - IIP3 of the transistors
+     - typical only, two levels 5 dB apart
+     -
+     - -4.91
+     -
+     - dBm
+     - model bench, two-tone run, extracted
+   * - IF offset, differential, LO running, no RF
+     - 30 mismatch samples at tt
+     - -12.39
+     - -1.44
+     - 9.52
+     - mV
+     - offset bench, sign-off run, extracted (mean and 3 sigma)
+   * - supply power, LO running
+     - typical
+     -
+     - 1.49
+     -
+     - mW
+     - function bench, sign-off run, extracted
+   * - bias settling after the supply arrives
+     - 20 ns and 20 us ramps
+     -
+     -
+     - 0.19
+     - us
+     - startup bench, sign-off run, schematic of bias
+   * - RF pin voltage against source EMF
+     - 915 MHz
+     - 0.93
+     - 0.93
+     - 0.94
+     -
+     - model bench, block runs, extracted
+
+The noise figure's typical value is tt at 27 C and 1.8 V from ``make curves``; its minimum and maximum are from the sign-off run at 1.62 and 1.98 V and -40 and 85 C. The IIP3 is the model's, in line with the specification, and the model's agreement with the transistors is given under Model.
+
+RF stage: cross-coupling and RC degeneration
+---------------------------------------------
+
+Each source of the pair is degenerated by Rdeg in parallel with Cdeg, and each gate drives the opposite source through Cc. With a small-signal gate voltage of +v on M1 and -v on M2, the current of M1 is gm (v - vs1), and the source node s1 sums that current with the current that Cc2 feeds in from -v. The transconductance of each side is then
+
+.. math::
+
+   G_m = g_m \frac{1/R_{deg} + j\omega (C_{deg} + 2 C_c)}{g_m + 1/R_{deg} + j\omega (C_{deg} + C_c + C_{gs})}
+
+At low frequency the degeneration divides gm by 1 + gm Rdeg and linearises the pair. Cdeg bypasses Rdeg above its corner, and the cross-coupling, which drives each source in antiphase to its own gate, doubles the effect of Cc. The zero therefore sits at 1/(2 pi Rdeg (Cdeg + 2 Cc)) rather than at 1/(2 pi Rdeg Cdeg), and the source-node pole, where Cgs, Cdeg and Cc load 1/gm in parallel with Rdeg, lies above it. Between the two the stage gains back the transconductance that the degeneration cost, and the RF gain rises with frequency until the quad's common-source nodes and the source-node pole take it back, which holds the gain within 1.3 dB from 0.5 to 2 GHz at tt.
+
+The element values come from ``make elements`` (the elements bench at each corner), and the fitted zero and poles from the model bench's AC runs of the extracted core with the quad held static, over 0.1 to 2.5 GHz. The fitted transconductance is the differential one, from the pins to the load nodes, so it includes the division of rfin's coupling capacitors into the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Rdeg
+     - 169 ohm
+     - 188 ohm
+     - 149 ohm
+   * - Cdeg
+     - 999 fF
+     - 1123 fF
+     - 882 fF
+   * - Cc
+     - 602 fF
+     - 679 fF
+     - 530 fF
+   * - 1/(2 pi Rdeg (Cdeg + 2 Cc)), drawn elements alone
+     - 427 MHz
+     - 342 MHz
+     - 551 MHz
+   * - fitted zero
+     - 341 MHz
+     - 272 MHz
+     - 443 MHz
+   * - fitted poles
+     - 0.77, 3.2, 3.2 GHz
+     - 0.59, 2.6, 2.6 GHz
+     - 1.05, 4.2, 4.2 GHz
+   * - differential Gm at low frequency
+     - 1.01 mS
+     - 0.85 mS
+     - 1.20 mS
+   * - differential Gm at 915 MHz
+     - 1.72 mS
+     - 1.44 mS
+     - 1.99 mS
+   * - differential Gm at 1.5 GHz
+     - 1.70 mS
+     - 1.30 mS
+     - 2.16 mS
+
+At 915 MHz the cross-coupled stage delivers 1.65 to 1.70 times its low-frequency transconductance. The fitted zero lies about 20 % below the one from the drawn elements, because the extracted wiring adds about 150 fF to each source and because the gate division and Cgs move it further. The zero and the poles follow the Rdeg Cdeg and Rdeg Cc products, which move by about +25 % at ss_cold and -20 % at ff_hot, so the RF response tilts down at ss_cold and up at ff_hot (plot below).
+
+.. image:: gain_frequency.png
+
+Bias: gain set by a resistor ratio
+----------------------------------
+
+The bias core is a weak-inversion constant-gm loop: a diode-connected device and a device K = 8 times wider with Rb in its source carry equal currents, so the reference current is V(Rb)/Rb with V(Rb) set by the ratio of the two current densities. In weak inversion V(Rb) = UT ln K, the pair, mirrored from the reference at about 19 times its current, has gm = ID/(n UT), and
+
+.. math::
+
+   g_m = N \frac{V(R_b)}{n U_T R_b} = \frac{N \ln K}{n R_b}
+
+which no longer depends on temperature or threshold, only on Rb. The conversion gain is proportional to gm RL, so it follows RL/Rb. Both are res_high_po, so the ratio holds over process and temperature (0.265 at every corner, from ``make elements``).
+
+With the K device's body at vss, V(Rb) is not UT ln K but 1.47 times it, because the kit's nfet_01v8 has a body-effect slope well below its subthreshold slope factor. The startup bench of the sign-off run reads 79.0 mV at tt, 61.6 mV at ss_cold and 95.3 mV at ff_hot, which is 1.47, 1.48 and 1.49 times UT ln K at each corner's temperature. The factor holds within 1.5 %, so Rb is sized for it and the loop still sets gm by Rb. The pair runs at an inversion coefficient near 0.3, where gm/ID is about 0.8 of its weak-inversion value, and the slope factor and that share drift with temperature. The conversion gain therefore falls by 0.2 to 1.0 dB from -40 to 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - -40 C
+     - -10 C
+     - 27 C
+     - 55 C
+     - 85 C
+   * - tt, 1.8 V
+     - 11.82 dB
+     - 11.59 dB
+     - 11.39 dB
+     - 11.27 dB
+     - 11.16 dB
+   * - ss_cold process, 1.62 V
+     - 10.57 dB
+     - 10.52 dB
+     - 10.48 dB
+     - 10.43 dB
+     - 10.35 dB
+   * - ff_hot process, 1.98 V
+     - 12.61 dB
+     - 12.50 dB
+     - 12.13 dB
+     - 11.87 dB
+     - 11.66 dB
+
+These are conversion runs of ``make curves`` on the extracted core, at 915 MHz.
+
+.. image:: gain_noise_temperature.png
+
+Gain budget
+-----------
+
+The conversion gain from the pins is (2/pi) eta Gm ZL Asf, where Gm is the differential transconductance from the pins to the load nodes at 915 MHz, ZL the differential load at 10 MHz, Asf the follower gain at 10 MHz with 1 pF on each pin and eta the quad's switching efficiency. The plan's budget is given per device with the gate division alpha folded in, alpha Gm per device being twice the differential figure here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - Simulated, tt
+     - Run
+   * - alpha Gm per device at 915 MHz
+     - 0.9 x 4.4 mS = 3.96 mS
+     - 3.43 mS
+     - model bench, AC with the quad static, extracted
+   * - gm per device
+     - 4.4 mS
+     - 4.34 mS
+     - make operating-point, schematic
+   * - load, each side at 10 MHz
+     - 2.1 kohm
+     - 2.07 kohm (RL 2.09 kohm)
+     - model bench, extracted; make elements
+   * - follower gain Asf at 10 MHz
+     - 0.78
+     - 0.867
+     - model bench, extracted
+   * - switching efficiency eta
+     - 0.85
+     - 0.942
+     - implied by the conversion run against the static path
+   * - conversion gain
+     - 10 dB
+     - 11.39 dB
+     - conversion bench, extracted
+
+The static path (Gm, load and follower) gives 15.83 dB from the pins. The ideal commutation's 2/pi takes 3.92 dB and the switching efficiency another 0.52 dB. Against the budget's terms, alpha Gm is 1.2 dB short, and the follower gain and the switching efficiency are each about 0.9 dB above theirs.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench holds the quad static by driving its gates through the 50 ohm legs at v(vb_lo) +/- 300 mV, the LO's flat tops, and leaves out loin, whose capacitors would leave the gates at vb_lo. It takes the RF-side noise at 915 MHz at the load nodes and the followers' noise at 10 MHz at the IF pins, referred through the 915 MHz gain to the load nodes and the follower gain. An ideal commutating quad folds in white noise from the odd LO harmonics, so F_DSB = (pi^2/8) F_static, 0.9 dB above the static figure.
+
+The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, whose device names it groups; the extracted core's devices are renumbered). The noise resistances are input-referred and differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - Simulated
+   * - source resistance
+     - 100 ohm
+     - 100 ohm
+   * - RF pair
+     - 300 ohm
+     - 469 ohm
+   * - Rdeg
+     - 60 ohm
+     - 125 ohm
+   * - quad
+     -
+     - 119 ohm
+   * - loads
+     - 60 ohm
+     - 83 ohm
+   * - followers
+     - 30 ohm, with the bias resistors
+     - 180 ohm
+   * - rfin gate bias resistors and bias block
+     -
+     - 0.3 ohm
+   * - F_static
+     - 7.4 dB
+     - 10.45 dB
+   * - DSB estimate
+     - 8.3 dB
+     - 11.37 dB
+
+The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.2 dB short, and that alone raises the pair's share by a third. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 180 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``).
+
+Neither the kit's models nor the capacitance-only extraction carry the gate resistance of the pair's fingers. From the drawn geometry (6 um fingers at L = 0.15 um, contacted at one end, 48.2 ohm per square of poly) each device has about 16 ohm, which adds about 0.1 dB. That is a hand estimate and was not simulated.
+
+The stretch noise figure of 12 dB is missed at 85 C at every process corner and is listed in ``signoff/pending``.
+
+Linearity
+---------
+
+IIP3 is given in dBm available from the 100 ohm source, P = Vemf,rms^2 / (4 x 100 ohm), with the two tones at 915 and 920 MHz and the LO at 905 MHz. The third-order products fall at 5 and 20 MHz IF. The model's IIP3 carries the iip3 row; the transistor two-tone run at tt checks it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - single-tone a3/a1 at the pins, extracted
+     - -4.39 /V^2
+     - -4.40 /V^2
+     - -3.54 /V^2
+   * - IIP3 that a3/a1 predicts
+     - -3.60 dBm
+     - -3.56 dBm
+     - -2.76 dBm
+   * - IIP3 of the model's two-tone run
+     - -3.76 dBm
+     - -3.71 dBm
+     - -2.90 dBm
+   * - IIP3 of the transistors' two-tone run
+     - -4.91 dBm
+     -
+     -
+
+The transistors' third-order products grow by 2.87 and 2.98 dB per dB between -28.6 and -23.6 dBm per tone, and their intercept lies 1.2 dB below the model's. Both lie about 9 dB above the plan's budget of -14 dBm. The levels of both two-tone runs are set 25 and 20 dB below the intercept that the single-tone fit predicts.
+
+.. image:: two_tone.png
+
+Offset
+------
+
+The differential IF offset with the LO running and no RF, over 30 mismatch samples at tt with fixed seeds, has a mean of -1.44 mV and a sigma of 3.65 mV (offset bench, sign-off run and ``make curves``, extracted). The loads are 2.85 um wide, so that their heads do not dominate, the quad pairs are interdigitated on their shared sources, and every matched device is a separate instance.
+
+.. image:: offset_histogram.png
+
+Model
+-----
+
+``model/downmix.va`` is a behavioural model of downmix with the same ports, compiled by OpenVAF (``make model``). The model bench (``benches/model.py``, run by signoff at every corner) fits it from block runs of that corner on the extracted core, runs it, and compares it with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+     - Fitted from
+   * - RF pins
+     - g and C from each pin to vss
+     - AC of the pins, quad static, at 915 MHz
+   * - transconductance
+     - i = gm (u + k3 u^3), u = vpin (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)) on internal RC nodes
+     - AC from 0.1 to 2.5 GHz, quad static, load impedance divided out
+   * - third-order term
+     - k3 = (a3/a1) / abs(H(915 MHz))^2
+     - single-tone transients of the whole circuit, LO running, 915 MHz, read at the IF pins
+   * - commutation
+     - (1 - t) tanh(vg/Vk) + t tanh(vg/Vt) of the quad-gate voltage vg
+     - DC sweep of the quad gates about vb_lo, with the static gain at each step
+   * - LO path
+     - vg = A (lo_p - lo_n), one pole, and g and C on each LO pin
+     - AC of the LO path through loin to the loaded quad gates at 905 MHz
+   * - loads
+     - RL and CL on each side
+     - AC of the load nodes with a test current, 10 MHz to 1 GHz
+   * - followers
+     - Asf, output resistance and capacitance, with 1 pF in place
+     - AC at 10 MHz
+   * - noise
+     - white noise at the pins, sized to the excess of F_static
+     - the noise bench's two .noise runs
+
+Only continuous-time operators are used. The commutation is a smooth function of the quad-gate voltage, so the model needs no event. The model's figures against the transistors at each corner, from the model bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - conversion gain, transistors
+     - 11.39 dB
+     - 10.56 dB
+     - 11.66 dB
+     -
+   * - conversion gain, model
+     - 11.65 dB
+     - 10.78 dB
+     - 12.00 dB
+     -
+   * - gain error, magnitude
+     - 0.26 dB
+     - 0.22 dB
+     - 0.35 dB
+     - 1 dB
+   * - pin voltage, model against transistors
+     - 0.004 dB
+     - 0.006 dB
+     - 0.002 dB
+     - 0.2 dB
+   * - switching efficiency, model
+     - 0.975
+     - 0.972
+     - 0.976
+     -
+   * - switching efficiency, implied by the transistors
+     - 0.942
+     - 0.945
+     - 0.937
+     -
+   * - IIP3 error, magnitude
+     - 1.16 dB
+     -
+     -
+     - 2 dB
+   * - F_static, model against noise bench
+     - 11.19 / 11.19 dB
+     - 11.07 / 11.07 dB
+     - 11.19 / 11.19 dB
+     -
+
+The model's gain is 0.2 to 0.35 dB high, as is its switching efficiency: the steering curve is static, so it does not hold what the quad loses while its common sources follow the LO at 905 MHz. The transistor conversion run is no input to any fit, so that comparison can fail.
+
+Layout
+------
+
+The core measures 80.9 um by 114.3 um (9237 um2) over its guard ring. The RF pair is ten islands of 6 um fingers on a common centroid with dummy islands at the ends, each quad pair is interdigitated on its shared source, and Cc, Rdeg, Cdeg, CL and RL are drawn in mirror image. The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS (``signoff run signoff/core.toml``).
+
+.. image:: core_layout.png
