@@ -16,7 +16,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The noise bench cannot hold the quad static: loin's series capacitors are open at DC, so both quad gates sit at vb_lo, the static differential gain is zero and the noise figure is infinite.
      - serious
      - The noise deck leaves loin out and drives lo_gp and lo_gn through 50 ohm at v(vb_lo) +/- 300 mV, set after a first op. It prints the static gain and gives no figure when an off device carries more than 1 % of its side's current.
-     - noise bench at every corner and condition, on the extracted core, where the off share reads at most 1e-5; test_measure_noise. The model's AC fit is not built yet (signoff/pending).
+     - noise bench at every corner and condition, on the extracted core, where the off share reads at most 1e-5; test_measure_noise. The model bench's block runs hold the quad the same way and make the same check (off share at most 9e-6 over the three corners).
    * - R2
      - The function window opens while vb_rf is still charging the input capacitors, so a window at 1.2 us reads several dB low.
      - serious
@@ -30,18 +30,18 @@ The plan was reviewed before any design work, and again later, by reading and ha
    * - R4
      - The model had no input impedance, so its IIP3 in available power is off by the transistors' pin-to-EMF ratio.
      - serious
-     - An input admittance on each RF pin of the model, with a 0.2 dB check of the pin division.
-     - not built yet: the model is listed in signoff/pending.
+     - An input admittance on each RF pin of the model, fitted from AC of the pins at 915 MHz at each corner, with a 0.2 dB check of the pin division.
+     - model bench at every corner: the model's pin voltage lies within 0.006 dB of the transistor conversion run's, and a miss beyond 0.2 dB withholds iip3_dbm (see F10).
    * - R5
      - A planted "RF pair without drain headroom" cannot fail the IIP3 row.
      - serious
-     - The model-moving fault is chosen with the model from a slip that the model bench shows failing its row.
-     - not built yet: the fault is listed in signoff/pending.
+     - The model-moving fault is chosen with the model from a slip that the model bench shows failing its row: the follower sinks' mirror ratio inverted (sinks of 1/15 of the reference in place of 15 times it). The trial is under F6.
+     - faults check of signoff/downmix.toml, fault follower_sinks_inverted, fails spec:iip3.
    * - R6
      - The gain chain was about 2 dB short of its target.
      - serious
      - Gm budgeted at gm, IC at most 0.3, RL 2.1 kohm, worst-corner target 7.5 dB.
-     - conversion bench at every corner: 10.10 to 13.01 dB on the schematic over process, supply and temperature. The datasheet's gain budget is not written yet.
+     - conversion bench at every corner: 10.35 to 12.61 dB on the extracted core over process, supply and temperature. The datasheet's gain budget sets the simulated terms against the plan's.
    * - m1
      - The abs(Gm)/gm term moves with the Rdeg Cdeg and Rdeg Cc products, so the spread budget was too small.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The degeneration zero sits at 1/(Rdeg (Cdeg + 2 Cc)), not 1/(Rdeg Cdeg).
      - minor
      - The plan states the real zero, and the model fits its zero from AC.
-     - flatness row (at most 1.02 dB on the schematic). The model is not built yet.
+     - flatness row (at most 1.07 dB on the extracted core). The model bench fits one zero and three poles from AC over 0.1 to 2.5 GHz at each corner (zero at 272 to 443 MHz).
    * - m5
      - The LO moves the quad's common sources by about 0.27 V, and the replica sits at another VDS than the pair.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The IIP3 budget used the wrong scaling with loop gain and pin division.
      - minor
      - Budget -14 dBm, with the IF swing inside the headroom at that level.
-     - not built yet: the model and the transistor two-tone run are listed in signoff/pending.
+     - model bench: model IIP3 -3.76 to -2.90 dBm over the corners, transistor two-tone run -4.91 dBm at tt.
    * - m7
      - The quad's common-source node carries 110 to 120 fF.
      - minor
@@ -142,3 +142,63 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - minor
      - The fault's build is ``make layout``, and ``.ci/run`` builds the layout before it signs off.
      - faults check of signoff/core.toml.
+   * - F6
+     - The model fault cannot fail spec:iip3 if the third-order term is fitted on the core alone, because a starved follower sits outside the core and the model's followers are linear. A slip strong enough to matter can leave no cubic region, and a bench with no figure is an error, not a catch.
+     - serious
+     - The model takes only the normalised compression a3/a1, from single-tone runs of the whole circuit with the extracted core and the LO running, read at if_p and if_n, and keeps that run's small-signal gain out of its own. While the lowest levels compress by more than 1 dB, the bench adds three lower levels, up to twice. The fault was chosen by trial (table below), and iip3_dbm is printed even when the transistor two-tone run finds no intercept.
+     - model bench at every corner; faults check of signoff/downmix.toml; test_measure_fit.
+   * - F7
+     - No block run characterised the quad's commutation, so with a steep tanh the model's gain would be the ideal 2/pi of the static path, about 1.3 dB above the transistors'.
+     - serious
+     - A DC sweep of the quad gates about vb_lo through the 50 ohm legs, with the static gain at 915 MHz taken at each step, gives the steering curve; a fast and a slow tanh are fitted to it. An AC run of the LO path through loin to the loaded quad gates at 905 MHz gives the swing that it sees. The conversion run is no input to any fit.
+     - model bench, which prints eta_model (0.972 to 0.976) beside eta_implied (0.937 to 0.945) and gain_error_db (0.22 to 0.35 dB, row model_gain).
+   * - F9
+     - An error figure printed with its sign fails a lone max when it is met only by being negative.
+     - minor
+     - gain_error_db and iip3_error_db are magnitudes.
+     - model bench.
+   * - F10
+     - A pin-division check made on the same AC run that the input admittance was fitted from passes by construction.
+     - minor
+     - The model's pin voltage is compared with the transistor conversion run's at -40 dBm, and a miss beyond 0.2 dB withholds iip3_dbm.
+     - model bench, which prints pin_error_db (at most 0.006 dB).
+
+The model fault was chosen at the typical corner, then run at every corner, with the model bench on the extracted core. The first slips were tried as two-tone runs of the transistors at -35 dBm per tone, with the intercept read from the larger third-order product; the gain is the fundamental's at that level, and for the kept slip the model bench's conversion run at -40 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Follower sink
+     - Gain, tt
+     - IIP3, tt
+   * - none
+     - 150 uA
+     - 11.39 dB
+     - -4.9 dBm (transistors, at -28.6 and -23.6 dBm)
+   * - sink drawn at W = 6 um
+     - 15 uA
+     - 11.33 dB
+     - -5.3 dBm (transistors)
+   * - sink drawn at W = 2 um
+     - 5 uA
+     - 10.41 dB
+     - -16.4 dBm (transistors)
+   * - sink drawn at W = 0.6 um
+     - 1.5 uA
+     - 5.80 dB
+     - -21.6 dBm (transistors)
+   * - quad gate replica at a fifth of its width
+     - 150 uA
+     - 11.59 dB
+     - -5.9 dBm (transistors)
+   * - RF gate replica at half its width
+     - 150 uA
+     - 13.10 dB
+     - -6.8 dBm (transistors)
+   * - sink mirror inverted, MS and MNsf sizes swapped
+     - 0.67 uA
+     - 1.12 dB
+     - model -25.0 dBm at tt, -26.3 dBm at ss_cold, -23.4 dBm at ff_hot
+
+Slips that move the quad's or the pair's headroom leave the intercept within 1.5 dB, as R5 expected. The inverted mirror is the one kept: its model IIP3 is below -22 dBm at every corner, the bench prints every figure, and the model's gain still agrees with the transistors within 0.7 dB.

@@ -79,3 +79,48 @@ The first noise run on the extracted core gave no figure, because the noise benc
 *Cause.* Each dummy has both ends on vdd, so its thermal noise reaches no output.
 
 *Fix.* The bench counts the core's resistor bodies that make noise and requires at least the four that carry signal (RL1, RL2, Rdeg1, Rdeg2). A negative or non-finite density still refuses the run.
+
+Transconductance fit with two poles
+-----------------------------------
+
+The model's first transconductance had one zero and two poles, fitted from AC over 0.1 to 4 GHz. At tt the fit missed the extracted core's data by 2.4 dB and 25 degrees, and the model's gain was 0.7 dB above the transistors'.
+
+*Cause.* Above the zero the response falls through more than two poles (the source nodes, the quad's common sources and the gate division), and the fit spent its two poles on the top of the band.
+
+*Fix.* One zero and three poles, fitted over 0.1 to 2.5 GHz, the datasheet's band with a margin. The worst miss is 0.07 dB at tt and 0.26 dB at ss_cold.
+
+Steering curve with one tanh
+----------------------------
+
+With a single tanh fitted to the steering curve, the model predicted a switching efficiency of 0.995 at tt against 0.942 implied by the transistor conversion run.
+
+*Cause.* The static gain still rises by 8 % from a gate difference of 0.3 V to 0.6 V, as the on device gains overdrive, while the gates reach only 0.5 V. One tanh saturates early and misses that tail by up to 4 %.
+
+*Fix.* The steering curve is a fast tanh plus a slow one with its own share (0.12 of the curve, knee 0.43 V, at tt), which fits within 2 % and predicts 0.975. The rest is the quad's loss at 905 MHz, which a static curve cannot hold, and stays in the gain error (0.22 to 0.35 dB).
+
+Third-order products buried in window leakage
+---------------------------------------------
+
+The first two-tone runs read the products with a plain 200 ns window. Between levels 5 dB apart the products grew by 1.3 to 4.2 dB per dB at tt, and by 0.7 dB more or less from one window position to the next.
+
+*Cause.* The IF settles slowly after the LO starts (the output common mode still moves by 1 mV in 100 ns at 300 ns), and a plain window lets the 10 and 15 MHz tones leak into the 5 and 20 MHz bins at about 60 dB below them.
+
+*Fix.* Two-tone runs take a Hann-weighted window of 400 ns, which puts every tone two bins from its neighbours, and the products then hold within 0.15 dB from window to window. Single-tone runs keep the plain 200 ns window, because the settling scales every level alike and cancels in the compression.
+
+Starved followers still settling in the model's two-tone run
+------------------------------------------------------------
+
+Under the planted follower fault at ss_cold the model's lower product grew by only 2.67 dB per dB, so the bench withheld the model's IIP3.
+
+*Cause.* With 0.67 uA sinks the model's output resistance is 55 kohm, whose pole with the 1 pF load settles over about 50 ns, still moving at 100 ns when the window opened.
+
+*Fix.* The model's two-tone runs settle for 400 ns more before their window, which costs little because the model runs in seconds. The slopes are then 2.99 and 3.01 dB per dB.
+
+Compression fit bent by higher orders at ss_cold
+------------------------------------------------
+
+At ss_cold the single-tone levels from -30 to -15 dBm compressed by 0.05, 0.18 and 0.98 dB, and the cubic fit through all four missed a point by 0.066 dB, so the model bench gave no figure.
+
+*Cause.* The top level, just inside 1 dB of compression, was already bent by fifth-order terms.
+
+*Fix.* The fit drops the top points, one at a time, while it misses any by more than 0.03 dB, and needs at least three. At ss_cold it keeps the lowest three.
