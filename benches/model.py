@@ -107,16 +107,38 @@ class Runs:
         path.write_text("\n".join(out) + "\n")
         return path
 
-    def simulate(self, template, name, params=None, model=None):
+    def start(self, template, name, params=None, model=None):
         deck = self.deck(template, name, params or {}, model)
         log = self.folder / f"{name}.log"
         with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text()
-        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-        if result.returncode != 0 or errors:
-            raise MeasureError(f"{log}: ngspice failed (exit {result.returncode}): {'; '.join(errors[:3])}")
-        return log
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+        return process, log
+
+    def simulate(self, template, name, params=None, model=None):
+        return finish([self.start(template, name, params, model)])[0]
+
+
+def finish(started):
+    """wait for ngspice runs started together; any error voids them all"""
+    failures = []
+    for process, log in started:
+        code = process.wait()
+        errors = [line for line in log.read_text().splitlines() if line.lstrip().lower().startswith("error")]
+        if code != 0 or errors:
+            failures.append(f"{log}: ngspice failed (exit {code}): {'; '.join(errors[:3])}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return [log for _, log in started]
+
+
+def level_runs(runs, name, levels):
+    """one folder and one run for each level, so that the levels run side by side"""
+    folders = []
+    for index in range(len(levels)):
+        folder = runs.folder / f"{name}_{index}"
+        folder.mkdir(exist_ok=True)
+        folders.append(Runs(folder, runs.header, runs.netlist, runs.vdd, runs.temp))
+    return folders
 
 
 def column(table, name):
@@ -242,22 +264,23 @@ def pair_amplitudes(path, settle=0.0):
     return {frequency: abs(hann_tone(time, output, frequency, start, stop)) for frequency in frequencies}
 
 
-def single_tones(runs):
-    """compression of the whole circuit at 915 MHz; while the low end is not cubic, lower levels are added"""
+def single_tones(runs, alongside=()):
+    """compression of the whole circuit at 915 MHz; while the low end is not cubic, lower levels are added.
+    Runs in alongside start with the first levels and are waited for with them."""
     first, step, count = SINGLE_LEVELS
     amplitude, gain = [], []
     for attempt in range(SINGLE_RETRIES + 1):
-        sub = runs.folder / f"single_{attempt}"
-        sub.mkdir(exist_ok=True)
-        inner = Runs(sub, runs.header, runs.netlist, runs.vdd, runs.temp)
-        params = dict(conversion_run=0, single_first=first, single_step=step, single_count=count, pair_count=0)
-        inner.simulate("tones.sp", "tones", params)
-        for index in range(count):
-            pin, gain_db = pin_and_gain(sub / f"single_{index}.dat")
+        levels = [first + index * step for index in range(count)]
+        folders = level_runs(runs, f"single_{attempt}", levels)
+        params = [dict(conversion_run=0, single_first=level, single_count=1, pair_count=0) for level in levels]
+        started = [inner.start("tones.sp", "tones", level_params) for inner, level_params in zip(folders, params)]
+        finish(started + list(alongside))
+        alongside = ()
+        for level, inner in zip(levels, folders):
+            pin, gain_db = pin_and_gain(inner.folder / "single_0.dat")
             amplitude.append(pin)
             gain.append(10 ** (gain_db / 20))
-            print(f"note: single tone at {first + index * step:g} dBm: pin {1e3 * pin:.4g} mV, gain {gain_db:.4f} dB",
-                  file=sys.stderr)
+            print(f"note: single tone at {level:g} dBm: pin {1e3 * pin:.4g} mV, gain {gain_db:.4f} dB", file=sys.stderr)
         try:
             return fit.compression_fit(amplitude, gain)
         except MeasureError as error:
@@ -310,9 +333,9 @@ def pair_levels(ratio, pin_ratio):
     return round(intercept - PAIR_BELOW_DB, 1), intercept
 
 
-def pair_intercept(folder, low, label, settle=0.0):
+def pair_intercept(paths, low, label, settle=0.0):
     high = low + 5
-    amplitudes = [pair_amplitudes(folder / f"pair_{index}.dat", settle) for index in (0, 1)]
+    amplitudes = [pair_amplitudes(path, settle) for path in paths]
     slopes, cubic = twotone.cubic_slopes(low, amplitudes[0], high, amplitudes[1], IF, IF_2)
     intercepts = [twotone.two_tone(level, found, IF, IF_2) for level, found in zip((low, high), amplitudes)]
     for level, found in zip((low, high), amplitudes):
@@ -331,8 +354,10 @@ def main():
 
     terms = block_terms(runs)
     terms.update(lo_terms(runs))
+    # the transistor conversion run, no input to any fit, runs beside the single tones
+    conversion = runs.start("tones.sp", "transistor", dict(conversion_run=1, single_count=0, pair_count=0))
     # the single tones' own small-signal gain is no input to the model
-    ratio, _, used, cubic_miss = single_tones(runs)
+    ratio, _, used, cubic_miss = single_tones(runs, alongside=[conversion])
     response = fit.transfer(RF, terms["f_zero"], terms["f_pole_1"], terms["f_pole_2"], terms["f_pole_3"])
     terms["a3_a1"] = ratio
     terms["k3"] = ratio / abs(response) ** 2
@@ -340,8 +365,6 @@ def main():
     for name in MODEL_PARAMETERS:
         report(f"fit_{name}", terms[name] if math.isfinite(terms[name]) else NO_POLE)
 
-    # transistor conversion run, no input to any fit
-    runs.simulate("tones.sp", "transistor", dict(conversion_run=1, single_count=0, pair_count=0))
     pin_transistor, gain_transistor = pin_and_gain(folder / "conversion.dat")
 
     low, predicted = pair_levels(ratio, terms["pin_ratio"])
@@ -351,7 +374,8 @@ def main():
     params = dict(conversion_run=1, single_count=0, pair_first=low, pair_count=2, pair_settle=MODEL_SETTLE)
     inner.simulate("tones.sp", "tones", params, model=model)
     pin_model, gain_model = pin_and_gain(model_folder / "conversion.dat")
-    model_slopes, model_cubic, model_intercept = pair_intercept(model_folder, low, "model", MODEL_SETTLE)
+    model_pairs = [model_folder / f"pair_{index}.dat" for index in (0, 1)]
+    model_slopes, model_cubic, model_intercept = pair_intercept(model_pairs, low, "model", MODEL_SETTLE)
 
     inner.simulate("noise.sp", "noise", model=model)
     noise = read(model_folder / "noise.dat", ("frequency", "inoise_spectrum"))
@@ -376,6 +400,7 @@ def main():
     report("gain_db", gain_transistor)
     report("model_gain_db", gain_model)
     report("gain_error_db", abs(gain_model - gain_transistor))
+    report("pin_ratio", terms["pin_ratio"])
     report("pin_error_db", pin_error)
     for index, value in enumerate(model_slopes):
         report(f"model_im3_slope_{index + 1}", value)
@@ -389,8 +414,12 @@ def main():
     model_printed = abs(pin_error) <= PIN_LIMIT_DB and model_cubic
 
     if corner == "tt":
-        runs.simulate("tones.sp", "pairs", dict(conversion_run=0, single_count=0, pair_first=low, pair_count=2))
-        slopes, cubic, intercept = pair_intercept(folder, low, "transistor")
+        levels = (low, low + 5)
+        folders = level_runs(runs, "pair", levels)
+        params = [dict(conversion_run=0, single_count=0, pair_first=level, pair_count=1) for level in levels]
+        finish([inner.start("tones.sp", "tones", level_params) for inner, level_params in zip(folders, params)])
+        paths = [inner.folder / "pair_0.dat" for inner in folders]
+        slopes, cubic, intercept = pair_intercept(paths, low, "transistor")
         for index, value in enumerate(slopes):
             report(f"im3_slope_{index + 1}", value)
         report("transistor_iip3_dbm", intercept)
