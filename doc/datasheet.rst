@@ -428,6 +428,8 @@ The transistors' third-order products grow by 2.87 and 2.98 dB per dB between -2
 
 .. image:: two_tone.png
 
+The curves are from ``make two-tone-curve`` at tt: the model bench, then two-tone runs of its transistors and of its fitted model from -40 to -10 dBm per tone. The larger of the two third-order products is drawn. Below -35 dBm the transistors' products meet the window's leakage floor near -95 dBV, and above -20 dBm they rise faster than the model's cubic, whose compression begins later.
+
 Offset
 ------
 
