@@ -45,7 +45,7 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone on 2026-12-23, which ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` in 630 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin and sfbuf are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` confirms that each run's netlist holds the extracted core. The verdicts were SIGNOFF OPEN for `signoff/downmix.toml` (every binding row with a bench is met, and the rows listed in `signoff/pending` are open) and SIGNOFF PASS for `signoff/core.toml`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C.
+The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` in 1129 s on 8 cores, with other simulations sharing the machine. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin and sfbuf are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` confirms that each run's netlist holds the extracted core. Both configurations ended SIGNOFF PASS: every binding row is met and every planted fault is caught. The stretch noise figure, which gates nothing, is missed and stands in `signoff/pending`. `make extracted-check` found the extracted core in all 66 runs that instantiate it. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C.
 
 | Row | Limit | Result (extracted core) | Worst condition |
 |---|---|---|---|
