@@ -87,6 +87,24 @@ The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fi
 
 The [datasheet](doc/datasheet.rst) gives the characteristics over process, supply and temperature, the theory of the RF stage and the bias, the gain and noise budgets, and the main curves.
 
+## Stretch noise figure
+
+The stretch noise figure of at most 12 dB is missed at 6 of 12 conditions, worst 14.18 dB at ss devices, 85 C and 1.62 V on the extracted core. Three design changes were tried on 2026-12-24 in a copy of the project, on the schematic with `--schematic`, because each would need the core redrawn. Each was also run as a drawn-core proxy: the schematic with the extracted core's wiring capacitors and dummy devices added, which reads 14.10 dB where the extracted core reads 14.18 dB. None of them is in the design.
+
+| | Baseline | 1: core doubled | 2: quad at L = 0.15 um, Cc doubled | 3: 1 and 2's quad, followers at L = 0.5 um |
+|---|---|---|---|---|
+| noise figure, ss, 85 C, 1.62 V, schematic | 12.82 dB | 11.99 dB | 11.59 dB | 11.26 dB |
+| the same, drawn-core proxy | 14.10 dB | 12.61 dB | 12.77 dB | 11.76 dB |
+| lowest conversion gain, schematic | 10.80 dB | 10.33 dB | 12.82 dB | 9.07 dB |
+| gain spread, locked corners | 2.15 dB | 2.30 dB | 2.39 dB | 2.69 dB |
+| power at tt | 1.49 mW | 2.28 mW | 1.50 mW | 2.31 mW |
+| function bench's supply drift at ss_cold (no figure above 1 %) | 0.30 % | 0.74 % | 0.48 % | 0.74 % |
+| core area, scaled by hand | 9237 um2 | about 12300 um2 | about 9850 um2 | about 12300 um2 |
+
+"Core doubled" is twice the pair's and quad's fingers, Rdeg and RL as two resistors in parallel, and Cdeg, Cc and CL doubled, at the same bias ratio. Only the third reaches 12 dB on the proxy, and it leaves 0.09 mW of the 2.4 mW power limit, needs a core 1.35 times larger and 1.75 times the input capacitance, and brings the function bench's settling check within 0.26 % of refusing the run. Doubling the core divides the pair's, Rdeg's and the loads' noise resistance by two only in part, because the larger gate capacitance lowers the share of the pin voltage that reaches the gates from 0.82 to 0.68. On the drawn core the quad's term, which grows with the square of the capacitance on its common sources, is 669 ohm against 251 ohm on the schematic. The row stays open in `signoff/pending`.
+
+The capacitance extraction gives one shorted dummy device on each quad common source (d1, d2) a source area of 59.9 um2 and perimeter of 397 um, which equals the pair's drain strips and the quad's source strips together, while the active fingers also carry their own share of those strips. That counts the diffusion on d1 and d2 twice. In the proxy, removing that lump alone lowers the worst noise figure from 14.10 to 13.36 dB. The extraction is signoff's, by Magic, and overstates the capacitance, so every figure on the extracted core is pessimistic by that amount; it stands in `signoff/pending`.
+
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-23, with the extracted core. The startup bench covers bias, the noise bench core, rfin and sfbuf with the quad static, and the conversion bench every block. Every row held, and its verdict was SIGNOFF PASS.
