@@ -389,7 +389,7 @@ The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 
      - 8.3 dB
      - 11.37 dB
 
-The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.2 dB short, and that alone raises the pair's share by a third. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 180 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``).
+The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.2 dB short, and that alone raises the pair's share by a third. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 180 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``). Part of that is the extraction's: it counts the diffusion on the quad's common sources twice, which in a schematic proxy costs 0.74 dB at the worst condition (README, section Stretch noise figure).
 
 Neither the kit's models nor the capacitance-only extraction carry the gate resistance of the pair's fingers. From the drawn geometry (6 um fingers at L = 0.15 um, contacted at one end, 48.2 ohm per square of poly) each device has about 16 ohm, which adds about 0.1 dB. That is a hand estimate and was not simulated.
 
