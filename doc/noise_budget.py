@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -25,8 +26,6 @@ FOLLOWERS = r"\.xbuf_[pn]\."
 
 def budget(folder, temp_celsius):
     """input-referred noise resistance of each group, differential, at 915 MHz"""
-    import re
-
     folder = Path(folder)
     scalars = log_values(folder / "run.log", ("gain_load_915", "zl_10", "zl_915", "asf_10"))
     four_kt = 4 * BOLTZMANN * (temp_celsius + ZERO_CELSIUS)
