@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import fit, twotone  # noqa: E402
+from measure.benches import FOLLOWER_GENERATORS, LOAD_DROPS  # noqa: E402
 from measure.constants import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
 from measure.mixer import conversion_gain_db  # noqa: E402
 from measure.noise import (  # noqa: E402
@@ -51,8 +52,6 @@ LOAD_FIT_TOP = 1e9
 # one zero and three poles hold to 0.1 dB up to here, above the datasheet's 2 GHz, and bend away beyond
 GM_FIT_TOP = 2.5e9
 STEERING = re.compile(r"^steering\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-LOAD_DROPS = ("side_1_drop_p_mv", "side_1_drop_n_mv", "side_2_drop_p_mv", "side_2_drop_n_mv")
-FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
 
 
 def environment(name):

@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure.benches import FOLLOWER_GENERATORS as FOLLOWERS  # noqa: E402
 from measure.constants import BOLTZMANN, REFERENCE_KELVIN, ZERO_CELSIUS  # noqa: E402
 from measure.noise import device_totals  # noqa: E402
 from measure.waveform import log_values, read  # noqa: E402
@@ -21,7 +22,6 @@ GROUPS = (
     ("bias block", r"\.xbias\."),
     ("quad gate legs", r"^rlo_[pn]$"),
 )
-FOLLOWERS = r"\.xbuf_[pn]\."
 
 
 def budget(folder, temp_celsius):
