@@ -7,7 +7,14 @@ mobile-downmix conversion: gain at 915 MHz and 1.5 GHz from the operating point
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+
+* mode pins through 1 kohm, each at vss or the supply; rows set en and match
+.param en=1 match=0
+een en_source 0 vdd 0 {en}
+ren en_source en 1k
+ematch match_source 0 vdd 0 {match}
+rmatch match_source match 1k
 
 * rf at -40 dBm available, 50 ohm a leg
 vrf_p rf_source_p 0 sin(0 {arf} {frf})

@@ -319,8 +319,8 @@ def write_model(folder, terms):
     path = folder / "model.spice"
     path.write_text(
         f".model downmix_fitted downmix {card}\n"
-        ".subckt downmix vdd vss rf_p rf_n lo_p lo_n if_p if_n\n"
-        "nmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n downmix_fitted\n"
+        ".subckt downmix vdd vss rf_p rf_n lo_p lo_n if_p if_n en match\n"
+        "nmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n en match downmix_fitted\n"
         ".ends downmix\n"
     )
     (folder / "model.json").write_text(json.dumps(values, indent=1) + "\n")

@@ -8,11 +8,18 @@ mobile-downmix operating point: branch currents, pair-to-replica ratio, lo flat-
 vsupply vdd 0 {vdd}
 
 * the blocks of downmix, loin left out so that the quad gates can be held at the lo flat-top levels
-xbias vdd 0 vb_rf vb_lo vb_sf bias
-xrfin rf_p rf_n g_p g_n vb_rf 0 rfin
+xbias vdd 0 en vb_rf vb_lo vb_sf bias
+xrfin rf_p rf_n g_p g_n vb_rf match 0 rfin
 xcore vdd 0 g_p g_n lo_gp lo_gn out_p out_n core
 xbuf_p vdd 0 out_p if_p vb_sf sfbuf
 xbuf_n vdd 0 out_n if_n vb_sf sfbuf
+
+* mode pins through 1 kohm, each at vss or the supply; rows set en and match
+.param en=1 match=0
+een en_source 0 vdd 0 {en}
+ren en_source en 1k
+ematch match_source 0 vdd 0 {match}
+rmatch match_source match 1k
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 vlo_p lo_source_p 0 1

@@ -6,9 +6,10 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -900 0 1 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -400 -300 0 1 {name=p2 lab=vss sim_pinnumber=2}
-C {devices/opin.sym} 1640 -800 0 0 {name=p3 lab=vb_rf sim_pinnumber=3}
-C {devices/opin.sym} 1640 -760 0 0 {name=p4 lab=vb_lo sim_pinnumber=4}
-C {devices/opin.sym} 1640 -720 0 0 {name=p5 lab=vb_sf sim_pinnumber=5}
+C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=en sim_pinnumber=3}
+C {devices/opin.sym} 1640 -800 0 0 {name=p3 lab=vb_rf sim_pinnumber=4}
+C {devices/opin.sym} 1640 -760 0 0 {name=p4 lab=vb_lo sim_pinnumber=5}
+C {devices/opin.sym} 1640 -720 0 0 {name=p5 lab=vb_sf sim_pinnumber=6}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -820 0 0 {name=MS2
 L=20
 W=0.42

@@ -9,19 +9,20 @@ C {devices/ipin.sym} 0 -100 0 0 {name=p2 lab=rf_n sim_pinnumber=2}
 C {devices/opin.sym} 820 -400 0 0 {name=p3 lab=g_p sim_pinnumber=3}
 C {devices/opin.sym} 820 -100 0 0 {name=p4 lab=g_n sim_pinnumber=4}
 C {devices/ipin.sym} 0 -250 0 0 {name=p5 lab=vb_rf sim_pinnumber=5}
-C {devices/iopin.sym} 0 -20 0 1 {name=p6 lab=vss sim_pinnumber=6}
+C {devices/iopin.sym} 0 -20 0 1 {name=p6 lab=vss sim_pinnumber=7}
+C {devices/ipin.sym} 0 40 0 0 {name=p7 lab=match sim_pinnumber=6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 1 0 {name=Cin_p model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
 T {7 pf, alpha near 0.9, top on gate} 240 -288 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 1 0 {name=Cin_n model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
 T {matched to cin_p} 240 12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 480 -325 0 0 {name=Rb_p
-L=40
+L=20
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-T {19 kohm, corner 1.1 mhz} 495 -293 0 0 0.2 0.2 {}
+T {9.5 kohm, halved for wake} 495 -293 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 480 -175 2 1 {name=Rb_n
-L=40
+L=20
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

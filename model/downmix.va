@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n);
-    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
-    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n;
+module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
+    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match;
+    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match;
     electrical rf_pole_1, rf_pole_2, rf_pole_3, lo_gate, load_p, load_n;
 
     // rf pins, each to vss

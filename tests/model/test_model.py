@@ -28,7 +28,7 @@ vrf rf_p rf_n dc 0 ac 1
 rrf rf_n 0 1
 vlo lo_p 0 1
 rlo lo_n 0 1
-nmixer vdd 0 rf_p rf_n lo_p lo_n if_p if_n mixer
+nmixer vdd 0 rf_p rf_n lo_p lo_n if_p if_n vdd 0 mixer
 .control
 pre_osdi {osdi}
 set wr_singlescale
