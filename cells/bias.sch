@@ -123,8 +123,8 @@ mult=1}
 T {7.9 kohm sets 10 ua} 535 -418 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -820 0 0 {name=MPrf
 L=1
-W=20
-nf=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,11 +135,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {10 ua to the rf replica} 832 -788 0 0 0.2 0.2 {}
+T {40 ua to the rf replica, for wake} 832 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -640 0 0 {name=MNrf
 L=0.15
-W=12
-nf=1
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,13 +150,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one finger of m1, n = 20} 832 -608 0 0 0.2 0.2 {}
+T {8 fingers of m1, n = 5} 832 -608 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 820 -450 2 1 {name=Rrf
-L=60
+L=13.3
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-T {20 times rdeg} 835 -418 0 0 0.2 0.2 {}
+T {5 times rdeg} 835 -418 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -820 0 0 {name=MPlo
 L=1
 W=20
@@ -244,7 +244,7 @@ N 220 -900 520 -900 {lab=vdd}
 N 520 -900 820 -900 {lab=vdd}
 N 820 -900 1120 -900 {lab=vdd}
 N 1120 -900 1420 -900 {lab=vdd}
-N -240 -850 -240 -900 {lab=vdd}
+C {devices/lab_pin.sym} -240 -850 0 1 {name=l75 sig_type=std_logic lab=st_supply}
 N 220 -850 220 -900 {lab=vdd}
 N 520 -850 520 -900 {lab=vdd}
 N 820 -850 820 -900 {lab=vdd}
@@ -389,3 +389,185 @@ N 1400 -180 1400 -150 {lab=vss}
 N -400 -150 1000 -150 {lab=vss}
 N 1000 -150 1200 -150 {lab=vss}
 N 1200 -150 1400 -150 {lab=vss}
+C {devices/lab_pin.sym} -340 -1000 0 1 {name=l38 sig_type=std_logic lab=en}
+N -400 -1000 -340 -1000 {lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -1200 0 0 {name=MPinv
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {en_b inverter, minimum size} -228 -1168 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -240 -1230 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -240 -1170 0 1 {name=l40 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -280 -1200 0 0 {name=l41 sig_type=std_logic lab=en}
+N -240 -1200 -220 -1200 {lab=vdd}
+C {devices/lab_pin.sym} -220 -1200 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -260 -1100 0 0 {name=MNinv
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {inverter pull-down} -228 -1068 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -240 -1130 0 1 {name=l43 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -240 -1070 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 -1100 0 0 {name=l45 sig_type=std_logic lab=en}
+N -240 -1100 -220 -1100 {lab=vss}
+C {devices/lab_pin.sym} -220 -1100 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -1200 0 0 {name=MPstart
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {stops the start-up pull-up} -28 -1168 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -40 -1230 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -40 -1170 0 1 {name=l48 sig_type=std_logic lab=st_supply}
+C {devices/lab_pin.sym} -80 -1200 0 0 {name=l49 sig_type=std_logic lab=en_b}
+N -40 -1200 -20 -1200 {lab=vdd}
+C {devices/lab_pin.sym} -20 -1200 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 140 -1200 0 0 {name=MPdown
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {mirror gate to vdd} 172 -1168 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 160 -1230 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 160 -1170 0 1 {name=l52 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 120 -1200 0 0 {name=l53 sig_type=std_logic lab=en}
+N 160 -1200 180 -1200 {lab=vdd}
+C {devices/lab_pin.sym} 180 -1200 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -1100 0 0 {name=MNdown_vn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {vn to vss} 372 -1068 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 -1130 0 1 {name=l55 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 360 -1070 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 -1100 0 0 {name=l57 sig_type=std_logic lab=en_b}
+N 360 -1100 380 -1100 {lab=vss}
+C {devices/lab_pin.sym} 380 -1100 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -1100 0 0 {name=MNdown_st
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {start-up node to vss} 572 -1068 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 -1130 0 1 {name=l59 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 560 -1070 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -1100 0 0 {name=l61 sig_type=std_logic lab=en_b}
+N 560 -1100 580 -1100 {lab=vss}
+C {devices/lab_pin.sym} 580 -1100 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -1100 0 0 {name=MNdown_rf
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {vb_rf to vss} 772 -1068 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 -1130 0 1 {name=l63 sig_type=std_logic lab=vb_rf}
+C {devices/lab_pin.sym} 760 -1070 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -1100 0 0 {name=l65 sig_type=std_logic lab=en_b}
+N 760 -1100 780 -1100 {lab=vss}
+C {devices/lab_pin.sym} 780 -1100 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 940 -1100 0 0 {name=MNdown_lo
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {vb_lo to vss} 972 -1068 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 -1130 0 1 {name=l67 sig_type=std_logic lab=vb_lo}
+C {devices/lab_pin.sym} 960 -1070 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -1100 0 0 {name=l69 sig_type=std_logic lab=en_b}
+N 960 -1100 980 -1100 {lab=vss}
+C {devices/lab_pin.sym} 980 -1100 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -1100 0 0 {name=MNdown_sf
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {vb_sf to vss} 1172 -1068 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1160 -1130 0 1 {name=l71 sig_type=std_logic lab=vb_sf}
+C {devices/lab_pin.sym} 1160 -1070 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -1100 0 0 {name=l73 sig_type=std_logic lab=en_b}
+N 1160 -1100 1180 -1100 {lab=vss}
+C {devices/lab_pin.sym} 1180 -1100 0 1 {name=l74 sig_type=std_logic lab=vss}

@@ -5,7 +5,19 @@ from contextlib import contextmanager
 
 import numpy as np
 
-from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_problems, supply_drift, tail_us
+from .mixer import (
+    band_exit_us,
+    conversion_gain_db,
+    end_drift,
+    flatness_db,
+    offset_mv,
+    power_mw,
+    rising_crossing,
+    settle_time_us,
+    startup_problems,
+    supply_drift,
+    tail_us,
+)
 from .noise import count_noisy, device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, sum_power
 from .spectrum import tone
 from .waveform import MeasureError, average, log_values, read
@@ -148,6 +160,61 @@ def startup(folder):
     yield "settle_us", settle
 
 
+# power-down bench
+POWER_DOWN_FILE = "power_down.dat"
+POWER_DOWN_COLUMNS = ("time", "i(vsupply)", "v(if_p)", "v(if_n)")
+POWER_DOWN_LO = 905e6
+POWER_DOWN_WINDOW = (100e-9, 100e-9 + 362 / POWER_DOWN_LO)
+
+
+def power_down(folder):
+    path = folder / POWER_DOWN_FILE
+    table = read(path, POWER_DOWN_COLUMNS, min_rows=2)
+    time, current, if_p, if_n = (table[name] for name in POWER_DOWN_COLUMNS)
+    with naming(path):
+        level = average(time, (if_p + if_n) / 2, *POWER_DOWN_WINDOW)
+        drawn = -average(time, current, *POWER_DOWN_WINDOW)
+    yield "if_level_mv", 1e3 * level
+    yield "pd_current_ua", 1e6 * drawn
+
+
+# wake bench
+WAKE_FILE = "wake.dat"
+WAKE_NODES = ("vb_rf", "vb_lo", "vb_sf", "g_p", "g_n", "lo_gp", "lo_gn", "out_p", "out_n")
+WAKE_COLUMNS = ("time", "v(en)", *(f"v(xdut.{node})" for node in WAKE_NODES))
+WAKE_BAND = 0.01
+WAKE_FLOOR = 2e-3
+# the deck runs 4 us past en, twice the wake limit, so that a node that never settles reads as a miss
+WAKE_TAIL_US = 3.9
+WAKE_DRIFT_SPAN = 1e-6
+
+
+def wake(folder):
+    path = folder / WAKE_FILE
+    table = read(path, WAKE_COLUMNS, min_rows=2)
+    time, enable = table["time"], table["v(en)"]
+    vdd = environment_float("SIGNOFF_VDD")
+    times, problems = {}, []
+    with naming(path):
+        event = rising_crossing(time, enable, vdd / 2)
+        tail = 1e6 * (time[-1] - event)
+        if not tail >= WAKE_TAIL_US:
+            raise MeasureError(f"run ends {tail:.4g} us after en rises, short of {WAKE_TAIL_US:g} us")
+        for node in WAKE_NODES:
+            signal = table[f"v(xdut.{node})"]
+            band = max(WAKE_BAND * abs(signal[-1]), WAKE_FLOOR)
+            drift = end_drift(time, signal, WAKE_DRIFT_SPAN)
+            if drift > band / 4:
+                problems.append(f"{node} still moves {1e3 * drift:.3g} mV over the last {1e6 * WAKE_DRIFT_SPAN:g} us, band {1e3 * band:.3g} mV")
+            times[node] = band_exit_us(time, signal, event, WAKE_BAND, WAKE_FLOOR)
+    for text in problems:
+        print(f"note: {path}: {text}; not settled, so wake_us is the whole tail after en rises", file=sys.stderr)
+    for node in WAKE_NODES:
+        yield f"wake_{node}_us", times[node]
+    yield "settled", 0 if problems else 1
+    yield "wake_us", tail if problems else max(times.values())
+
+
 # noise bench
 NOISE_LOAD_FILE = "noise_load.dat"
 NOISE_LOAD_FREQUENCY = 915e6
@@ -202,4 +269,4 @@ def noise(folder):
     yield "nf_dsb_db", nf_dsb_db(*inputs)
 
 
-BENCHES = {"function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise}
+BENCHES = {"power_down": power_down, "wake": wake, "function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise}

@@ -65,6 +65,37 @@ def settle_time_us(time, supply, reference, tolerance=0.05):
     return float(max(0.0, leaving - arrival) * 1e6)
 
 
+def band_exit_us(time, signal, start, relative, floor):
+    """the last time after start at which signal lies outside its band about its end value"""
+    time, signal = samples(time, signal)
+    final = signal[-1]
+    deviation = np.abs(signal - final) - max(relative * abs(final), floor)
+    outside = np.flatnonzero(deviation > 0)
+    if outside.size == 0:
+        return 0.0
+    return float(max(0.0, _crossing(time, deviation, outside[-1]) - start) * 1e6)
+
+
+def end_drift(time, signal, span):
+    """how far signal moved over the last span of the run"""
+    time, signal = samples(time, signal)
+    if not time[-1] - time[0] >= span:
+        raise MeasureError(f"run of {time[-1] - time[0]:g} s is shorter than the {span:g} s drift span")
+    return float(abs(signal[-1] - np.interp(time[-1] - span, time, signal)))
+
+
+def rising_crossing(time, signal, level):
+    """the first time signal rises through level"""
+    time, signal = samples(time, signal)
+    above = np.flatnonzero(signal >= level)
+    if above.size == 0:
+        raise MeasureError(f"signal never reaches {level:g}")
+    index = int(above[0])
+    if index == 0:
+        raise MeasureError(f"signal starts at or above {level:g}")
+    return float(_crossing(time, signal - level, index - 1))
+
+
 def tail_us(time, supply):
     time, supply = samples(time, supply)
     return float((time[-1] - supply_arrival(time, supply)) * 1e6)
