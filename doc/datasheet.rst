@@ -428,7 +428,7 @@ The transistors' third-order products grow by 2.87 and 2.98 dB per dB between -2
 
 .. image:: two_tone.png
 
-The curves are from ``make two-tone-curve`` at tt: the model bench, then two-tone runs of its transistors and of its fitted model from -40 to -10 dBm per tone. The larger of the two third-order products is drawn. Below -35 dBm the transistors' products meet the window's leakage floor near -95 dBV, and above -20 dBm they rise faster than the model's cubic, whose compression begins later.
+The curves are from ``make two-tone-curve`` at tt: the model bench, then two-tone runs of its transistors and of its fitted model from -40 to -10 dBm per tone. The larger of the two third-order products is drawn. Below -35 dBm the transistors' products meet the window's leakage floor near -95 dBV, and above -20 dBm they rise faster than the model's cubic, whose compression begins later. The dotted and dashed lines have slopes of 1 and 3 and are fitted to the levels at which each step grows the tone by 1 +/- 0.1 dB and the product by 3 +/- 0.3 dB per dB: -35 to -20 dBm for the transistors and -40 to -20 dBm for the model. They meet at -4.98 dBm for the transistors and -3.75 dBm for the model, within 0.1 dB of the two-tone runs in the table above.
 
 Offset
 ------

@@ -56,11 +56,16 @@ def plot(table, output):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
     lines = [line for line in Path(table).read_text().splitlines() if not line.startswith("#")]
     rows = list(csv.DictReader(lines))
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=100)
     styles = {"transistors": dict(marker="o", linestyle="none"), "model": dict(linestyle="-")}
+    extrapolations = {"transistors": ":", "model": "--"}
+    # labels right of the intercepts, where no curve runs
+    places = {"transistors": (1.0, -8.0), "model": (1.0, 13.0)}
+    key = []
     for source, style in styles.items():
         chosen = [row for row in rows if row["source"] == source]
         level = [float(row["level_dbm"]) for row in chosen]
@@ -69,11 +74,31 @@ def plot(table, output):
         product = [20 * math.log10(max(float(row["product_5_mv"]), float(row["product_20_mv"])) / 1e3) for row in chosen]
         axes.plot(level, tone, color="tab:blue", label=f"tone, {source}", **style)
         axes.plot(level, product, color="tab:red", label=f"third-order product, {source}", **style)
+        intercept, intercept_output, used = twotone.extrapolated_intercept(level, tone, product)
+        span = [used[0], intercept + 1]
+        dash = extrapolations[source]
+        axes.plot(span, [intercept_output + x - intercept for x in span], color="tab:blue", linestyle=dash, linewidth=1)
+        axes.plot(span, [intercept_output + 3 * (x - intercept) for x in span], color="tab:red", linestyle=dash, linewidth=1)
+        axes.plot([intercept], [intercept_output], marker="o", markerfacecolor="white", markeredgecolor="black", linestyle="none")
+        axes.annotate(
+            f"{source}\nIIP3 {intercept:.2f} dBm",
+            (intercept, intercept_output),
+            xytext=places[source],
+            fontsize=8,
+            verticalalignment="center",
+            arrowprops=dict(arrowstyle="-", color="black", linewidth=0.6),
+        )
+        key.append(
+            Line2D([], [], color="black", linestyle=dash, linewidth=1, label=f"slopes 1 and 3 fitted, {source}")
+        )
+    axes.set_xlim(-42, 10)
+    axes.set_ylim(top=22)
     axes.set_xlabel("input power per tone, dBm available from 100 ohm")
     axes.set_ylabel("IF output, dBV peak differential")
     axes.set_title("Two tones at 915 and 920 MHz, LO 905 MHz, typical corner")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    handles, _ = axes.get_legend_handles_labels()
+    axes.legend(handles=handles + key, fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(output)
 

@@ -5,6 +5,7 @@ from .waveform import MeasureError
 SOURCE_OHM = 100.0
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.3
+TONE_TOLERANCE = 0.1
 
 
 def available_dbm(emf_amplitude, source_ohm=SOURCE_OHM):
@@ -66,3 +67,31 @@ def cubic_slopes(power_low, amplitude_low, power_high, amplitude_high, frequency
         except KeyError:
             raise MeasureError(f"no output amplitude at {product:g} Hz") from None
     return found, all(abs(value - SLOPE) <= SLOPE_TOLERANCE for value in found)
+
+
+def extrapolated_intercept(levels, tones, products):
+    """input and output intercept of a slope-1 line through the tones and a slope-3 line through the products, both in dB,
+    fitted over the longest run of levels whose every step grows the tone by 1 and the product by 3 dB/dB within tolerance"""
+    if not len(levels) == len(tones) == len(products):
+        raise MeasureError(f"{len(levels)} levels, {len(tones)} tones and {len(products)} products do not pair up")
+    for label, values in (("level", levels), ("tone", tones), ("product", products)):
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"a {label} is not finite")
+    if not all(high > low for low, high in zip(levels, levels[1:])):
+        raise MeasureError("levels are not in rising order")
+    best, run = (0, 0), (0, 0)
+    for index in range(len(levels) - 1):
+        step = levels[index + 1] - levels[index]
+        tone_slope = (tones[index + 1] - tones[index]) / step
+        product_slope = (products[index + 1] - products[index]) / step
+        if abs(tone_slope - 1) <= TONE_TOLERANCE and abs(product_slope - SLOPE) <= SLOPE_TOLERANCE:
+            run = (run[0], index + 1) if run[1] == index else (index, index + 1)
+            if run[1] - run[0] > best[1] - best[0]:
+                best = run
+    if best == (0, 0):
+        raise MeasureError("no step grows the tone by 1 and the product by 3 dB/dB; no small-signal region")
+    chosen = range(best[0], best[1] + 1)
+    first = sum(tones[n] - levels[n] for n in chosen) / len(chosen)
+    third = sum(products[n] - SLOPE * levels[n] for n in chosen) / len(chosen)
+    level = (first - third) / (SLOPE - 1)
+    return level, level + first, [levels[n] for n in chosen]

@@ -89,3 +89,43 @@ def test_missing_or_garbled_amplitudes_fail():
     found[5e6] = 2 * found[10e6]
     with pytest.raises(MeasureError, match="not below"):
         twotone.two_tone(-30.0, found, *TONES)
+
+
+def straight_lines(intercept=-6.0, output=4.0, levels=(-40, -35, -30, -25, -20, -15, -10)):
+    """tone and product in dB on slope-1 and slope-3 lines meeting at a known point"""
+    tones = [output + level - intercept for level in levels]
+    products = [output + 3 * (level - intercept) for level in levels]
+    return list(map(float, levels)), tones, products
+
+
+def test_extrapolated_lines_meet_at_the_known_intercept():
+    levels, tones, products = straight_lines()
+    level, output, used = twotone.extrapolated_intercept(levels, tones, products)
+    assert (level, output) == pytest.approx((-6.0, 4.0), abs=0.01)
+    assert used == levels
+    # a product 6 dB higher, twice the amplitude, lowers the intercept by 3 dB
+    level, output, _ = twotone.extrapolated_intercept(levels, tones, [value + 6 for value in products])
+    assert (level, output) == pytest.approx((-9.0, 1.0), abs=0.01)
+
+
+def test_floor_and_compression_are_left_out_of_the_fit():
+    levels, tones, products = straight_lines()
+    products[0] = products[1] - 5
+    tones[-2:] = [tones[-3] + 1, tones[-3] - 2]
+    level, output, used = twotone.extrapolated_intercept(levels, tones, products)
+    assert (level, output) == pytest.approx((-6.0, 4.0), abs=0.01)
+    assert used == [-35.0, -30.0, -25.0, -20.0]
+
+
+def test_swapped_slopes_or_garbled_points_fail():
+    levels, tones, products = straight_lines()
+    with pytest.raises(MeasureError, match="small-signal"):
+        twotone.extrapolated_intercept(levels, products, tones)
+    with pytest.raises(MeasureError, match="small-signal"):
+        twotone.extrapolated_intercept(levels, tones, [2 * level for level in levels])
+    with pytest.raises(MeasureError, match="pair up"):
+        twotone.extrapolated_intercept(levels, tones, products[1:])
+    with pytest.raises(MeasureError, match="not finite"):
+        twotone.extrapolated_intercept(levels, tones, products[:-1] + [float("nan")])
+    with pytest.raises(MeasureError, match="rising order"):
+        twotone.extrapolated_intercept(levels[::-1], tones[::-1], products[::-1])
