@@ -133,7 +133,7 @@ The bias settled at every crossing after both ramps (0 us after the 20 us ramp).
 | RL1, RL2 | side by side between two dummies with both ends on vdd |
 | substrate | one 1 um guard ring on vss around the core, to which every island ring is tied; no other net taps the substrate |
 
-Inside each device the straps are on met1. Tracks along the device rows are on met2, links between rows on met3, and the MIM top plates are reached on met4. `make layout-plot` draws the picture above from the GDS with KLayout's Python module (`doc/layout_plot.py`).
+Inside each device the straps are on met1. Tracks along the device rows are on met2, links between rows on met3, and the MIM top plates are reached on met4. `make layout-plot` draws the picture above from the GDS with KLayout's Python module and matplotlib (`doc/layout_plot.py`), in the colours of the kit's KLayout layer properties. It draws diffusion, tap, poly, li1, met1 to met4 and capm, and leaves out the contacts, vias, implants and markers.
 
 ## Operating point
 
@@ -179,7 +179,7 @@ make test
 | Magic | drawing the core with the kit's device generators |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout plot, outside CI |
 | OpenVAF | compiling the Verilog-A model into `build/model/downmix.osdi` |
-| matplotlib | the datasheet's plots (`make curves-plot`), outside CI; `python3 -m pip install matplotlib` |
+| matplotlib | the datasheet's plots (`make curves-plot`) and the layout plot, outside CI; `python3 -m pip install matplotlib`, and the same for `$PYTHON_EXE` |
 | ngspice 45 | every bench |
 | signoff | sign-off over corners, mismatch and planted faults |
 | Python 3 with numpy, scipy and pytest | the measurement package `measure/` and its tests |
