@@ -40,9 +40,11 @@ op
 let op_current_ua = -1e6 * i(vsupply)
 print op_current_ua
 
-* an operating point can hide a latched state, so the figure comes from a transient
+* an operating point can hide a latched state, so a transient follows; the lo's displacement
+* currents through the supply are a thousand times the leakage, hence the tight tolerance
+option reltol=1e-5
 save i(vsupply) v(if_p) v(if_n)
-tran 10p 500n 0 10p
+tran 10p 300n 0 10p
 wrdata power_down.dat i(vsupply) v(if_p) v(if_n)
 .endc
 .end

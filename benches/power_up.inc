@@ -33,6 +33,6 @@ cif_n if_n 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)
-tran 10p 3.2u 2.95u 10p
+tran 10p 1.8u 1.55u 10p
 wrdata function.dat v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)
 .endc

@@ -44,7 +44,7 @@ def naming(path):
 # function bench
 FUNCTION_FILE = "function.dat"
 FUNCTION_COLUMNS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", "i(vsupply)")
-FUNCTION_WINDOW = (3.0e-6, 3.2e-6)
+FUNCTION_WINDOW = (1.6e-6, 1.8e-6)
 FUNCTION_RF = 915e6
 FUNCTION_IF = 10e6
 DRIFT_LIMIT = 0.01
@@ -163,19 +163,25 @@ def startup(folder):
 # power-down bench
 POWER_DOWN_FILE = "power_down.dat"
 POWER_DOWN_COLUMNS = ("time", "i(vsupply)", "v(if_p)", "v(if_n)")
+POWER_DOWN_LOG = "run.log"
 POWER_DOWN_LO = 905e6
-POWER_DOWN_WINDOW = (100e-9, 100e-9 + 362 / POWER_DOWN_LO)
+POWER_DOWN_WINDOW = (100e-9, 100e-9 + 181 / POWER_DOWN_LO)
 
 
 def power_down(folder):
+    """the larger of the operating point's supply current and the transient's mean over whole lo periods:
+    the transient catches a latched state, and the operating point is exact where the transient's
+    residual error, about 1 nA, exceeds the leakage"""
     path = folder / POWER_DOWN_FILE
     table = read(path, POWER_DOWN_COLUMNS, min_rows=2)
+    static = log_values(folder / POWER_DOWN_LOG, ("op_current_ua",))["op_current_ua"]
     time, current, if_p, if_n = (table[name] for name in POWER_DOWN_COLUMNS)
     with naming(path):
         level = average(time, (if_p + if_n) / 2, *POWER_DOWN_WINDOW)
-        drawn = -average(time, current, *POWER_DOWN_WINDOW)
+        drawn = -1e6 * average(time, current, *POWER_DOWN_WINDOW)
     yield "if_level_mv", 1e3 * level
-    yield "pd_current_ua", 1e6 * drawn
+    yield "transient_current_ua", drawn
+    yield "pd_current_ua", max(static, drawn)
 
 
 # wake bench

@@ -19,10 +19,10 @@ def mixer_columns(time, rf_frequency, gain):
 
 
 def write_function(folder, uneven_time, write_table, current_end=-1.2e-3):
-    time = uneven_time(2.98e-6, 3.2e-6, 10e-12)
+    time = uneven_time(1.58e-6, 1.8e-6, 10e-12)
     # a double-balanced quad draws its supply ripple at twice the lo
     ripple = 0.1e-3 * np.sin(2 * np.pi * 1810e6 * time)
-    current = np.interp(time, (3.0e-6, 3.2e-6), (-1.2e-3, current_end)) + ripple
+    current = np.interp(time, (1.6e-6, 1.8e-6), (-1.2e-3, current_end)) + ripple
     write_table(folder / "function.dat", {**mixer_columns(time, 915e6, 3.0), "i(vsupply)": current})
 
 

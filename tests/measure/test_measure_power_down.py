@@ -95,30 +95,42 @@ def test_wake_refuses_a_short_run_a_missing_node_and_no_supply(tmp_path, write_t
     assert result.returncode == 1 and "lo_gn" in result.stderr
 
 
-def write_power_down(folder, uneven_time, write_table, mean):
-    time = uneven_time(0.0, 500e-9, 10e-12)
+def write_power_down(folder, uneven_time, write_table, mean, static=0.5e-9, stop=300e-9):
+    time = uneven_time(0.0, stop, 10e-12)
     # capacitive current at twice the lo, which whole periods cancel
     ripple = 2e-6 * np.sin(2 * np.pi * 1810e6 * time)
     write_table(
         folder / "power_down.dat",
         {"time": time, "i(vsupply)": -mean + ripple, "v(if_p)": np.full_like(time, 1.5), "v(if_n)": np.full_like(time, 1.4)},
     )
+    (folder / "run.log").write_text(f"No. of Data Rows : 1\nop_current_ua = {1e6 * static:e}\n")
 
 
 @pytest.mark.parametrize("mean", [30e-9, -30e-9])
-def test_power_down_current_and_sign(tmp_path, uneven_time, write_table, run_cli, mean):
+def test_power_down_transient_current_and_sign(tmp_path, uneven_time, write_table, run_cli, mean):
     write_power_down(tmp_path, uneven_time, write_table, mean)
     result, figures = run_cli("power_down", tmp_path)
     assert result.returncode == 0, result.stderr
     # the supply delivers current into the ip as a negative branch current, read as positive
-    assert figures["pd_current_ua"] == pytest.approx(1e6 * mean, rel=0.02)
+    assert figures["transient_current_ua"] == pytest.approx(1e6 * mean, rel=0.02)
     assert figures["if_level_mv"] == pytest.approx(1450, rel=1e-6)
 
 
-def test_power_down_refuses_a_missing_or_short_file(tmp_path, uneven_time, write_table, run_cli):
+@pytest.mark.parametrize("static, mean", [(40e-9, 10e-9), (10e-9, 40e-9)])
+def test_power_down_takes_the_larger_of_operating_point_and_transient(tmp_path, uneven_time, write_table, run_cli, static, mean):
+    write_power_down(tmp_path, uneven_time, write_table, mean, static=static)
+    result, figures = run_cli("power_down", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["pd_current_ua"] == pytest.approx(40e-3, rel=0.02)
+
+
+def test_power_down_refuses_a_missing_or_short_file_or_log(tmp_path, uneven_time, write_table, run_cli):
     result, _ = run_cli("power_down", tmp_path)
     assert result.returncode == 1 and "missing" in result.stderr
-    time = uneven_time(0.0, 300e-9, 10e-12)
-    write_table(tmp_path / "power_down.dat", {"time": time, "i(vsupply)": np.zeros_like(time), "v(if_p)": time, "v(if_n)": time})
+    write_power_down(tmp_path, uneven_time, write_table, 1e-9, stop=200e-9)
     result, _ = run_cli("power_down", tmp_path)
     assert result.returncode == 1 and "window" in result.stderr
+    write_power_down(tmp_path, uneven_time, write_table, 1e-9)
+    (tmp_path / "run.log").write_text("op_current_ua = nan\n")
+    result, _ = run_cli("power_down", tmp_path)
+    assert result.returncode == 1 and "op_current_ua" in result.stderr
