@@ -49,7 +49,13 @@ Pins
      - differential LO, AC-coupled; about 77 uS in parallel with 0.17 pF to vss on each pin at 905 MHz
    * - if_p, if_n
      - output
-     - differential IF from source followers at about 0.59 V, 320 ohm output resistance at the typical corner
+     - differential IF from source followers at about 0.59 V, 320 ohm output resistance at the typical corner; in power-down they rise toward vdd less a threshold and are not high-impedance
+   * - en
+     - input
+     - CMOS level on vdd; high runs the IP, low powers it down
+   * - match
+     - input
+     - CMOS level on vdd; high switches the on-chip 100 ohm differential termination across rf_p and rf_n
 
 Operating conditions
 --------------------
@@ -97,6 +103,28 @@ Operating conditions
      - 1
      -
      - pF
+   * - en and match, low level
+     - 0
+     -
+     - 0.3
+     - V
+   * - en and match, high level
+     - vdd - 0.3
+     -
+     - vdd
+     - V
+   * - RF pins' DC level with match high
+     - 0
+     -
+     - 0.3
+     - V
+   * - RF pins' DC level with match low
+     - 0
+     -
+     - vdd
+     - V
+
+With match high the termination's switch sits at the pins' DC level, so the driver must hold rf_p and rf_n within 0.3 V of vss, as a balun with a grounded centre tap or an AC-coupled source does. With match low the pins may sit at any level up to vdd, so an LNA may drive them at its own level.
 
 The corners are tt (tt devices, nominal resistors and capacitors), ss_cold (ss devices, high resistors and capacitors) and ff_hot (ff devices, low resistors and capacitors). Each is run at 1.62 and 1.98 V and at -40 and 85 C where a row asks for supply and temperature, and at its own supply and temperature (1.8 V and 27 C, 1.62 V and -40 C, 1.98 V and 85 C) otherwise.
 
@@ -436,6 +464,17 @@ Offset
 The differential IF offset with the LO running and no RF, over 30 mismatch samples at tt with fixed seeds, has a mean of -1.44 mV and a sigma of 3.65 mV (offset bench, sign-off run and ``make curves``, extracted). The loads are 2.85 um wide, so that their heads do not dominate, the quad pairs are interdigitated on their shared sources, and every matched device is a separate instance.
 
 .. image:: offset_histogram.png
+
+Power-down
+----------
+
+With en low, an inverter in bias makes en_b, a PMOS switch pulls the mirror gate vp to vdd, and NMOS switches pull vn, the start-up node and the three references vb_rf, vb_lo and vb_sf to vss. The start-up's always-on pull-up hangs from its own PMOS switch, which en_b opens, so that it draws nothing against the switch on the start-up node. The RF pair, the quad and the follower sinks then carry leakage only. The loads pull out_p and out_n to vdd, and each follower's source rises toward vdd less a threshold, because its sink is off. The IF pins are therefore not high-impedance in power-down. A powered-down follower with its gate at vdd would lift an IF line that another IP drives, so two IPs must not share an IF line.
+
+The power_down bench holds en low with the supply up and the LO and RF running. It takes an operating point, then a 300 ns transient whose supply current is averaged over 181 LO periods, and reports the larger of the two, because an operating point can hide a latched state and the transient's residual error of about 1 nA exceeds the leakage at tt and ss_cold. The wake bench raises en through 1 kohm with a 1 ns edge, the supply up and the LO idle, and reports the last time at which any of vb_rf, vb_lo, vb_sf, g_p, g_n, lo_gp, lo_gn, out_p and out_n leaves its band of 1 % of its final value (2 mV for a node near 0 V). This is the start-up's hardest case, because the bias starts from its zero-current state with the supply already up.
+
+@POWER_DOWN_TABLE@
+
+The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica and gate resistors halved to 9.5 kohm cost 0.06 mW at tt. The pins' conductance rises by about 0.1 mS, and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by @DRIFT_SS@ % at ss_cold.
 
 Model
 -----
