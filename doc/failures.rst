@@ -124,3 +124,12 @@ At ss_cold the single-tone levels from -30 to -15 dBm compressed by 0.05, 0.18 a
 *Cause.* The top level, just inside 1 dB of compression, was already bent by fifth-order terms.
 
 *Fix.* The fit drops the top points, one at a time, while it misses any by more than 0.03 dB, and needs at least three. At ss_cold it keeps the lowest three.
+
+Power-down current read as negative at ss_cold
+----------------------------------------------
+
+The first power-down bench averaged the supply current of a 500 ns transient with the LO running over whole LO periods. At ss_cold it read -8.3 nA, the same in every 100 ns of the run, against 0.05 nA from the operating point, and a figure that meets its maximum only by being negative fails.
+
+*Cause.* The LO's edges drive displacement currents of about 150 uA through the quad's gate-drain capacitance and the loads into the supply. At ngspice's default relative tolerance of 1e-3 the residual error of each step does not cancel over a period and leaves a steady error of several nA, larger than the leakage at ss_cold.
+
+*Fix.* The transient runs at a relative tolerance of 1e-5, which leaves about 1 nA, and the bench reports the larger of the operating point's current and the transient's mean. The transient still catches a latched state, and the operating point is exact where the leakage is smaller than the transient's error.
