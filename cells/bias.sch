@@ -571,3 +571,9 @@ C {devices/lab_pin.sym} 1160 -1070 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -1100 0 0 {name=l73 sig_type=std_logic lab=en_b}
 N 1160 -1100 1180 -1100 {lab=vss}
 C {devices/lab_pin.sym} 1180 -1100 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1400 -1010 0 0 {name=Cwire_en_b
+m=1
+value=15f}
+T {wire to six switches} 1415 -970 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 -1040 0 0 {name=l76 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1400 -980 0 0 {name=l77 sig_type=std_logic lab=vss}
