@@ -139,22 +139,22 @@ Inside each device the straps are on met1. Tracks along the device rows are on m
 
 ## Operating point
 
-From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-23 with the pair at 40 fingers of 6 um), with the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
+From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-24 with the RF gate replica at 44 uA), with en high, match low, the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
 
 | Branch | Current | Note |
 |---|---|---|
-| RF pair, each side | 206 uA | gm 4.34 mS, gm/ID 21.1 per volt, VGS 619 mV against VTH 725 mV, VDS 569 mV |
-| quad device, each of four | 103 uA | VDS 766 mV at the LO's mid level |
-| source follower, each | 161 uA | output at 591 mV |
+| RF pair, each side | 210 uA | gm 4.42 mS, gm/ID 21.0 per volt, VGS 620 mV against VTH 725 mV, VDS 567 mV |
+| quad device, each of four | 105 uA | VDS 758 mV at the LO's mid level |
+| source follower, each | 160 uA | output at 583 mV |
 | bias core, K device | 10.0 uA | V(Rb) 79.0 mV |
 | bias core, diode branch | 11.1 uA | |
-| RF gate replica | 11.0 uA | vb_rf 654 mV |
+| RF gate replica | 43.9 uA | vb_rf 656 mV |
 | quad gate replica stack | 9.9 uA | vb_lo 1274 mV |
 | follower sink reference | 10.9 uA | vb_sf 709 mV |
 | start-up inverter | 1.1 uA | the injecting device is off |
-| total | 787 uA | 1.42 mW at 1.8 V |
+| total | 828 uA | 1.49 mW at 1.8 V |
 
-The pair runs at 18.8 times the RF replica's current, against 20 by sizing (design review, finding m5); the pair's 6 um fingers carry a little less current per micron than the replica's single 12 um finger. The replica's drain sits at its own gate voltage, 654 mV, and the pair's drains at 604 mV. At the LO's flat top the quad's common sources rise by 219 mV from their rest level of 604 mV, so the pair's VDS is 784 mV and the conducting quad device keeps 493 mV.
+The pair runs at 4.79 times the RF replica's current, against 5 by sizing (design review, finding m5). The replica is eight 6 um fingers, a fifth of one pair device, over 5 times Rdeg, and carries four times the reference so that it charges the gates quickly on wake (datasheet, section Power-down). The replica's drain sits at its own gate voltage, 656 mV, and the pair's drains at 603 mV. At the LO's flat top the quad's common sources rise by 219 mV from their rest level, so the pair's VDS is 782 mV and the conducting quad device keeps 484 mV.
 
 ## Use
 
