@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, P from the first simulations of the schematic, and F from the review of the first cut and of the plan for the drawn core.
+The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, P from the first simulations of the schematic, F from the review of the first cut and of the plan for the drawn core, H from the review of the drawn core and the model, and G and g from the review of the plan for the modes.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,36 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - minor
      - The model's pin voltage is compared with the transistor conversion run's at -40 dBm, and a miss beyond 0.2 dB withholds iip3_dbm.
      - model bench, which prints pin_error_db (at most 0.006 dB).
+   * - H2
+     - At ss_cold the sign-off function run was still settling in its window at 3.0 us: the IF common mode fell 1.2 mV per 62 ns and the supply current moved 0.3 %. The cause, the RF gate replica's slow charge of the coupling capacitors, also sets the wake time.
+     - minor
+     - The RF gate replica carries 44 uA, and rfin's gate resistors are halved (G3).
+     - function bench at every corner, which prints supply_drift_pct: 0.013 % at ss_cold with the window at 1.6 us.
+   * - H3
+     - The two-tone plot showed the tone and third-order lines but neither their extrapolation nor the intercept, and the layout plot was monochrome with no layer key.
+     - minor
+     - The two-tone plot draws lines of slope 1 and 3 fitted over the small-signal levels up to their intercept, marked with its level; the layout plot uses the kit's layer colours, read from its KLayout layer properties, with a key.
+     - doc/two_tone.py and doc/layout_plot.py; test_measure_twotone for the fitted intercept.
+   * - G2
+     - Power-down does not leave the IF pins high-impedance: with out_p at vdd a powered-down follower has about 1.2 V of gate drive and would lift an IF line that another IP drives.
+     - serious
+     - No shared IF line is offered. The datasheet gives the IF pins' state in power-down.
+     - datasheet, Pins and Power-down; the power_down bench prints if_level_mv, the IF pins' level in power-down.
+   * - G3
+     - Wake was about 2.0 us at tt and 2.5 us at ss_cold: the 11 uA RF gate replica slews 2 x 7.9 pF to 0.65 V in 0.8 us, then settles through rfin's 19 kohm gate resistors.
+     - serious
+     - The replica is eight 6 um fingers at 44 uA over 5 times Rdeg, and rfin's gate resistors are halved to 9.5 kohm. The function window opens at 1.6 us.
+     - wake bench at every corner, row wake (at most 2 us) and the goal wake_goal (1 us): 0.70 us at tt, 0.99 us at ss_cold, 0.51 us at ff_hot.
+   * - G5
+     - The CPU budget needed about 130 minutes on 2 cores against 120, from the modes' transients.
+     - serious
+     - The power-down bench is an operating point and a 300 ns transient, the match-high gain is taken at 915 MHz only, and the function window opens at 1.6 us in place of 3.0 us.
+     - the time that .ci/run prints.
+   * - g1
+     - A planted fault that leaves out vb_sf's power-down switch cannot fail, because the sink reference's diode already holds vb_sf near 0 V.
+     - minor
+     - The planted fault leaves out the switch that stops the start-up's always-on pull-up, which then draws its current against the start-up node's pull-down. In a trial it read 1.13 uA at tt, 0.66 uA at ss_cold and 1.92 uA at ff_hot against the 1 uA row.
+     - faults check of signoff/downmix.toml, fault startup_pullup_always_on, fails spec:power_down_current.
 
 The model fault was chosen at the typical corner, then run at every corner, with the model bench on the extracted core. The first slips were tried as two-tone runs of the transistors at -35 dBm per tone, with the intercept read from the larger third-order product; the gain is the fundamental's at that level, and for the kept slip the model bench's conversion run at -40 dBm.
 
