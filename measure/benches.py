@@ -5,10 +5,25 @@ from contextlib import contextmanager
 
 import numpy as np
 
+from .match import at_frequency, check_legs, differential_impedance, magnitude_db, reflection, worst_db
 from .mixer import conversion_gain_db, flatness_db, offset_mv, power_mw, settle_time_us, startup_problems, supply_drift, tail_us
 from .noise import count_noisy, device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, sum_power
 from .spectrum import tone
 from .waveform import MeasureError, average, log_values, read
+
+
+def environment_flag(name):
+    """a 0 or 1 pin level from the environment, 0 where it is not set"""
+    text = os.environ.get(name)
+    if text is None:
+        return False
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"environment variable {name}={text!r} is not a number") from None
+    if value not in (0, 1):
+        raise MeasureError(f"environment variable {name}={text!r} is neither 0 nor 1")
+    return value == 1
 
 
 def environment_float(name):
@@ -69,7 +84,16 @@ def _conversion_gain(path, rf_frequency):
 
 
 def conversion(folder):
-    low, high = (_conversion_gain(folder / file, rf) for file, rf in (CONVERSION_LOW, CONVERSION_HIGH))
+    # with match high the deck runs 915 MHz alone, for the cpu budget
+    match = environment_flag("SIGNOFF_MATCH")
+    low = _conversion_gain(folder / CONVERSION_LOW[0], CONVERSION_LOW[1])
+    high_path = folder / CONVERSION_HIGH[0]
+    if match:
+        if high_path.exists():
+            raise MeasureError(f"{high_path}: written although match is high, so the deck did not see the row's match")
+        yield "gain_db", low
+        return
+    high = _conversion_gain(high_path, CONVERSION_HIGH[1])
     yield "gain_db", low
     yield "gain_1g5_db", high
     yield "flatness_db", flatness_db(low, high)
@@ -161,6 +185,9 @@ FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
 # The drawn load dummies have both ends on vdd and make none, so the four that carry signal are counted.
 CORE_POLY_BODIES = r"^r\.xcore\..+\.rbody$"
 CORE_POLY_COUNT = 4
+# with match high the termination's noise sets most of the figure, so each of its six units a side must make some
+TERMINATION_BODIES = r"^r\.xrfin\.xrt_[pn]\[\d+\]\.x0\.rbody$"
+TERMINATION_COUNT = 12
 
 
 def _noise_table(path, frequency, names=()):
@@ -178,6 +205,7 @@ def noise(folder):
     log_path = folder / NOISE_LOG
     scalars = log_values(log_path, NOISE_SCALARS)
     temp = environment_float("SIGNOFF_TEMP")
+    match = environment_flag("SIGNOFF_MATCH")
     with naming(log_path):
         share = off_share(*(scalars[name] for name in LOAD_DROPS))
         off_share_check(share)
@@ -186,6 +214,10 @@ def noise(folder):
         noisy = count_noisy(totals, CORE_POLY_BODIES)
         if noisy < CORE_POLY_COUNT:
             raise MeasureError(f"{noisy} core resistor bodies make noise, need at least {CORE_POLY_COUNT}")
+        if match:
+            noisy = count_noisy(totals, TERMINATION_BODIES)
+            if noisy < TERMINATION_COUNT:
+                raise MeasureError(f"{noisy} termination resistor bodies make noise with match high, need {TERMINATION_COUNT}")
     with naming(if_path):
         follower_density = math.sqrt(sum_power(device_totals(output), FOLLOWER_GENERATORS)[0])
     inputs = (
@@ -202,4 +234,41 @@ def noise(folder):
     yield "nf_dsb_db", nf_dsb_db(*inputs)
 
 
-BENCHES = {"function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise}
+# match bench: one run from each pin's leg, whose emf is 1 V on its own leg and 0 on the other
+MATCH_RUNS = (("match_p.dat", 1.0, 0.0), ("match_n.dat", 0.0, 1.0))
+MATCH_COLUMNS = ("frequency", "v(rf_p)", "v(rf_n)", "i(vrf_p)", "i(vrf_n)")
+MATCH_BAND = (0.5e9, 1.5e9)
+MATCH_CENTRE = 915e6
+MATCH_TOP = 2e9
+MATCH_TABLE = "match.csv"
+
+
+def _match_run(path, emf_p, emf_n):
+    table = read(path, MATCH_COLUMNS)
+    pins = table["v(rf_p)"], table["v(rf_n)"]
+    # ngspice counts a source's current into its + node, which is out of the pin
+    currents = -table["i(vrf_p)"], -table["i(vrf_n)"]
+    with naming(path):
+        check_legs(path.stem, *pins, *currents, emf_p, emf_n)
+    return np.real(table["frequency"]), (*pins, *currents)
+
+
+def match(folder):
+    (frequency, first), (other, second) = (_match_run(folder / file, *emf) for file, *emf in MATCH_RUNS)
+    if frequency.shape != other.shape or np.any(np.abs(frequency - other) > 1e-9 * frequency):
+        raise MeasureError(f"{folder / MATCH_RUNS[0][0]} and {MATCH_RUNS[1][0]} differ in frequency")
+    impedance = differential_impedance(first, second)
+    s11_db = magnitude_db(reflection(impedance))
+    worst, worst_frequency = worst_db(frequency, s11_db, *MATCH_BAND)
+    table = np.column_stack((frequency, impedance.real, impedance.imag, s11_db))
+    np.savetxt(folder / MATCH_TABLE, table, fmt="%.8g", delimiter=",", header="frequency_hz,zin_real_ohm,zin_imag_ohm,s11_db", comments="")
+    centre = at_frequency(frequency, impedance, MATCH_CENTRE)
+    yield "s11_db", worst
+    yield "s11_worst_ghz", worst_frequency / 1e9
+    yield "s11_915_db", at_frequency(frequency, s11_db, MATCH_CENTRE)
+    yield "s11_2g_db", at_frequency(frequency, s11_db, MATCH_TOP)
+    yield "zin_real_915_ohm", centre.real
+    yield "zin_imag_915_ohm", centre.imag
+
+
+BENCHES = {"function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise, "match": match}

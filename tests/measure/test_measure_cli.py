@@ -54,8 +54,11 @@ SWAPPED_LOG = LOG.replace("side_1_drop_p", "side_0").replace("side_1_drop_n", "s
 
 
 # the core's resistors as extraction might number them, with two shorted dummies that make none
-def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG):
+def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG, termination=()):
     resistors = {}
+    for side, unit, density in termination:
+        resistors[f"onoise_r.xrfin.xrt_{side}[{unit}].x0.rbody"] = density
+        resistors[f"onoise_r.xrfin.xrt_{side}[{unit}].x0.rbody_thermal"] = density
     for number in range(core_resistors + 2):
         density = 0.0 if number >= core_resistors else core_density if number == 0 else 1e-9
         for part in ("rbody", "rhead"):
@@ -240,6 +243,27 @@ def test_noise_refuses_faults(tmp_path, write_table, run_cli, change, fault):
     assert "error: " in result.stderr and fault in result.stderr
 
 
+TERMINATION = [(side, unit, 2e-9) for side in "pn" for unit in range(6)]
+
+
+def test_noise_with_match_high_needs_the_termination_noisy(tmp_path, write_table, run_cli):
+    write_noise(tmp_path, write_table, termination=TERMINATION)
+    result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="1")
+    assert result.returncode == 0, result.stderr
+    assert figures["nf_dsb_db"] == pytest.approx(10.236923, abs=1e-4)
+    write_noise(tmp_path, write_table, termination=[*TERMINATION[:-1], ("n", 5, 0.0)])
+    result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="1")
+    assert result.returncode == 1
+    assert figures == {}
+    assert "noise_load.dat: 11 termination resistor bodies make noise with match high, need 12" in result.stderr
+    write_noise(tmp_path, write_table)
+    result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="1")
+    assert result.returncode == 1
+    assert "no noise generator matches" in result.stderr
+    result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="0")
+    assert result.returncode == 0, result.stderr
+
+
 def test_gain_sweep(tmp_path, uneven_time, write_table, run_cli):
     time = uneven_time(0.0, 300e-9, 10e-12)
     write_table(tmp_path / "gain_sweep.dat", mixer_columns(time, 1800e6, 2.2))
@@ -277,3 +301,170 @@ def test_gain_sweep_refuses_a_missing_or_cut_file(tmp_path, uneven_time, write_t
     assert result.returncode == 1
     assert figures == {}
     assert "window needs 1e-07 to 3e-07 s" in result.stderr
+
+
+def test_conversion_with_match_high_takes_915_mhz_alone(tmp_path, uneven_time, write_table, run_cli):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "conversion_915.dat", mixer_columns(time, 915e6, 3.7))
+    result, figures = run_cli("conversion", tmp_path, SIGNOFF_MATCH="1")
+    assert result.returncode == 0, result.stderr
+    assert figures == {"gain_db": pytest.approx(20 * math.log10(3.7), abs=0.05)}
+
+
+def test_conversion_refuses_a_missing_1500_mhz_file_with_match_low(tmp_path, uneven_time, write_table, run_cli):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "conversion_915.dat", mixer_columns(time, 915e6, 3.7))
+    for environment in ({}, {"SIGNOFF_MATCH": "0"}):
+        result, figures = run_cli("conversion", tmp_path, **environment)
+        assert result.returncode == 1
+        assert figures == {}
+        assert "conversion_1500.dat: file missing" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "level, fault",
+    [
+        ("1", "conversion_1500.dat: written although match is high"),
+        ("2", "SIGNOFF_MATCH='2' is neither 0 nor 1"),
+        ("high", "SIGNOFF_MATCH='high' is not a number"),
+    ],
+)
+def test_conversion_refuses_a_run_at_odds_with_match(tmp_path, uneven_time, write_table, run_cli, level, fault):
+    time = uneven_time(0.0, 300e-9, 10e-12)
+    write_table(tmp_path / "conversion_915.dat", mixer_columns(time, 915e6, 3.7))
+    write_table(tmp_path / "conversion_1500.dat", mixer_columns(time, 1500e6, 2.9))
+    result, figures = run_cli("conversion", tmp_path, SIGNOFF_MATCH=level)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and fault in result.stderr
+
+
+MATCH_FREQUENCY = np.linspace(0.5e9, 2e9, 301)
+
+
+def write_match(folder, write_table, admittance, current_sign=-1.0, frequency=MATCH_FREQUENCY):
+    """the two runs of the match bench into a two-pin load, from 50 ohm legs; ngspice's source current is minus the pin's"""
+    legs = np.eye(2) / 50.0
+    for name, emf in (("match_p.dat", np.array([1.0, 0.0])), ("match_n.dat", np.array([0.0, 1.0]))):
+        voltage = np.linalg.solve(admittance + legs, legs @ emf)
+        current = current_sign * (emf - voltage) / 50.0
+        write_table(
+            folder / name,
+            {
+                "frequency": frequency,
+                "v(rf_p)": voltage[:, 0],
+                "v(rf_n)": voltage[:, 1],
+                "i(vrf_p)": current[:, 0],
+                "i(vrf_n)": current[:, 1],
+            },
+        )
+
+
+def two_pins(frequency, across, capacitance_p=0.0, capacitance_n=0.0):
+    omega = 2j * math.pi * frequency
+    admittance = np.zeros((len(frequency), 2, 2), dtype=complex)
+    admittance[:, 0, 0] = across + omega * capacitance_p
+    admittance[:, 1, 1] = across + omega * capacitance_n
+    admittance[:, 0, 1] = admittance[:, 1, 0] = -across
+    return admittance
+
+
+def rc_s11_db(frequency):
+    x = 2 * math.pi * frequency * 100.0 * 0.5e-12
+    return 20 * math.log10(x / math.hypot(2, x))
+
+
+def test_match_of_a_known_rc(tmp_path, write_table, run_cli):
+    # 100 ohm across the pins, 1.2 and 0.8 pF to vss: 0.5 pF differential
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, 0.01, 1.2e-12, 0.8e-12))
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 0, result.stderr
+    x = 2 * math.pi * 915e6 * 100.0 * 0.5e-12
+    zin = 100.0 / (1 + 1j * x)
+    assert figures == {
+        "s11_db": pytest.approx(rc_s11_db(1.5e9), abs=1e-4),
+        "s11_worst_ghz": pytest.approx(1.5),
+        "s11_915_db": pytest.approx(rc_s11_db(915e6), abs=1e-4),
+        "s11_2g_db": pytest.approx(rc_s11_db(2e9), abs=1e-4),
+        "zin_real_915_ohm": pytest.approx(zin.real, rel=1e-5),
+        "zin_imag_915_ohm": pytest.approx(zin.imag, rel=1e-5),
+    }
+    assert figures["s11_db"] == pytest.approx(-12.80, abs=0.01)
+    table = np.loadtxt(tmp_path / "match.csv", delimiter=",", skiprows=1)
+    assert table.shape == (301, 4)
+    assert table[200, 0] == pytest.approx(1.5e9) and table[200, 3] == pytest.approx(rc_s11_db(1.5e9), abs=1e-4)
+
+
+def test_match_worst_of_a_falling_reflection(tmp_path, write_table, run_cli):
+    # 100 ohm in series with 1 pF across the pins reflects less as frequency rises
+    across = 1 / (100.0 + 1 / (2j * math.pi * MATCH_FREQUENCY * 1e-12))
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, across))
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 0, result.stderr
+    x = 2 * math.pi * 0.5e9 * 100.0 * 1e-12
+    assert figures["s11_db"] == pytest.approx(-10 * math.log10(1 + (2 * x) ** 2), abs=1e-4)
+    assert figures["s11_worst_ghz"] == pytest.approx(0.5)
+
+
+def test_match_of_a_100_ohm_load_reflects_nothing(tmp_path, write_table, run_cli):
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, 0.01))
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["s11_db"] < -100 and figures["s11_2g_db"] < -100
+    assert figures["zin_real_915_ohm"] == pytest.approx(100.0) and figures["zin_imag_915_ohm"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_match_refuses_a_swapped_current_sign(tmp_path, write_table, run_cli):
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, 0.01, 1e-12, 1e-12), current_sign=1.0)
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "match_p.dat: run match_p: the p leg's emf is off" in result.stderr
+
+
+def test_match_refuses_swapped_runs(tmp_path, write_table, run_cli):
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, 0.01, 1e-12, 1e-12))
+    (tmp_path / "match_p.dat").rename(tmp_path / "swap.dat")
+    (tmp_path / "match_n.dat").rename(tmp_path / "match_p.dat")
+    (tmp_path / "swap.dat").rename(tmp_path / "match_n.dat")
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "the p leg's emf is off" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "change, fault",
+    [
+        ("missing", "match_n.dat: file missing"),
+        ("ragged", "match_n.dat: ragged row at line 41"),
+        ("text", "match_n.dat: non-numeric cell 'nan(ind)' at line 41"),
+        ("column", "match_n.dat: column i(vrf_n) absent"),
+        ("short", "band needs 5e+08 to 1.5e+09 Hz"),
+        ("shifted", "differ in frequency"),
+        ("coarse", "sweep has no point at 9.15e+08 Hz"),
+    ],
+)
+def test_match_refuses_missing_or_garbled_runs(tmp_path, write_table, run_cli, change, fault):
+    frequency = {"short": np.linspace(0.5e9, 1.4e9, 181), "coarse": np.linspace(0.5e9, 2e9, 151)}.get(change, MATCH_FREQUENCY)
+    write_match(tmp_path, write_table, two_pins(frequency, 0.01, 1e-12, 1e-12), frequency=frequency)
+    path = tmp_path / "match_n.dat"
+    if change == "shifted":
+        other = tmp_path / "shifted"
+        other.mkdir()
+        write_match(other, write_table, two_pins(frequency, 0.01, 1e-12, 1e-12), frequency=frequency * 1.001)
+        path.write_text((other / "match_n.dat").read_text())
+    lines = path.read_text().splitlines()
+    if change == "ragged":
+        lines[40] = lines[40].rsplit(maxsplit=1)[0]
+    elif change == "text":
+        lines[40] = lines[40].replace(lines[40].split()[3], "nan(ind)", 1)
+    elif change == "column":
+        lines = [line.rsplit(maxsplit=2)[0] for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    if change == "missing":
+        path.unlink()
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and fault in result.stderr
