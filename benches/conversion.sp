@@ -11,6 +11,7 @@ xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
 
 * mode pins through 1 kohm, each at vss or the supply; rows set en and match
 .param en=1 match=0
+.csparam match_high={match}
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
@@ -39,11 +40,13 @@ save v(rf_p) v(rf_n) v(if_p) v(if_n)
 tran 5p 300n 95n 5p
 wrdata conversion_915.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 
-* the same if from a 1.5 GHz rf
-alterparam frf=1500e6
-alterparam flo=1490e6
-reset
-tran 5p 300n 95n 5p
-wrdata conversion_1500.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
+* the same if from a 1.5 GHz rf, with match low only: the match-high rows take 915 MHz alone
+if match_high = 0
+  alterparam frf=1500e6
+  alterparam flo=1490e6
+  reset
+  tran 5p 300n 95n 5p
+  wrdata conversion_1500.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
+end
 .endc
 .end
