@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 MODEL := build/model/downmix.osdi
 
-.PHONY: netlist model layout layout-plot extracted-check test typical operating-point elements noise-budget signoff crossings curves curves-plot two-tone-curve clean
+.PHONY: netlist model layout layout-plot extracted-check test typical operating-point elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -89,6 +89,12 @@ MODEL_TT := build/signoff/downmix.sim.model/spec/model/tt
 two-tone-curve: netlist layout model
 	signoff sim signoff/downmix.toml model --corner tt
 	python3 doc/two_tone.py run $(MODEL_TT) doc/curves/two_tone.csv
+
+# outside ci: s11 with match high at each corner, pin dc 0 V
+MATCH_RUNS := build/signoff/downmix.sim.match
+s11-curve: netlist layout
+	signoff sim -j 2 signoff/downmix.toml match --corner tt,ss_cold,ff_hot
+	python3 -m measure.curves s11 --config signoff/downmix.limits.toml --runs $(MATCH_RUNS) --output doc/curves/s11.csv
 
 # outside ci, with matplotlib
 curves-plot:

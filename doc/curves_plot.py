@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 SIZE = (6.4, 4.0)
+SMALL = (5.0, 3.2)
 DPI = 100
 STYLES = {"tt": ("tab:green", "o"), "ss_cold": ("tab:blue", "v"), "ff_hot": ("tab:red", "^")}
 LIMIT = {"color": "0.5", "linestyle": "--", "linewidth": 1}
@@ -96,12 +97,30 @@ def offset_plot(rows, path):
     figure.savefig(path)
 
 
+def s11_plot(rows, settings, path):
+    figure, axes = plt.subplots(figsize=SMALL, dpi=DPI)
+    frequency = [float(row["frequency_ghz"]) for row in rows]
+    for corner in settings:
+        color, _ = STYLES[corner]
+        axes.plot(frequency, [float(row[f"s11_{corner}_db"]) for row in rows], color=color, label=describe(settings[corner]))
+    axes.hlines(-10, 0.5, 1.5, **LIMIT, label="maximum, 0.5 to 1.5 GHz")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("differential S11 (dB)")
+    axes.set_title("S11 against 100 ohm, match high, pin DC 0 V, extracted core", fontsize=9)
+    axes.set_ylim(-30, 0)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(folder, output):
     folder, output = Path(folder), Path(output)
     settings = corners(folder / "curves.toml")
     frequency_plot(table(folder / "gain_frequency.csv"), settings, output / "gain_frequency.png")
     temperature_plot(table(folder / "gain_noise_temperature.csv"), settings, output / "gain_noise_temperature.png")
     offset_plot(table(folder / "offset_samples.csv"), output / "offset_histogram.png")
+    s11_plot(table(folder / "s11.csv"), settings, output / "s11.png")
 
 
 if __name__ == "__main__":

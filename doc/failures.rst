@@ -124,3 +124,30 @@ At ss_cold the single-tone levels from -30 to -15 dBm compressed by 0.05, 0.18 a
 *Cause.* The top level, just inside 1 dB of compression, was already bent by fifth-order terms.
 
 *Fix.* The fit drops the top points, one at a time, while it misses any by more than 0.03 dB, and needs at least three. At ss_cold it keeps the lowest three.
+
+Termination resistors multiplied by m read as one
+-------------------------------------------------
+
+The first trial of the termination gave each half as one res_high_po_5p73 instance with ``mult=8 m=8``. The termination read 750 ohm differential at tt, the value of one unit a side, against the 96 ohm planned.
+
+*Cause.* ngspice drops ``m`` on an instance of the kit's fixed-width resistor, whose subcircuit passes ``mult`` to its mismatch terms only and calls the scalable model inside. Nothing warns.
+
+*Fix.* Each half is an array of separate units (``Rt_p[5:0]`` in rfin), which xschem writes as one instance a unit. Every kit resistor in the design keeps ``mult=1``.
+
+Termination switch of 60 um above 10 ohm
+----------------------------------------
+
+The switch was first drawn at the architecture's 60 um of nfet_01v8_lvt at L = 0.15 um. With its gate on the supply it measured 14.3 to 16.8 ohm at tt and 13.6 to 17.3 ohm at ss_cold for pin DC from 0 to 0.3 V, against at most 10 ohm.
+
+*Cause.* 1.3 V of gate drive at 0.3 V of pin DC leaves about 0.8 V of overdrive with body effect, which gives about 1 kohm um at L = 0.15 um, with the diffusion's series resistance on top.
+
+*Fix.* The switch is 110 um in 11 fingers of 10 um, 9.3 ohm at worst over the three corners. Its off-state load is about 0.1 pF a pin, more than the 60 um switch, and stays within 0.15 pF with the resistors at six units (below).
+
+Off-state load above 0.15 pF at ff_hot
+--------------------------------------
+
+The second sizing, eight 5.5 um units a side and a 120 um switch in 15 fingers, loaded one pin with 155 fF at ff_hot and 140 fF at tt with match low, against at most 150 fF a pin.
+
+*Cause.* The switch alone adds about 0.8 fF per micron of width to the pins: junction area and gate-edge sidewall at zero bias, gate overlap, and the drain-to-source capacitance, which the opposite pin's swing doubles. The kit's model also splits that load unevenly between the two pins when the switch is off at zero drain-source voltage (112 fF and 47 fF for the switch alone at ff_hot), and which pin takes the larger share changes with the number of fingers, so the worse pin carries about 20 fF more than the mean.
+
+*Fix.* Six units of 3.75 um a side (21 fF of poly a side at tt against 37 fF) and 110 um of switch. The worse pin then carries 117 fF at tt, 107 fF at ss_cold and 133 fF at ff_hot, with a mean over both pins of 102 to 105 fF.

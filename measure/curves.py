@@ -157,12 +157,57 @@ def offset_table(values, corners):
     return header, rows
 
 
+MATCH_TABLE = "match.csv"
+MATCH_HEADER = ["frequency_hz", "zin_real_ohm", "zin_imag_ohm", "s11_db"]
+
+
+def _match_curve(path):
+    try:
+        lines = list(csv.reader(path.read_text().splitlines()))
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file missing") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    if not lines or lines[0] != MATCH_HEADER:
+        raise MeasureError(f"{path}: header is not {','.join(MATCH_HEADER)}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no rows")
+    curve = []
+    for number, cells in enumerate(lines[1:], start=2):
+        if len(cells) != len(MATCH_HEADER):
+            raise MeasureError(f"{path}: line {number} has {len(cells)} cells, header has {len(MATCH_HEADER)}")
+        try:
+            frequency, s11 = float(cells[0]), float(cells[3])
+        except ValueError:
+            frequency = s11 = math.nan
+        if not (math.isfinite(frequency) and math.isfinite(s11)):
+            raise MeasureError(f"{path}: line {number}: frequency or s11 is not a finite number")
+        curve.append((frequency, s11))
+    return curve
+
+
+def s11_table(folder, corners):
+    """s11 against frequency from the match bench's run at each corner, with no conditions"""
+    curves = {corner: _match_curve(Path(folder) / "spec" / "match" / corner / MATCH_TABLE) for corner in corners}
+    first = next(iter(corners))
+    frequencies = [frequency for frequency, _ in curves[first]]
+    for corner, curve in curves.items():
+        if [frequency for frequency, _ in curve] != frequencies:
+            raise MeasureError(f"corner {corner}: frequencies differ from those of {first}")
+    header = ["frequency_ghz", *(f"s11_{corner}_db" for corner in corners)]
+    rows = [[f"{frequency / 1e9:g}", *(f"{curves[corner][index][1]:.3f}" for corner in corners)] for index, frequency in enumerate(frequencies)]
+    return header, rows
+
+
 TABLES = {"frequency": frequency_table, "temperature": temperature_table, "offset": offset_table}
+# tables read from each run's own files, not from the values of the rows
+RUN_TABLES = {"s11": s11_table}
+TARGETS = {"s11": "make s11-curve"}
 
 
 def table_text(kind, header, rows, day):
     stream = io.StringIO()
-    stream.write(f"# written by make curves (python3 -m measure.curves {kind}) on {day}, from the extracted core\n")
+    stream.write(f"# written by {TARGETS.get(kind, 'make curves')} (python3 -m measure.curves {kind}) on {day}, from the extracted core\n")
     table = csv.writer(stream, lineterminator="\n")
     table.writerow(header)
     table.writerows(rows)
@@ -171,7 +216,7 @@ def table_text(kind, header, rows, day):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.curves", description="write one datasheet curve from the values of a signoff sim run")
-    parser.add_argument("kind", choices=sorted(TABLES))
+    parser.add_argument("kind", choices=sorted({**TABLES, **RUN_TABLES}))
     parser.add_argument("--config", required=True, help="the configuration that the run simulated")
     parser.add_argument("--runs", required=True, help="the run's folder, build/signoff/NAME.sim.BENCH")
     parser.add_argument("--output", required=True, help="csv to write")
@@ -179,7 +224,10 @@ def main(arguments=None):
     try:
         corners = config_corners(options.config)
         check_extracted(options.runs)
-        header, rows = TABLES[options.kind](read_values(options.runs), corners)
+        if options.kind in RUN_TABLES:
+            header, rows = RUN_TABLES[options.kind](options.runs, corners)
+        else:
+            header, rows = TABLES[options.kind](read_values(options.runs), corners)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

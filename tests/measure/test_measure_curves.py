@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.curves import check_extracted, config_corners, frequency_table, offset_table, parse_where, read_values, temperature_table
+from measure.curves import check_extracted, config_corners, frequency_table, offset_table, parse_where, read_values, s11_table, temperature_table
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -133,6 +133,41 @@ def test_command_writes_a_commented_table(tmp_path):
     assert result.returncode == 1
     assert "values.csv: file missing" in result.stderr
     assert not output.exists()
+
+
+MATCH = "frequency_hz,zin_real_ohm,zin_imag_ohm,s11_db\n" + "".join(f"{frequency:.8g},100,-20,{s11}\n" for frequency, s11 in ((5e8, -20.5), (1.5e9, -14.25), (2e9, -12)))
+
+
+def match_runs(tmp_path, tables):
+    (tmp_path / "curves.toml").write_text(CONFIG)
+    for corner, text in tables.items():
+        (tmp_path / "spec" / "match" / corner).mkdir(parents=True)
+        (tmp_path / "spec" / "match" / corner / "match.csv").write_text(text)
+    return tmp_path
+
+
+def test_s11_table_has_a_column_for_each_corner(tmp_path):
+    folder = match_runs(tmp_path, {"tt": MATCH, "ss_cold": MATCH.replace("-14.25", "-13.5")})
+    header, rows = s11_table(folder, config_corners(folder / "curves.toml"))
+    assert header == ["frequency_ghz", "s11_tt_db", "s11_ss_cold_db"]
+    assert rows == [["0.5", "-20.500", "-20.500"], ["1.5", "-14.250", "-13.500"], ["2", "-12.000", "-12.000"]]
+
+
+@pytest.mark.parametrize(
+    "ss_cold, fault",
+    [
+        (None, "ss_cold/match.csv: file missing"),
+        ("", "header is not frequency_hz,zin_real_ohm,zin_imag_ohm,s11_db"),
+        (MATCH.splitlines()[0] + "\n", "no rows"),
+        (MATCH.replace("-14.25", "-inf"), "line 3: frequency or s11 is not a finite number"),
+        (MATCH.replace(",-14.25", ""), "line 3 has 3 cells"),
+        (MATCH.replace("1.5e+09", "1.51e+09"), "corner ss_cold: frequencies differ from those of tt"),
+    ],
+)
+def test_s11_table_refuses_missing_or_garbled_runs(tmp_path, ss_cold, fault):
+    folder = match_runs(tmp_path, {"tt": MATCH} if ss_cold is None else {"tt": MATCH, "ss_cold": ss_cold})
+    with pytest.raises(MeasureError, match=re.escape(fault)):
+        s11_table(folder, config_corners(folder / "curves.toml"))
 
 
 def test_curves_keep_the_locked_corners():
