@@ -4,7 +4,7 @@
 module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
     inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match;
     electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match;
-    electrical rf_pole_1, rf_pole_2, rf_pole_3, lo_gate, load_p, load_n;
+    electrical rf_pole_1, rf_pole_2, rf_pole_3, lo_gate, load_p, load_n, termination_noise;
 
     // rf pins, each to vss
     parameter real g_rf_p = 0 from [0:inf);
@@ -43,20 +43,42 @@ module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
     parameter real v_out = 0.6;
     parameter real i_supply = 0.8e-3 from [0:inf);
 
+    // mode pins, each switching at half the supply over about this voltage
+    parameter real v_transition = 0.02 from (0:inf);
+
+    // power-down, en low
+    parameter real i_power_down = 0 from [0:inf);
+    parameter real v_out_power_down = 1.2;
+
+    // termination across the rf pins, match high; the capacitance may be negative, as the switch grounds
+    // the resistors' far ends and so removes some of the pins' own capacitance
+    parameter real g_match = 0 from [0:inf);
+    parameter real c_match = 0;
+
     // white noise referred to the rf pins, differential, in V^2/Hz
     parameter real input_noise = 0 from [0:inf);
 
     // unit impedance of the internal rc nodes
     parameter real r_unit = 1e3 from (0:inf);
 
-    real v_rf, u, i_rf, steer, i_if;
+    real enabled, terminated, v_rf, u, i_rf, steer, i_if, v_rest;
 
     analog begin
+        enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / v_transition));
+        terminated = 0.5 * (1 + tanh((V(match, vss) - V(vdd, vss) / 2) / v_transition));
+
         // pin admittances
         I(rf_p, vss) <+ g_rf_p * V(rf_p, vss) + c_rf_p * ddt(V(rf_p, vss));
         I(rf_n, vss) <+ g_rf_n * V(rf_n, vss) + c_rf_n * ddt(V(rf_n, vss));
         I(lo_p, vss) <+ g_lo_p * V(lo_p, vss) + c_lo_p * ddt(V(lo_p, vss));
         I(lo_n, vss) <+ g_lo_n * V(lo_n, vss) + c_lo_n * ddt(V(lo_n, vss));
+
+        // termination, with the thermal noise of its conductance; the noise comes through an internal node,
+        // because a noise power that depends on a pin voltage silences the model's other noise in OpenVAF
+        I(termination_noise, vss) <+ V(termination_noise, vss) / r_unit;
+        I(termination_noise, vss) <+ white_noise(4 * `P_K * $temperature * g_match, "termination");
+        I(rf_p, rf_n) <+ terminated * (g_match * V(rf_p, rf_n) + c_match * ddt(V(rf_p, rf_n)));
+        I(rf_p, rf_n) <+ terminated * V(termination_noise, vss) / r_unit;
 
         // lo swing at the quad gates, one pole
         I(lo_gate, vss) <+ (V(lo_gate, vss) - lo_gain * V(lo_p, lo_n)) / r_unit;
@@ -78,16 +100,17 @@ module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
 
         // commutation by the quad
         steer = (1 - steer_tail) * tanh(V(lo_gate, vss) / v_steer) + steer_tail * tanh(V(lo_gate, vss) / v_steer_tail);
-        i_if = i_rf * steer;
+        i_if = enabled * i_rf * steer;
 
         // loads, signal part only
         I(load_p, vss) <+ V(load_p, vss) / r_load + c_load * ddt(V(load_p, vss)) - i_if;
         I(load_n, vss) <+ V(load_n, vss) / r_load + c_load * ddt(V(load_n, vss)) + i_if;
 
-        // source followers
-        I(if_p, vss) <+ (V(if_p, vss) - v_out - follower_gain * V(load_p, vss)) / r_out + c_out * ddt(V(if_p, vss));
-        I(if_n, vss) <+ (V(if_n, vss) - v_out - follower_gain * V(load_n, vss)) / r_out + c_out * ddt(V(if_n, vss));
+        // source followers, which rest near vdd less a threshold in power-down
+        v_rest = enabled * v_out + (1 - enabled) * v_out_power_down;
+        I(if_p, vss) <+ (V(if_p, vss) - v_rest - follower_gain * V(load_p, vss)) / r_out + c_out * ddt(V(if_p, vss));
+        I(if_n, vss) <+ (V(if_n, vss) - v_rest - follower_gain * V(load_n, vss)) / r_out + c_out * ddt(V(if_n, vss));
 
-        I(vdd, vss) <+ i_supply;
+        I(vdd, vss) <+ enabled * i_supply + (1 - enabled) * i_power_down;
     end
 endmodule
