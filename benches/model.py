@@ -51,6 +51,7 @@ PAIR_BELOW_DB = 25.0
 LOAD_FIT_TOP = 1e9
 # one zero and three poles hold to 0.1 dB up to here, above the datasheet's 2 GHz, and bend away beyond
 GM_FIT_TOP = 2.5e9
+PIN_NAMES = ("v(rf_source_p)", "v(rf_source_n)", "v(rf_p)", "v(rf_n)")
 STEERING = re.compile(r"^steering\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -130,14 +131,16 @@ def finish(started):
     return [log for _, log in started]
 
 
+def folder_runs(runs, name):
+    """runs in a folder of their own, so that they may run beside others"""
+    folder = runs.folder / name
+    folder.mkdir(exist_ok=True)
+    return Runs(folder, runs.header, runs.netlist, runs.vdd, runs.temp)
+
+
 def level_runs(runs, name, levels):
     """one folder and one run for each level, so that the levels run side by side"""
-    folders = []
-    for index in range(len(levels)):
-        folder = runs.folder / f"{name}_{index}"
-        folder.mkdir(exist_ok=True)
-        folders.append(Runs(folder, runs.header, runs.netlist, runs.vdd, runs.temp))
-    return folders
+    return [folder_runs(runs, f"{name}_{index}") for index in range(len(levels))]
 
 
 def column(table, name):
@@ -229,11 +232,34 @@ def block_terms(runs):
     return terms
 
 
+def pins_differential(table):
+    """admittance between the pins as the floating source sees it, and the pins' share of its emf"""
+    pin = difference(table, "v(rf_p)", "v(rf_n)")
+    current = (column(table, "v(rf_source_p)") - column(table, "v(rf_p)")) / LEG_OHM
+    emf = difference(table, "v(rf_source_p)", "v(rf_source_n)")
+    return current / pin, np.abs(pin / emf)
+
+
 def lo_terms(runs):
+    """lo path, the termination that match adds, and the power-down current"""
     log = runs.simulate("lo_path.sp", "lo_path")
     terms = {}
-    scalars = log_values(log, ("output_mid", "supply_current"))
+    scalars = log_values(log, ("output_mid", "supply_current", "output_down", "supply_current_down"))
     terms["v_out"], terms["i_supply"] = scalars["output_mid"], scalars["supply_current"]
+    if not scalars["supply_current_down"] >= 0:
+        raise MeasureError(f"{log}: supply current with en low is {scalars['supply_current_down']:.4g} A, negative")
+    terms["i_power_down"], terms["v_out_power_down"] = scalars["supply_current_down"], scalars["output_down"]
+
+    low = read(runs.folder / "pins_low.dat", ("frequency", *PIN_NAMES))
+    high = read(runs.folder / "pins_high.dat", ("frequency", *PIN_NAMES))
+    frequency = np.real(low["frequency"])
+    if not np.allclose(frequency, np.real(high["frequency"]), rtol=1e-9):
+        raise MeasureError("pin sweeps with match low and high differ in frequency")
+    terms["g_match"], terms["c_match"], terms["match_fit_error"] = fit.termination_fit(
+        frequency, pins_differential(low)[0], pins_differential(high)[0]
+    )
+    terms["match_pin_ratio"] = float(pins_differential(single_frequency(runs.folder / "pins_high_915.dat", RF, PIN_NAMES))[1][0])
+
     names = ("v(lo_source_p)", "v(lo_source_n)", "v(lo_p)", "v(lo_n)", "v(xdut.lo_gp)", "v(xdut.lo_gn)")
     table = single_frequency(runs.folder / "lo_905.dat", LO, names)
     for side in ("p", "n"):
@@ -307,6 +333,7 @@ MODEL_PARAMETERS = (
     "g_lo_p", "c_lo_p", "g_lo_n", "c_lo_n", "lo_gain", "f_lo_pole", "v_steer", "v_steer_tail", "steer_tail",
     "gm", "f_zero", "f_pole_1", "f_pole_2", "f_pole_3", "k3",
     "r_load", "c_load", "follower_gain", "r_out", "c_out", "v_out", "i_supply", "input_noise",
+    "i_power_down", "v_out_power_down", "g_match", "c_match",
 )
 NO_POLE = 1e15
 
@@ -353,10 +380,13 @@ def main():
 
     terms = block_terms(runs)
     terms.update(lo_terms(runs))
-    # the transistor conversion run, no input to any fit, runs beside the single tones
-    conversion = runs.start("tones.sp", "transistor", dict(conversion_run=1, single_count=0, pair_count=0))
+    # the transistor conversion runs with match low and high, no input to any fit, run beside the single tones
+    conversion_params = dict(conversion_run=1, single_count=0, pair_count=0)
+    conversion = runs.start("tones.sp", "transistor", conversion_params)
+    match_runs = folder_runs(runs, "match")
+    match_conversion = match_runs.start("tones.sp", "transistor", dict(conversion_params, match=1))
     # the single tones' own small-signal gain is no input to the model
-    ratio, _, used, cubic_miss = single_tones(runs, alongside=[conversion])
+    ratio, _, used, cubic_miss = single_tones(runs, alongside=[conversion, match_conversion])
     response = fit.transfer(RF, terms["f_zero"], terms["f_pole_1"], terms["f_pole_2"], terms["f_pole_3"])
     terms["a3_a1"] = ratio
     terms["k3"] = ratio / abs(response) ** 2
@@ -366,15 +396,26 @@ def main():
 
     pin_transistor, gain_transistor = pin_and_gain(folder / "conversion.dat")
 
+    pin_transistor_match, gain_transistor_match = pin_and_gain(match_runs.folder / "conversion.dat")
+
     low, predicted = pair_levels(ratio, terms["pin_ratio"])
+    # with match high the pins see about half the emf, so the two tones start higher
+    match_low, _ = pair_levels(ratio, terms["match_pin_ratio"])
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     inner = Runs(model_folder, runs.header, runs.netlist, runs.vdd, runs.temp)
+    model_match = folder_runs(inner, "match")
     params = dict(conversion_run=1, single_count=0, pair_first=low, pair_count=2, pair_settle=MODEL_SETTLE)
-    inner.simulate("tones.sp", "tones", params, model=model)
+    finish([
+        inner.start("tones.sp", "tones", params, model=model),
+        model_match.start("tones.sp", "tones", dict(params, pair_first=match_low, match=1), model=model),
+    ])
     pin_model, gain_model = pin_and_gain(model_folder / "conversion.dat")
     model_pairs = [model_folder / f"pair_{index}.dat" for index in (0, 1)]
     model_slopes, model_cubic, model_intercept = pair_intercept(model_pairs, low, "model", MODEL_SETTLE)
+    pin_model_match, gain_model_match = pin_and_gain(model_match.folder / "conversion.dat")
+    match_pairs = [model_match.folder / f"pair_{index}.dat" for index in (0, 1)]
+    match_slopes, match_cubic, match_intercept = pair_intercept(match_pairs, match_low, "model, match high", MODEL_SETTLE)
 
     inner.simulate("noise.sp", "noise", model=model)
     noise = read(model_folder / "noise.dat", ("frequency", "inoise_spectrum"))
@@ -411,6 +452,26 @@ def main():
     else:
         report("iip3_dbm", model_intercept)
     model_printed = abs(pin_error) <= PIN_LIMIT_DB and model_cubic
+
+    match_pin_error = 20 * math.log10(pin_model_match / pin_transistor_match)
+    report("match_fit_error", terms["match_fit_error"])
+    report("match_pin_ratio", terms["match_pin_ratio"])
+    report("match_pin_error_db", match_pin_error)
+    report("match_gain_db", gain_transistor_match)
+    report("model_match_gain_db", gain_model_match)
+    report("match_gain_error_db", abs(gain_model_match - gain_transistor_match))
+    for index, value in enumerate(match_slopes):
+        report(f"model_match_im3_slope_{index + 1}", value)
+    if abs(match_pin_error) > PIN_LIMIT_DB:
+        print(f"note: with match high the model pins differ from the transistors' by {match_pin_error:.3g} dB,"
+              f" above {PIN_LIMIT_DB:g} dB; match_iip3_dbm withheld", file=sys.stderr)
+    elif not match_cubic:
+        print("note: with match high the model third-order products do not grow by 3 dB/dB; match_iip3_dbm withheld",
+              file=sys.stderr)
+    else:
+        report("match_iip3_dbm", match_intercept)
+        if model_printed:
+            report("match_iip3_shift_db", match_intercept - model_intercept)
 
     if corner == "tt":
         levels = (low, low + 5)

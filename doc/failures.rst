@@ -124,3 +124,12 @@ At ss_cold the single-tone levels from -30 to -15 dBm compressed by 0.05, 0.18 a
 *Cause.* The top level, just inside 1 dB of compression, was already bent by fifth-order terms.
 
 *Fix.* The fit drops the top points, one at a time, while it misses any by more than 0.03 dB, and needs at least three. At ss_cold it keeps the lowest three.
+
+Model noise silenced by the termination's noise
+-----------------------------------------------
+
+The model's first termination made its thermal noise with ``white_noise(4 k T g_match terminated)``, where ``terminated`` follows the match pin. With it, the model's input noise disappeared from ``.noise`` whatever the state of match, and with an ideal source across the pins every output noise, the test deck's resistors included, read zero.
+
+*Cause.* In OpenVAF, a noise power that depends on a node voltage drops the model's other noise sources from ngspice's noise analysis. A power that depends on parameters alone works.
+
+*Fix.* The termination's noise current, of constant power 4 k T g_match, flows into an internal node through r_unit, and the termination carries terminated times that node's voltage over r_unit between the pins. The model's tests check the input noise with match low and the termination's noise with match high.

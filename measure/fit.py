@@ -11,6 +11,8 @@ CUBIC_LIMIT_DB = 1.0
 CUBIC_POINTS = 3
 # a cubic fit whose worst point misses by more than this is no cubic region
 CUBIC_RESIDUAL_DB = 0.03
+# a termination whose conductance and capacitance miss its admittance by more than this, relative, is refused
+TERMINATION_MISS = 0.02
 
 
 def _finite(label, *arrays):
@@ -38,6 +40,30 @@ def pin_admittance(frequency, admittance):
     if conductance < 0 or capacitance < 0:
         raise MeasureError(f"pin admittance {admittance:.4g} S has a negative part")
     return conductance, capacitance
+
+
+def termination_fit(frequency, admittance_low, admittance_high):
+    """conductance and capacitance that match adds between the pins, from the pins' differential admittance
+    with match low and high over a band; returns them and the worst miss, relative to the added admittance"""
+    frequency = _rising("termination", frequency)
+    low = np.asarray(admittance_low, dtype=complex)
+    high = np.asarray(admittance_high, dtype=complex)
+    _finite("termination", low, high)
+    if low.shape != frequency.shape or high.shape != frequency.shape or frequency.size < 2:
+        raise MeasureError("termination: need at least 2 points, one admittance of each state per frequency")
+    added = high - low
+    omega = TWO_PI * frequency
+    conductance = float(np.mean(added.real))
+    capacitance = float(np.sum(omega * added.imag) / np.sum(omega**2))
+    if not conductance > 0:
+        raise MeasureError(f"termination: conductance {conductance:.4g} S is not positive; match adds no termination")
+    worst = float(np.max(np.abs((conductance + 1j * omega * capacitance) / added - 1)))
+    if not worst <= TERMINATION_MISS:
+        raise MeasureError(
+            f"termination: a conductance and a capacitance miss the added admittance by {100 * worst:.3g} %,"
+            f" above {100 * TERMINATION_MISS:g} %"
+        )
+    return conductance, capacitance, worst
 
 
 def transfer(frequency, zero, *poles):

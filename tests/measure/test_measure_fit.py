@@ -16,6 +16,50 @@ def test_pin_admittance_of_a_resistor_and_capacitor():
         fit.pin_admittance(915e6, -2e-3 + 1e-3j)
 
 
+TERMINATION_BAND = np.linspace(0.5e9, 2e9, 16)
+
+
+def test_termination_conductance_and_capacitance_of_either_sign():
+    omega = 2 * math.pi * TERMINATION_BAND
+    low = 0.2e-3 + 1j * omega * 0.47e-12
+    for capacitance in (-18e-15, 18e-15):
+        high = low + 9.6e-3 + 1j * omega * capacitance
+        g, c, worst = fit.termination_fit(TERMINATION_BAND, low, high)
+        assert (g, c) == (pytest.approx(9.6e-3), pytest.approx(capacitance))
+        assert worst < 1e-9
+
+
+def test_termination_refuses_no_termination_and_a_poor_fit():
+    omega = 2 * math.pi * TERMINATION_BAND
+    low = 0.2e-3 + 1j * omega * 0.47e-12
+    # no termination: what match adds is rounding, scattered about a small mean
+    scatter = 1e-15 * (1 + 3 * (-1) ** np.arange(TERMINATION_BAND.size))
+    with pytest.raises(MeasureError, match="miss"):
+        fit.termination_fit(TERMINATION_BAND, low, low + scatter)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.termination_fit(TERMINATION_BAND, low, low - 9.6e-3)
+    # a series inductance bends the added admittance away at either end of the band
+    series = low + 1 / (104 + 1j * omega * 2e-9)
+    with pytest.raises(MeasureError, match="miss"):
+        fit.termination_fit(TERMINATION_BAND, low, series)
+    for end in (0, -1):
+        bent = low + 9.6e-3
+        bent[end] *= 1.05
+        with pytest.raises(MeasureError, match="miss"):
+            fit.termination_fit(TERMINATION_BAND, low, bent)
+
+
+def test_termination_refuses_garbled_input():
+    low = np.full(TERMINATION_BAND.shape, 1e-3 + 0j)
+    high = low + 9.6e-3
+    with pytest.raises(MeasureError, match="not finite"):
+        fit.termination_fit(TERMINATION_BAND, low, np.where(TERMINATION_BAND > 1e9, np.nan, high))
+    with pytest.raises(MeasureError, match="at least 2"):
+        fit.termination_fit(TERMINATION_BAND, low[:3], high)
+    with pytest.raises(MeasureError, match="rise"):
+        fit.termination_fit(TERMINATION_BAND[::-1], low, high)
+
+
 def test_transconductance_zero_and_poles_are_recovered():
     data = -1.1e-3 * fit.transfer(BAND, 0.34e9, 0.77e9, 2.5e9, 4e9)
     gm, zero, *poles, worst = fit.transconductance_fit(BAND, data)
