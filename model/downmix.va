@@ -50,8 +50,8 @@ module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
     parameter real i_power_down = 0 from [0:inf);
     parameter real v_out_power_down = 1.2;
 
-    // termination across the rf pins, match high; the capacitance may be negative, as the switch grounds
-    // the resistors' far ends and so removes some of the pins' own capacitance
+    // termination across the rf pins, match high; the capacitance may be negative, because the closed switch
+    // holds the resistors' far ends at the pins' mid level, where their capacitance no longer loads the pins
     parameter real g_match = 0 from [0:inf);
     parameter real c_match = 0;
 
