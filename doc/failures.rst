@@ -160,3 +160,12 @@ The second sizing, eight 5.5 um units a side and a 120 um switch in 15 fingers, 
 *Cause.* The switch alone adds about 0.8 fF per micron of width to the pins: junction area and gate-edge sidewall at zero bias, gate overlap, and the drain-to-source capacitance, which the opposite pin's swing doubles. The kit's model also splits that load unevenly between the two pins when the switch is off at zero drain-source voltage (112 fF and 47 fF for the switch alone at ff_hot), and which pin takes the larger share changes with the number of fingers, so the worse pin carries about 20 fF more than the mean.
 
 *Fix.* Six units of 3.75 um a side (21 fF of poly a side at tt against 37 fF) and 110 um of switch. The worse pin then carries 117 fF at tt, 107 fF at ss_cold and 133 fF at ff_hot, with a mean over both pins of 102 to 105 fF.
+
+Model noise silenced by the termination's noise
+-----------------------------------------------
+
+The model's first termination made its thermal noise with ``white_noise(4 k T g_match terminated)``, where ``terminated`` follows the match pin. With it, the model's input noise disappeared from ``.noise`` whatever the state of match, and with an ideal source across the pins every output noise, the test deck's resistors included, read zero.
+
+*Cause.* In OpenVAF, a noise power that depends on a node voltage drops the model's other noise sources from ngspice's noise analysis. A power that depends on parameters alone works.
+
+*Fix.* The termination's noise current, of constant power 4 k T g_match, flows into an internal node through r_unit, and the termination carries terminated times that node's voltage over r_unit between the pins. The model's tests check the input noise with match low and the termination's noise with match high.
