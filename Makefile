@@ -1,6 +1,6 @@
 XSCHEM ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
 
 CELLS := core bias rfin loin sfbuf
 NETLIST_DIR := build/netlist
@@ -16,6 +16,9 @@ netlist: $(NETLISTS)
 $(NETLIST_DIR)/%.spice: cells/%.sch | $(NETLIST_DIR)
 	@mkdir -p $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(NETLIST_DIR) -N $*.spice $<
+
+# rfin holds the termination as a subcircuit
+$(NETLIST_DIR)/rfin.spice: cells/termination.sch cells/termination.sym
 
 $(NETLIST_DIR):
 	mkdir -p $@

@@ -22,6 +22,12 @@ vrf_n rf_source_n rf_common dc 0 ac 0
 rrf_p rf_source_p rf_p 50
 rrf_n rf_source_n rf_n 50
 
+* termination alone with match low, its load on pins swung in opposite phase
+xoff off_p off_n 0 0 termination
+voff_common off_common 0 {vcm}
+voff_p off_p off_common dc 0 ac 0.5
+voff_n off_n off_common dc 0 ac 0.5 180
+
 * lo idle, 50 ohm a leg
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
@@ -33,9 +39,10 @@ cif_n if_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) i(vrf_p) i(vrf_n)
+save v(rf_p) v(rf_n) i(vrf_p) i(vrf_n) v(off_p) v(off_n) i(voff_p) i(voff_n)
 ac lin 301 0.5e9 2e9
 wrdata match_p.dat v(rf_p) v(rf_n) i(vrf_p) i(vrf_n)
+wrdata off_load.dat v(off_p) v(off_n) i(voff_p) i(voff_n)
 
 alter vrf_p acmag = 0
 alter vrf_n acmag = 1

@@ -5,7 +5,7 @@ from contextlib import contextmanager
 
 import numpy as np
 
-from .match import at_frequency, check_legs, differential_impedance, magnitude_db, reflection, worst_db
+from .match import at_frequency, check_legs, differential_impedance, magnitude_db, pin_capacitance, reflection, worst_db
 from .mixer import (
     band_exit_us,
     conversion_gain_db,
@@ -314,6 +314,28 @@ MATCH_BAND = (0.5e9, 1.5e9)
 MATCH_CENTRE = 915e6
 MATCH_TOP = 2e9
 MATCH_TABLE = "match.csv"
+OFF_LOAD_FILE = "off_load.dat"
+OFF_LOAD_COLUMNS = ("frequency", "v(off_p)", "v(off_n)", "i(voff_p)", "i(voff_n)")
+# the termination's own pins swing 0.5 V each, in opposite phase
+OFF_LOAD_SWING = 0.5
+
+
+def _off_load(path):
+    table = read(path, OFF_LOAD_COLUMNS)
+    frequency = np.real(table["frequency"])
+    loads = []
+    for pin, sign in (("p", 1.0), ("n", -1.0)):
+        voltage = table[f"v(off_{pin})"]
+        with naming(path):
+            if not np.all(np.abs(voltage - sign * OFF_LOAD_SWING) <= 1e-6):
+                raise MeasureError(f"pin {pin} does not swing {sign * OFF_LOAD_SWING:+g} V")
+            # ngspice counts a source's current into its + node, which is out of the pin
+            capacitance = pin_capacitance(frequency, voltage, -table[f"i(voff_{pin})"])
+            load = at_frequency(frequency, capacitance, MATCH_CENTRE)
+            if not load > 0:
+                raise MeasureError(f"pin {pin}'s load reads {load * 1e15:.4g} fF, not a capacitance")
+            loads.append(load)
+    return loads
 
 
 def _match_run(path, emf_p, emf_n):
@@ -327,6 +349,7 @@ def _match_run(path, emf_p, emf_n):
 
 
 def match(folder):
+    load_p, load_n = _off_load(folder / OFF_LOAD_FILE)
     (frequency, first), (other, second) = (_match_run(folder / file, *emf) for file, *emf in MATCH_RUNS)
     if frequency.shape != other.shape or np.any(np.abs(frequency - other) > 1e-9 * frequency):
         raise MeasureError(f"{folder / MATCH_RUNS[0][0]} and {MATCH_RUNS[1][0]} differ in frequency")
@@ -342,6 +365,9 @@ def match(folder):
     yield "s11_2g_db", at_frequency(frequency, s11_db, MATCH_TOP)
     yield "zin_real_915_ohm", centre.real
     yield "zin_imag_915_ohm", centre.imag
+    yield "off_load_p_ff", load_p * 1e15
+    yield "off_load_n_ff", load_n * 1e15
+    yield "off_load_ff", max(load_p, load_n) * 1e15
 
 
 BENCHES = {"power_down": power_down, "wake": wake, "function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise, "match": match}

@@ -77,6 +77,17 @@ def worst_db(frequency, value_db, start, stop):
     return float(value_db[index]), float(frequency[index])
 
 
+def pin_capacitance(frequency, voltage, current):
+    """capacitance of a pin from its voltage and the current into it"""
+    frequency = _frequencies(frequency)
+    voltage, current = _complex("pin", voltage, current)
+    if voltage.shape != frequency.shape:
+        raise MeasureError("pin vectors and frequencies differ in length")
+    if not np.all(np.abs(voltage) > 0):
+        raise MeasureError("pin voltage is zero")
+    return (current / voltage).imag / (2 * np.pi * frequency)
+
+
 def at_frequency(frequency, values, point):
     frequency = _frequencies(frequency)
     index = int(np.argmin(np.abs(frequency - point)))

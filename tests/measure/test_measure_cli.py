@@ -342,8 +342,26 @@ def test_conversion_refuses_a_run_at_odds_with_match(tmp_path, uneven_time, writ
 MATCH_FREQUENCY = np.linspace(0.5e9, 2e9, 301)
 
 
+def write_off_load(folder, write_table, capacitance_p=120e-15, capacitance_n=90e-15, current_sign=-1.0, swing_n=-0.5, frequency=MATCH_FREQUENCY):
+    """the termination alone, its pins swung 0.5 V in opposite phase into capacitors"""
+    omega = 2j * math.pi * frequency
+    voltage_p = np.full(len(frequency), 0.5, dtype=complex)
+    voltage_n = np.full(len(frequency), swing_n, dtype=complex)
+    write_table(
+        folder / "off_load.dat",
+        {
+            "frequency": frequency,
+            "v(off_p)": voltage_p,
+            "v(off_n)": voltage_n,
+            "i(voff_p)": current_sign * omega * capacitance_p * voltage_p,
+            "i(voff_n)": current_sign * omega * capacitance_n * voltage_n,
+        },
+    )
+
+
 def write_match(folder, write_table, admittance, current_sign=-1.0, frequency=MATCH_FREQUENCY):
     """the two runs of the match bench into a two-pin load, from 50 ohm legs; ngspice's source current is minus the pin's"""
+    write_off_load(folder, write_table, frequency=frequency)
     legs = np.eye(2) / 50.0
     for name, emf in (("match_p.dat", np.array([1.0, 0.0])), ("match_n.dat", np.array([0.0, 1.0]))):
         voltage = np.linalg.solve(admittance + legs, legs @ emf)
@@ -388,6 +406,9 @@ def test_match_of_a_known_rc(tmp_path, write_table, run_cli):
         "s11_2g_db": pytest.approx(rc_s11_db(2e9), abs=1e-4),
         "zin_real_915_ohm": pytest.approx(zin.real, rel=1e-5),
         "zin_imag_915_ohm": pytest.approx(zin.imag, rel=1e-5),
+        "off_load_p_ff": pytest.approx(120.0, rel=1e-6),
+        "off_load_n_ff": pytest.approx(90.0, rel=1e-6),
+        "off_load_ff": pytest.approx(120.0, rel=1e-6),
     }
     assert figures["s11_db"] == pytest.approx(-12.80, abs=0.01)
     table = np.loadtxt(tmp_path / "match.csv", delimiter=",", skiprows=1)
@@ -412,6 +433,39 @@ def test_match_of_a_100_ohm_load_reflects_nothing(tmp_path, write_table, run_cli
     assert result.returncode == 0, result.stderr
     assert figures["s11_db"] < -100 and figures["s11_2g_db"] < -100
     assert figures["zin_real_915_ohm"] == pytest.approx(100.0) and figures["zin_imag_915_ohm"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("load_p, load_n", [(130e-15, 70e-15), (70e-15, 130e-15)])
+def test_off_load_takes_the_worse_pin_in_either_order(tmp_path, write_table, run_cli, load_p, load_n):
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, 0.01))
+    write_off_load(tmp_path, write_table, load_p, load_n)
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["off_load_p_ff"] == pytest.approx(load_p * 1e15, rel=1e-6)
+    assert figures["off_load_n_ff"] == pytest.approx(load_n * 1e15, rel=1e-6)
+    assert figures["off_load_ff"] == pytest.approx(130.0, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "change, fault",
+    [
+        ("missing", "off_load.dat: file missing"),
+        ("sign", "off_load.dat: pin p's load reads -120 fF, not a capacitance"),
+        ("phase", "off_load.dat: pin n does not swing -0.5 V"),
+    ],
+)
+def test_off_load_refuses_a_bad_run(tmp_path, write_table, run_cli, change, fault):
+    write_match(tmp_path, write_table, two_pins(MATCH_FREQUENCY, 0.01))
+    if change == "missing":
+        (tmp_path / "off_load.dat").unlink()
+    elif change == "sign":
+        write_off_load(tmp_path, write_table, current_sign=1.0)
+    else:
+        write_off_load(tmp_path, write_table, swing_n=0.5)
+    result, figures = run_cli("match", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert fault in result.stderr
 
 
 def test_match_refuses_a_swapped_current_sign(tmp_path, write_table, run_cli):

@@ -102,3 +102,20 @@ def test_at_frequency_needs_the_point():
     assert match.at_frequency(FREQUENCY, np.arange(FREQUENCY.size), 915e6) == 83
     with pytest.raises(MeasureError, match="no point at 9.17e\\+08 Hz"):
         match.at_frequency(FREQUENCY, np.arange(FREQUENCY.size), 917e6)
+
+
+def test_pin_capacitance_of_a_known_load():
+    voltage = np.full(FREQUENCY.size, 0.5 + 0.1j)
+    current = 2j * math.pi * FREQUENCY * 110e-15 * voltage + 1e-3 * voltage
+    assert np.allclose(match.pin_capacitance(FREQUENCY, voltage, current), 110e-15, rtol=1e-9)
+    assert np.allclose(match.pin_capacitance(FREQUENCY, voltage, -current), -110e-15, rtol=1e-9)
+
+
+def test_pin_capacitance_refuses_bad_vectors():
+    voltage = np.full(FREQUENCY.size, 0.5)
+    with pytest.raises(MeasureError, match="differ in length"):
+        match.pin_capacitance(FREQUENCY, voltage[:-1], voltage[:-1])
+    with pytest.raises(MeasureError, match="voltage is zero"):
+        match.pin_capacitance(FREQUENCY, 0 * voltage, voltage)
+    with pytest.raises(MeasureError, match="not finite"):
+        match.pin_capacitance(FREQUENCY, voltage, np.full(FREQUENCY.size, np.nan))
