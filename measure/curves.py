@@ -186,9 +186,13 @@ def _match_curve(path):
     return curve
 
 
+# the s11 row's run at pin dc 0 V
+S11_CONDITION = "vcm_0"
+
+
 def s11_table(folder, corners):
-    """s11 against frequency from the match bench's run at each corner, with no conditions"""
-    curves = {corner: _match_curve(Path(folder) / "spec" / "match" / corner / MATCH_TABLE) for corner in corners}
+    """s11 against frequency from the match bench's run at each corner, pin dc 0 V"""
+    curves = {corner: _match_curve(Path(folder) / "spec" / "match" / f"{corner}_{S11_CONDITION}" / MATCH_TABLE) for corner in corners}
     first = next(iter(corners))
     frequencies = [frequency for frequency, _ in curves[first]]
     for corner, curve in curves.items():

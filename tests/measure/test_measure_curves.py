@@ -141,8 +141,8 @@ MATCH = "frequency_hz,zin_real_ohm,zin_imag_ohm,s11_db\n" + "".join(f"{frequency
 def match_runs(tmp_path, tables):
     (tmp_path / "curves.toml").write_text(CONFIG)
     for corner, text in tables.items():
-        (tmp_path / "spec" / "match" / corner).mkdir(parents=True)
-        (tmp_path / "spec" / "match" / corner / "match.csv").write_text(text)
+        (tmp_path / "spec" / "match" / f"{corner}_vcm_0").mkdir(parents=True)
+        (tmp_path / "spec" / "match" / f"{corner}_vcm_0" / "match.csv").write_text(text)
     return tmp_path
 
 
@@ -156,7 +156,7 @@ def test_s11_table_has_a_column_for_each_corner(tmp_path):
 @pytest.mark.parametrize(
     "ss_cold, fault",
     [
-        (None, "ss_cold/match.csv: file missing"),
+        (None, "ss_cold_vcm_0/match.csv: file missing"),
         ("", "header is not frequency_hz,zin_real_ohm,zin_imag_ohm,s11_db"),
         (MATCH.splitlines()[0] + "\n", "no rows"),
         (MATCH.replace("-14.25", "-inf"), "line 3: frequency or s11 is not a finite number"),
