@@ -26,7 +26,8 @@ Cc1 runs from g_p to s2 and Cc2 from g_n to s1. The core holds M1, M2, Cc1, Cc2,
 |---|---|---|
 | core | cells/core.sch, layout/core.tcl | RF pair (nfet_01v8), Cc1, Cc2, Cdeg1, Cdeg2 and CL1, CL2 (cap_mim_m3_1), Rdeg1, Rdeg2, RL1, RL2 (res_high_po), quad M3 to M6 (nfet_01v8_lvt) |
 | bias | cells/bias.sch | weak-inversion constant-gm core (K = 8, Rb res_high_po), start-up, RF gate replica, quad gate replica stack, follower sink reference, power-down switches and their inverter |
-| rfin | cells/rfin.sch | series MIM coupling capacitors and gate bias resistors of the RF pair, switched input termination |
+| rfin | cells/rfin.sch | series MIM coupling capacitors and gate bias resistors of the RF pair, and the termination |
+| termination | cells/termination.sch | switched input termination inside rfin: six res_high_po units a side and an nfet_01v8_lvt switch at the midpoint, gated by match |
 | loin | cells/loin.sch | series MIM coupling capacitors and gate bias resistors of the quad (RC 9 ns) |
 | sfbuf | cells/sfbuf.sch | NMOS source follower with NMOS sink, two instances |
 | downmix | spice/downmix.spice | the top level, instances only |
@@ -73,9 +74,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ## Model
 
-`model/downmix.va` is a Verilog-A model of downmix with the same ports, compiled by OpenVAF (`make model`). It has an admittance on each RF and LO pin, the RF transconductance with its degeneration zero and three poles on internal RC nodes and a third-order term, a commutation by two tanh terms of the LO voltage at the quad gates, the loads with their capacitance, the followers with their gain and output resistance, and white noise at the pins. It uses continuous-time operators only.
+`model/downmix.va` is a Verilog-A model of downmix with the same ports, compiled by OpenVAF (`make model`). It has an admittance on each RF and LO pin, the RF transconductance with its degeneration zero and three poles on internal RC nodes and a third-order term, a commutation by two tanh terms of the LO voltage at the quad gates, the loads with their capacitance, the followers with their gain and output resistance, and white noise at the pins. With en low its RF and IF currents are zero, its outputs rest at the level that the followers reach in power-down, and it draws the power-down current. With match high it carries the termination's admittance and noise across the RF pins. It uses continuous-time operators only.
 
-The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fits the model at each corner from block runs on the extracted core: AC and `.noise` with the quad held static, a DC sweep of the quad gates for the steering curve, an AC run of the LO path, and single-tone transients of the whole circuit for the third-order term. It writes the fitted parameters to `model.spice` and `model.json` in its run folder, runs the model's conversion and two-tone runs, and compares it with a transistor conversion run that no fit uses and, at tt, with a transistor two-tone run. Figures from the model bench in the sign-off run:
+The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fits the model at each corner from block runs on the extracted core: AC and `.noise` with the quad held static, a DC sweep of the quad gates for the steering curve, an AC run of the LO path, single-tone transients of the whole circuit for the third-order term, an operating point with en low for the power-down current, and AC of the pins with match low and high for the termination. It writes the fitted parameters to `model.spice` and `model.json` in its run folder, runs the model's conversion and two-tone runs, and compares it with a transistor conversion run that no fit uses and, at tt, with a transistor two-tone run. Figures from the model bench in the sign-off run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -109,16 +110,23 @@ The capacitance extraction gives one shorted dummy device on each quad common so
 
 ## Corner crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-23, with the extracted core. The startup bench covers bias, the noise bench core, rfin and sfbuf with the quad static, and the conversion bench every block. Every row held, and its verdict was SIGNOFF PASS.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the extracted core, in 106 s on 8 cores. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, and the conversion bench every block. Every row held, and its verdict was SIGNOFF PASS.
 
 | Crossing | Devices | Resistors and capacitors | Supply | Temperature | Gain | Gain at 1.5 GHz | Flatness | Noise figure | Off share | Startup, 20 ns ramp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 9.13 dB | 9.13 dB | 0.00 dB | 11.88 dB | 4.1e-7 | 0.18 us |
-| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 12.34 dB | 11.81 dB | 0.52 dB | 12.39 dB | 1.0e-5 | 0.14 us |
-| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 11.51 dB | 11.34 dB | 0.17 dB | 12.38 dB | 9.7e-6 | 0.14 us |
-| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 9.75 dB | 9.01 dB | 0.74 dB | 14.03 dB | 6.9e-6 | 0.20 us |
+| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 9.30 dB | 9.34 dB | 0.04 dB | 11.79 dB | 3.9e-7 | 0.19 us |
+| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 12.15 dB | 11.60 dB | 0.55 dB | 12.66 dB | 1.0e-5 | 0.14 us |
+| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 11.34 dB | 11.13 dB | 0.20 dB | 12.64 dB | 9.9e-6 | 0.14 us |
+| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 10.02 dB | 9.32 dB | 0.70 dB | 13.83 dB | 6.8e-6 | 0.20 us |
 
-The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 9.13 dB, is at slow devices with low passives and -40 C, 1.2 dB under the worst locked corner. Taken with the locked corners, the gain runs from 9.13 to 12.61 dB, a spread of 3.48 dB.
+| Crossing | Power-down current | IF pins in power-down | Wake | S11, pin DC 0 V | S11, pin DC 0.3 V | S11 at 2 GHz, 0 V | Termination's load with match low, p and n pin, 0 V |
+|---|---|---|---|---|---|---|---|
+| slow_low_passives_cold | 0.001 uA | 1212 mV | 0.66 us | -14.20 dB | -14.33 dB | -12.44 dB | 99 fF, 94 fF |
+| fast_high_passives_hot | 0.230 uA | 1393 mV | 0.89 us | -12.93 dB | -12.77 dB | -11.02 dB | 77 fF, 141 fF |
+| fast_hot_low_supply | 0.227 uA | 1393 mV | 0.72 us | -13.98 dB | -13.87 dB | -11.95 dB | 137 fF, 73 fF |
+| slow_hot_low_supply | 0.066 uA | 1341 mV | 0.80 us | -13.99 dB | -13.83 dB | -11.93 dB | 136 fF, 88 fF |
+
+The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 9.30 dB, is at slow devices with low passives and -40 C. The termination's load on its worse pin, 141 fF at fast devices, high passives and 85 C, is the highest of all runs, 9 fF under its 150 fF row; at 0.3 V of pin DC the junctions load less (at most 101 fF). Which pin carries the larger share changes with the corner, as the design failures record for the kit's switch model.
 
 ## Layout
 
@@ -170,7 +178,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
+`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
 
 ## Tools
 
