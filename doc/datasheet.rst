@@ -476,6 +476,19 @@ The power_down bench holds en low with the supply up and the LO and RF running. 
 
 The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica and gate resistors halved to 9.5 kohm cost 0.06 mW at tt. The pins' conductance rises by about 0.1 mS, and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by @DRIFT_SS@ % at ss_cold.
 
+Input match
+-----------
+
+With match high, the termination in rfin switches 96 ohm of res_high_po, six units of 3.75 um a side, across rf_p and rf_n through a 110 um nfet_01v8_lvt switch at its midpoint. The switch's on-resistance is at most 9.3 ohm at a pin DC level of 0 to 0.3 V, and with the pair's input admittance in parallel the pins present about 100 ohm differential, for use without the LNA. The switch is an NMOS alone, because a transmission gate would be off at mid-supply at the slow corner. The driver must therefore hold the pins within 0.3 V of vss whenever match is high (Operating conditions). With match low the switch is off at any pin DC level, and the termination loads each pin with its off-state capacitance only.
+
+The match bench drives each pin in turn from its 50 ohm leg, with the pins' DC level set behind the legs, and takes the pins' two-port admittance, the differential input impedance and S11 against 100 ohm from 0.5 to 2 GHz. In the same run it swings the pins of a lone termination with match low 0.5 V each in opposite phase, and reports the capacitance that each pin sees at 915 MHz. The conversion and noise benches run with match high at 915 MHz, at 1.62 and 1.98 V and at -40 and 85 C.
+
+@MATCH_TABLE@
+
+.. image:: s11.png
+
+@MATCH_TEXT@
+
 Model
 -----
 

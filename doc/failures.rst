@@ -169,3 +169,12 @@ The model's first termination made its thermal noise with ``white_noise(4 k T g_
 *Cause.* In OpenVAF, a noise power that depends on a node voltage drops the model's other noise sources from ngspice's noise analysis. A power that depends on parameters alone works.
 
 *Fix.* The termination's noise current, of constant power 4 k T g_match, flows into an internal node through r_unit, and the termination carries terminated times that node's voltage over r_unit between the pins. The model's tests check the input noise with match low and the termination's noise with match high.
+
+Match-high noise runs without a figure after the termination became a cell
+--------------------------------------------------------------------------
+
+Once the termination moved from rfin's schematic into its own cell, every noise run with match high in the sign-off run gave no figure: no noise generator matched the pattern of the termination's resistor bodies.
+
+*Cause.* The bench's check that all twelve units make noise named them ``r.xrfin.xrt_p[...]``, and the new level of hierarchy renamed them ``r.xrfin.xtermination.xrt_p[...]``.
+
+*Fix.* The pattern names the termination's instance. The check refused the runs rather than pass them without the termination's noise, as it is meant to.

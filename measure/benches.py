@@ -259,7 +259,7 @@ FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
 CORE_POLY_BODIES = r"^r\.xcore\..+\.rbody$"
 CORE_POLY_COUNT = 4
 # with match high the termination's noise sets most of the figure, so each of its six units a side must make some
-TERMINATION_BODIES = r"^r\.xrfin\.xrt_[pn]\[\d+\]\.x0\.rbody$"
+TERMINATION_BODIES = r"^r\.xrfin\.xtermination\.xrt_[pn]\[\d+\]\.x0\.rbody$"
 TERMINATION_COUNT = 12
 
 

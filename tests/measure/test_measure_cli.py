@@ -57,8 +57,8 @@ SWAPPED_LOG = LOG.replace("side_1_drop_p", "side_0").replace("side_1_drop_n", "s
 def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG, termination=()):
     resistors = {}
     for side, unit, density in termination:
-        resistors[f"onoise_r.xrfin.xrt_{side}[{unit}].x0.rbody"] = density
-        resistors[f"onoise_r.xrfin.xrt_{side}[{unit}].x0.rbody_thermal"] = density
+        resistors[f"onoise_r.xrfin.xtermination.xrt_{side}[{unit}].x0.rbody"] = density
+        resistors[f"onoise_r.xrfin.xtermination.xrt_{side}[{unit}].x0.rbody_thermal"] = density
     for number in range(core_resistors + 2):
         density = 0.0 if number >= core_resistors else core_density if number == 0 else 1e-9
         for part in ("rbody", "rhead"):
