@@ -48,29 +48,41 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` in 1129 s on 8 cores, with other simulations sharing the machine. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin and sfbuf are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` confirms that each run's netlist holds the extracted core. Both configurations ended SIGNOFF PASS: every binding row is met and every planted fault is caught. The stretch noise figure, which gates nothing, is missed and stands in `signoff/pending`. `make extracted-check` found the extracted core in all 66 runs that instantiate it. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C.
+The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` in 951 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin and sfbuf are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` found the extracted core in all 102 runs that instantiate it. Both configurations ended SIGNOFF PASS: every binding row is met and every planted fault is caught. The stretch noise figure, which gates nothing, is missed and stands in `signoff/pending`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match low unless it names another state. The column "Before the modes" gives the landed sign-off run of the design without en and match, from the same benches.
 
-| Row | Limit | Result (extracted core) | Worst condition |
-|---|---|---|---|
-| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.33 dB | tt |
-| function, the same at every corner | at least 6 dB | 10.30 dB (10.30 to 11.63) | ss_cold |
-| core_function, the same in the core's own configuration | at least 6 dB | 10.30 dB (10.30 to 11.63) | ss_cold |
-| power | at most 2.4 mW at tt | 1.49 mW | tt |
-| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 10.35 dB (10.35 to 12.61) | ss_cold, 85 C, 1.62 V |
-| gain spread (goal) | at most 4 dB | 2.26 dB | |
-| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.07 dB | ss_cold, 85 C, 1.62 V |
-| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 14.18 dB (9.37 to 14.18) | ss_cold, 85 C, 1.62 V |
-| noise_figure_stretch | at most 12 dB | missed, 14.18 dB, 6 of 12 conditions above 12 dB | ss_cold, 85 C, 1.62 V |
-| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | 12.39 mV (mean -1.44 mV, sigma 3.65 mV) | tt |
-| startup, settling after 20 ns and 20 us supply ramps (bias only, no core) | at most 2 us | 0.19 us | ss_cold, 20 ns ramp |
-| iip3, input intercept from the model, available from 100 ohm | at least -22 dBm | -3.76 dBm (-3.76 to -2.90) | tt |
-| iip3_stretch | at least -18 dBm | met, -3.76 dBm | tt |
-| model_gain, model against transistors | at most 1 dB | 0.35 dB (0.22 to 0.35) | ff_hot |
-| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 1.16 dB (model -3.76 dBm, transistors -4.91 dBm) | tt |
+| Row | Limit | Result | From | Worst condition | Before the modes |
+|---|---|---|---|---|---|
+| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.45 dB | transistors, extracted core | tt | 11.33 dB |
+| function, the same at every corner | at least 6 dB | 10.77 dB (10.77 to 11.45) | transistors, extracted core | ss_cold | 10.30 dB |
+| core_function, the same in the core's own configuration | at least 6 dB | 10.77 dB (10.77 to 11.45) | transistors, extracted core | ss_cold | 10.30 dB |
+| power | at most 2.4 mW at tt | 1.56 mW | transistors, extracted core | tt | 1.49 mW |
+| conversion_gain, 915 MHz to 10 MHz, match low | at least 6 dB | 10.27 dB (10.27 to 12.14) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.35 dB |
+| match_gain, the same with match high | at least 6 dB | 10.27 dB (10.27 to 12.14) | transistors, extracted core | ff_hot, 85 C, 1.62 V | |
+| gain spread (goal) | at most 4 dB | 1.87 dB | transistors, extracted core | | 2.26 dB |
+| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.04 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 1.07 dB |
+| noise_figure, DSB, estimate from .noise with the quad static, match low | at most 16 dB | 13.98 dB (10.11 to 13.98) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 14.18 dB |
+| noise_figure_stretch | at most 12 dB | missed, 13.98 dB, 6 of 12 conditions above 12 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 14.18 dB |
+| match_noise_figure, the same with match high | at most 20 dB | 18.73 dB (15.99 to 18.73) | transistors, extracted core | ss_cold, 85 C, 1.62 V | |
+| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | 15.74 mV (mean -1.87 mV, sigma 4.62 mV) | transistors, extracted core | tt | 12.39 mV |
+| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.20 us | bias schematic, no core | ss_cold, 20 ns ramp | 0.19 us |
+| iip3, input intercept available from 100 ohm | at least -22 dBm | -4.98 dBm (-4.98 to -2.63) | model fitted on the extracted core | ss_cold | -3.76 dBm |
+| iip3_stretch | at least -18 dBm | met, -4.98 dBm | model fitted on the extracted core | ss_cold | -3.76 dBm |
+| model_gain, model against transistors | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | 0.35 dB |
+| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.63 dB (model -3.96 dBm, transistors -4.58 dBm) | model and extracted core | tt | 1.16 dB |
+| model_match_gain, model against transistors with match high | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | |
+| power_down_current, en low, LO and RF running | at most 1 uA | 0.246 uA (0.001 to 0.246) | transistors, extracted core | ff_hot | |
+| power_down_current_goal | at most 0.1 uA at tt | met, 0.011 uA | transistors, extracted core | tt | |
+| wake, en rising with the supply up | at most 2 us | 0.995 us (0.512 to 0.995) | transistors, extracted core | ss_cold | |
+| wake_goal | at most 1 us | met, 0.995 us | transistors, extracted core | ss_cold | |
+| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -13.26 dB (-14.39 to -13.26) | transistors, extracted core | ss_cold, 0.3 V | |
+| s11_2g, the same at 2 GHz | at most -10 dB | met, -11.24 dB | transistors, extracted core | ss_cold, 0.3 V | |
+| termination_off_load, match low, worse pin | at most 150 fF | 133.2 fF (90.6 to 133.2) | transistors, termination alone | ff_hot, 0 V | |
 
-Against the schematic of the first cut, the function row fell from 11.68 to 11.33 dB at tt and its worst from 11.13 dB (ff_hot) to 10.30 dB (ss_cold), and the worst noise figure rose from 12.77 to 14.18 dB at ss_cold, 85 C and 1.62 V. The extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (design review, finding F5).
+The match-high gain is taken from the pins to the IF pins, like the match-low gain, and the two agree within 0.004 dB at every condition of the same run, against the 0.5 dB that the plan allowed: the termination lowers the pin voltage for a given source, not the gain from it. The power-down and wake rows, s11 and the off-state load are the project's own.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at every corner, and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) by LVS.
+The locked rows moved against the landed run, and runs outside CI on 2026-12-24 (`signoff sim` of the noise, conversion, offset and model benches in copies of the landed design and of this one without its termination) separate the causes. The RF gate replica was raised from 11 to 44 uA for wake, and now sets the pair's current closer to its design value: in the noise bench's load drops the pair's current changed by -19 % at ff_hot and -40 C and by 3 to 5 % up or down at the other ten conditions, so the conversion gain's spread narrowed from 2.26 to 1.87 dB and its top fell from 12.61 to 12.14 dB. With it the noise figure moved by -0.20 dB at its worst condition (14.18 to 13.98 dB) and by up to +0.83 dB at ff_hot and -40 C (9.72 to 10.54 dB), where the landed design ran its pair about a fifth above its design current. The same current moved the function row up by 0.12 dB at tt and 0.47 dB at ss_cold, where the landed run was also still settling in its window (design review, finding H2). At ss_cold the model's normalised compression a3/a1 grew from -4.40 to -6.02 per square volt and its IIP3 fell from -3.71 to -4.98 dBm, with the pair's current 4 % higher at 1.62 V and -40 C; which device sets that compression was not isolated. The termination's off-state load costs 0.05 to 0.08 dB of noise figure at every condition, within the 0.1 dB budgeted: the copy without the termination read 13.91 dB at the worst condition where the design reads 13.98 dB. Its conversion gain differs from the design's by at most 0.001 dB. The offset's mismatch samples are another draw: the devices added to bias and rfin take random values ahead of the core's, and the 30 samples of the two runs are uncorrelated (correlation 0.10 over the same seeds). Their sigmas, 3.65 and 4.62 mV, differ by a ratio that two 30-sample estimates of one sigma reach with a probability of 0.21 (F-test).
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at every corner (-26.46 to -22.65 dBm), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-9.67 to -7.83 dB), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) by LVS.
 
 ## Model
 
@@ -80,19 +92,27 @@ The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fi
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion gain, transistors | 11.39 dB | 10.56 dB | 11.66 dB |
-| conversion gain, model | 11.65 dB | 10.78 dB | 12.00 dB |
-| model's pin voltage against the transistors' | 0.004 dB | 0.006 dB | 0.002 dB |
-| switching efficiency, model and implied by the transistors | 0.975, 0.942 | 0.972, 0.945 | 0.976, 0.937 |
-| IIP3, model | -3.76 dBm | -3.71 dBm | -2.90 dBm |
-| IIP3, transistor two-tone run | -4.91 dBm | | |
-| F_static, model and noise bench | 11.19 dB, 11.19 dB | 11.07 dB, 11.07 dB | 11.19 dB, 11.19 dB |
+| conversion gain, transistors, match low | 11.48 dB | 10.81 dB | 11.41 dB |
+| conversion gain, model, match low | 11.79 dB | 11.11 dB | 11.77 dB |
+| conversion gain, transistors, match high | 11.48 dB | 10.81 dB | 11.41 dB |
+| conversion gain, model, match high | 11.79 dB | 11.11 dB | 11.77 dB |
+| model's pin voltage against the transistors', match low and high | 0.003 dB, 0.005 dB | 0.005 dB, 0.007 dB | -0.002 dB, 0.003 dB |
+| pin voltage against source EMF, match low and high | 0.92, 0.49 | 0.92, 0.51 | 0.93, 0.47 |
+| switching efficiency, model and implied by the transistors | 0.975, 0.937 | 0.973, 0.937 | 0.974, 0.935 |
+| IIP3 available from 100 ohm, model, match low | -3.96 dBm | -4.98 dBm | -2.63 dBm |
+| IIP3 available from 100 ohm, model, match high | 1.50 dBm | 0.09 dBm | 3.37 dBm |
+| IIP3, transistor two-tone run, match low | -4.58 dBm | | |
+| F_static, model and noise bench | 11.17 dB, 11.17 dB | 10.92 dB, 10.92 dB | 11.44 dB, 11.44 dB |
+| termination fitted with match high, conductance and capacitance | 9.71 mS, -46 fF | 8.86 mS, -46 fF | 10.89 mS, -46 fF |
+| power-down current fitted from an operating point | 0.80 nA | 0.05 nA | 183 nA |
+
+With match high the termination takes about half of the source's EMF, so the intercept available from the source rises by 5.1 to 6.0 dB, close to the 5 dB that the plan expected. The fitted capacitance is the change in the pins' capacitance when the switch closes. It is negative because the closed switch holds the termination's midpoint at the pins' mid level, where the switch's and the resistors' capacitance there no longer loads the pins differentially. The power-down bench's figure is larger at tt and ss_cold than the model's, because it takes the larger of the operating point and a transient whose residual error is about 1 nA (Power-down in the datasheet).
 
 The [datasheet](doc/datasheet.rst) gives the characteristics over process, supply and temperature, the theory of the RF stage and the bias, the gain and noise budgets, and the main curves.
 
 ## Stretch noise figure
 
-The stretch noise figure of at most 12 dB is missed at 6 of 12 conditions, worst 14.18 dB at ss devices, 85 C and 1.62 V on the extracted core. Three design changes were tried on 2026-12-24 in a copy of the project, on the schematic with `--schematic`, because each would need the core redrawn. Each was also run as a drawn-core proxy: the schematic with the extracted core's wiring capacitors and dummy devices added, which reads 14.10 dB where the extracted core reads 14.18 dB. None of them is in the design.
+The stretch noise figure of at most 12 dB is missed at 6 of 12 conditions, worst 13.98 dB at ss devices, 85 C and 1.62 V on the extracted core in the latest sign-off run, and 14.18 dB before the modes. Three design changes were tried on 2026-12-24, before the modes, in a copy of the project, on the schematic with `--schematic`, because each would need the core redrawn. Each was also run as a drawn-core proxy: the schematic with the extracted core's wiring capacitors and dummy devices added, which reads 14.10 dB where the extracted core reads 14.18 dB. None of them is in the design.
 
 | | Baseline | 1: core doubled | 2: quad at L = 0.15 um, Cc doubled | 3: 1 and 2's quad, followers at L = 0.5 um |
 |---|---|---|---|---|
