@@ -472,9 +472,35 @@ With en low, an inverter in bias makes en_b, a PMOS switch pulls the mirror gate
 
 The power_down bench holds en low with the supply up and the LO and RF running. It takes an operating point, then a 300 ns transient whose supply current is averaged over 181 LO periods, and reports the larger of the two, because an operating point can hide a latched state and the transient's residual error of about 1 nA exceeds the leakage at tt and ss_cold. The wake bench raises en through 1 kohm with a 1 ns edge, the supply up and the LO idle, and reports the last time at which any of vb_rf, vb_lo, vb_sf, g_p, g_n, lo_gp, lo_gn, out_p and out_n leaves its band of 1 % of its final value (2 mV for a node near 0 V). This is the start-up's hardest case, because the bias starts from its zero-current state with the supply already up.
 
-@POWER_DOWN_TABLE@
+Figures from the power_down, wake and function benches of the sign-off run, with the extracted core, each corner at its own supply and temperature:
 
-The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica and gate resistors halved to 9.5 kohm cost 0.06 mW at tt. The pins' conductance rises by about 0.1 mS, and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by @DRIFT_SS@ % at ss_cold.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current with en low, LO and RF running
+     - 0.011 uA
+     - 0.001 uA
+     - 0.246 uA
+   * - IF pins' level with en low
+     - 1525 mV
+     - 1212 mV
+     - 1730 mV
+   * - wake time after en rises
+     - 0.70 us
+     - 1.00 us
+     - 0.51 us
+   * - function bench's supply current drift from 1.6 to 1.8 us
+     - 0.00001 %
+     - 0.013 %
+     - 0.0003 %
+
+The wake time at ss_cold, 0.995 us, meets the 1 us goal by 5 ns. The power-down current is leakage, and rises with temperature: 0.23 uA at ff devices, 85 C and 1.62 V in the corner crossings (README, section Corner crossings).
+
+The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica draws 33 uA more, 0.06 mW at 1.8 V, which is most of the rise in the sign-off run's power at tt from 1.49 to 1.56 mW; the gate resistors, halved to 9.5 kohm, carry no current. The pins' conductance rises by about 0.1 mS, and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by 0.013 % at ss_cold.
 
 Input match
 -----------
@@ -483,11 +509,71 @@ With match high, the termination in rfin switches 96 ohm of res_high_po, six uni
 
 The match bench drives each pin in turn from its 50 ohm leg, with the pins' DC level set behind the legs, and takes the pins' two-port admittance, the differential input impedance and S11 against 100 ohm from 0.5 to 2 GHz. In the same run it swings the pins of a lone termination with match low 0.5 V each in opposite phase, and reports the capacitance that each pin sees at 915 MHz. The conversion and noise benches run with match high at 915 MHz, at 1.62 and 1.98 V and at -40 and 85 C.
 
-@MATCH_TABLE@
+Figures from the sign-off run, with the extracted core; the conversion and noise figures span the four supply and temperature conditions of each corner, and the intercepts are the model bench's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - S11 against 100 ohm, worst from 0.5 to 1.5 GHz, pin DC 0 and 0.3 V
+     - -14.09, -14.05 dB
+     - -13.37, -13.26 dB
+     - -14.35, -14.39 dB
+   * - S11 at 915 MHz, pin DC 0 V
+     - -17.67 dB
+     - -16.73 dB
+     - -17.64 dB
+   * - S11 at 2 GHz, pin DC 0 and 0.3 V
+     - -12.04, -12.01 dB
+     - -11.33, -11.24 dB
+     - -12.44, -12.46 dB
+   * - differential input impedance at 915 MHz, pin DC 0 V
+     - 92.5 - j24.3 ohm
+     - 98.8 - j29.2 ohm
+     - 84.8 - j19.1 ohm
+   * - termination's load with match low, p and n pin, pin DC 0 V
+     - 117, 87 fF
+     - 107, 102 fF
+     - 69, 133 fF
+   * - the same, pin DC 0.3 V
+     - 91, 87 fF
+     - 95, 95 fF
+     - 93, 74 fF
+   * - conversion gain with match high, 1.62 and 1.98 V, -40 and 85 C
+     - 10.74 to 11.99 dB
+     - 10.64 to 12.14 dB
+     - 10.27 to 11.57 dB
+   * - the same with match low
+     - 10.73 to 11.99 dB
+     - 10.64 to 12.14 dB
+     - 10.27 to 11.57 dB
+   * - noise figure with match high, DSB estimate
+     - 15.99 to 18.51 dB
+     - 16.04 to 18.73 dB
+     - 16.17 to 18.57 dB
+   * - the same with match low
+     - 10.57 to 13.28 dB
+     - 11.11 to 13.98 dB
+     - 10.11 to 12.70 dB
+   * - pin voltage against source EMF at 915 MHz, match high and low
+     - 0.49, 0.92
+     - 0.51, 0.92
+     - 0.47, 0.93
+   * - IIP3 available from 100 ohm, model, match high and low
+     - 1.50, -3.96 dBm
+     - 0.09, -4.98 dBm
+     - 3.37, -2.63 dBm
 
 .. image:: s11.png
 
-@MATCH_TEXT@
+The S11 curves above are from ``make s11-curve``, the match bench at the three corners at a pin DC level of 0 V, with the extracted core. S11 is worst at the top of the band, where the pair's gate capacitance, through rfin's coupling capacitors, pulls the input impedance capacitive; at 2 GHz it still meets -10 dB at every corner, which the stretch row s11_2g records.
+
+The gain from the pins to the IF pins does not change with match: the termination loads the source, not the pair, and the two gains agree within 0.004 dB at every condition. From the source's EMF the termination halves the pin voltage, so the noise figure rises by 4.7 to 6.1 dB, to at most 18.73 dB, and the intercept available from the source rises by 5.1 to 6.0 dB. The termination's thermal noise is in the noise bench's figure, and the noise bench refuses a run with match high in which any of its twelve resistor units makes no noise.
+
+With match low the termination's switch loads each pin with its drain junction, its gate overlap and its drain-to-source capacitance, and the resistors with their poly's capacitance to the substrate. The kit's model splits the off switch's capacitance unevenly between its two terminals at zero drain-source voltage, so the worse pin carries 20 to 60 fF more than the other; it is at most 133 fF over the corners and 141 fF over the corner crossings, against 150 fF budgeted. It costs 0.05 to 0.08 dB of noise figure and at most 0.001 dB of gain (README, section Results).
 
 Model
 -----

@@ -172,6 +172,11 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - minor
      - The two-tone plot draws lines of slope 1 and 3 fitted over the small-signal levels up to their intercept, marked with its level; the layout plot uses the kit's layer colours, read from its KLayout layer properties, with a key.
      - doc/two_tone.py and doc/layout_plot.py; test_measure_twotone for the fitted intercept.
+   * - G1
+     - A transmission gate across the RF pins cannot terminate at a pin DC level of vdd/2: at 1.62 V and ss_cold both its devices are off and S11 is about -0.6 dB. A PMOS alone for pins near vdd would need about 550 um for 10 ohm and load each pin with 0.3 pF.
+     - serious
+     - The termination is its own cell in rfin: six res_high_po units of 3.75 um a side and a 110 um nfet_01v8_lvt switch at the midpoint, gated by match, at most 9.3 ohm. The driver holds the pins within 0.3 V of vss whenever match is high, an operating condition of the datasheet; with match low the switch is off at any pin DC level.
+     - match bench at every corner at pin DC 0 and 0.3 V: row s11 (-13.26 dB at worst), the stretch row s11_2g (-11.24 dB), and row termination_off_load, the termination alone with match low (133 fF on its worse pin at worst, 141 fF at the corner crossings, against 150 fF). The noise rows with match low moved by 0.05 to 0.08 dB against a copy without the termination (README, section Results). Fault termination_quarter_length fails spec:s11 (-9.67 to -7.83 dB).
    * - G2
      - Power-down does not leave the IF pins high-impedance: with out_p at vdd a powered-down follower has about 1.2 V of gate drive and would lift an IF line that another IP drives.
      - serious
@@ -186,12 +191,12 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The CPU budget needed about 130 minutes on 2 cores against 120, from the modes' transients.
      - serious
      - The power-down bench is an operating point and a 300 ns transient, the match-high gain is taken at 915 MHz only, and the function window opens at 1.6 us in place of 3.0 us.
-     - the time that .ci/run prints.
+     - the time that .ci/run prints: 951 s on 8 cores for both configurations, run one after the other.
    * - g1
      - A planted fault that leaves out vb_sf's power-down switch cannot fail, because the sink reference's diode already holds vb_sf near 0 V.
      - minor
-     - The planted fault leaves out the switch that stops the start-up's always-on pull-up, which then draws its current against the start-up node's pull-down. In a trial it read 1.13 uA at tt, 0.66 uA at ss_cold and 1.92 uA at ff_hot against the 1 uA row.
-     - faults check of signoff/downmix.toml, fault startup_pullup_always_on, fails spec:power_down_current.
+     - The planted fault leaves out the switch that stops the start-up's always-on pull-up, which then draws its current against the start-up node's pull-down.
+     - faults check of signoff/downmix.toml, fault startup_pullup_always_on, fails spec:power_down_current: 0.67 to 1.94 uA over the corners in the sign-off run, above 1 uA at two of three.
 
 The model fault was chosen at the typical corner, then run at every corner, with the model bench on the extracted core. The first slips were tried as two-tone runs of the transistors at -35 dBm per tone, with the intercept read from the larger third-order product; the gain is the fundamental's at that level, and for the kept slip the model bench's conversion run at -40 dBm.
 
