@@ -268,27 +268,27 @@ The element values come from ``make elements`` (the elements bench at each corne
      - 342 MHz
      - 551 MHz
    * - fitted zero
-     - 341 MHz
-     - 272 MHz
-     - 443 MHz
+     - 336 MHz
+     - 268 MHz
+     - 434 MHz
    * - fitted poles
-     - 0.77, 3.2, 3.2 GHz
-     - 0.59, 2.6, 2.6 GHz
-     - 1.05, 4.2, 4.2 GHz
+     - 0.76, 3.3, 3.3 GHz
+     - 0.59, 2.7, 2.7 GHz
+     - 1.00, 4.1, 4.1 GHz
    * - differential Gm at low frequency
      - 1.01 mS
-     - 0.85 mS
-     - 1.20 mS
+     - 0.86 mS
+     - 1.18 mS
    * - differential Gm at 915 MHz
-     - 1.72 mS
-     - 1.44 mS
-     - 1.99 mS
+     - 1.74 mS
+     - 1.49 mS
+     - 1.93 mS
    * - differential Gm at 1.5 GHz
-     - 1.70 mS
-     - 1.30 mS
-     - 2.16 mS
+     - 1.74 mS
+     - 1.37 mS
+     - 2.08 mS
 
-At 915 MHz the cross-coupled stage delivers 1.65 to 1.70 times its low-frequency transconductance. The fitted zero lies about 20 % below the one from the drawn elements, because the extracted wiring adds about 150 fF to each source and because the gate division and Cgs move it further. The zero and the poles follow the Rdeg Cdeg and Rdeg Cc products, which move by about +25 % at ss_cold and -20 % at ff_hot, so the RF response tilts down at ss_cold and up at ff_hot (plot below).
+At 915 MHz the cross-coupled stage delivers 1.64 to 1.73 times its low-frequency transconductance (model bench of the sign-off run). The fitted zero lies about 20 % below the one from the drawn elements, because the extracted wiring adds about 150 fF to each source and because the gate division and Cgs move it further. The zero and the poles follow the Rdeg Cdeg and Rdeg Cc products, which move by about +25 % at ss_cold and -20 % at ff_hot, so the RF response tilts down at ss_cold and up at ff_hot (plot below).
 
 .. image:: gain_frequency.png
 
@@ -351,15 +351,15 @@ The conversion gain from the pins is (2/pi) eta Gm ZL Asf, where Gm is the diffe
      - Run
    * - alpha Gm per device at 915 MHz
      - 0.9 x 4.4 mS = 3.96 mS
-     - 3.43 mS
+     - 3.49 mS
      - model bench, AC with the quad static, extracted
    * - gm per device
      - 4.4 mS
-     - 4.34 mS
+     - 4.42 mS
      - make operating-point, schematic
    * - load, each side at 10 MHz
      - 2.1 kohm
-     - 2.07 kohm (RL 2.09 kohm)
+     - 2.08 kohm (RL 2.09 kohm)
      - model bench, extracted; make elements
    * - follower gain Asf at 10 MHz
      - 0.78
@@ -367,21 +367,21 @@ The conversion gain from the pins is (2/pi) eta Gm ZL Asf, where Gm is the diffe
      - model bench, extracted
    * - switching efficiency eta
      - 0.85
-     - 0.942
+     - 0.937
      - implied by the conversion run against the static path
    * - conversion gain
      - 10 dB
-     - 11.39 dB
+     - 11.48 dB
      - conversion bench, extracted
 
-The static path (Gm, load and follower) gives 15.83 dB from the pins. The ideal commutation's 2/pi takes 3.92 dB and the switching efficiency another 0.52 dB. Against the budget's terms, alpha Gm is 1.2 dB short, and the follower gain and the switching efficiency are each about 0.9 dB above theirs.
+The figures are from the model bench of the sign-off run at tt unless the table names another run. The static path (Gm, load and follower) gives 15.96 dB from the pins. The ideal commutation's 2/pi takes 3.92 dB and the switching efficiency another 0.56 dB. Against the budget's terms, alpha Gm is 1.1 dB short, and the follower gain and the switching efficiency are each about 0.9 dB above theirs.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench holds the quad static by driving its gates through the 50 ohm legs at v(vb_lo) +/- 300 mV, the LO's flat tops, and leaves out loin, whose capacitors would leave the gates at vb_lo. It takes the RF-side noise at 915 MHz at the load nodes and the followers' noise at 10 MHz at the IF pins, referred through the 915 MHz gain to the load nodes and the follower gain. An ideal commutating quad folds in white noise from the odd LO harmonics, so F_DSB = (pi^2/8) F_static, 0.9 dB above the static figure.
 
-The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, whose device names it groups; the extracted core's devices are renumbered). The noise resistances are input-referred and differential.
+The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, with match low, run on 2026-12-24 with the 44 uA RF gate replica and the halved gate resistors, whose device names it groups; the extracted core's devices are renumbered). The noise resistances are input-referred and differential.
 
 .. list-table::
    :header-rows: 1
@@ -397,19 +397,19 @@ The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 
      - 469 ohm
    * - Rdeg
      - 60 ohm
-     - 125 ohm
+     - 128 ohm
    * - quad
      -
-     - 119 ohm
+     - 118 ohm
    * - loads
      - 60 ohm
-     - 83 ohm
+     - 82 ohm
    * - followers
      - 30 ohm, with the bias resistors
-     - 180 ohm
+     - 179 ohm
    * - rfin gate bias resistors and bias block
      -
-     - 0.3 ohm
+     - 0.7 ohm
    * - F_static
      - 7.4 dB
      - 10.45 dB
@@ -417,7 +417,7 @@ The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 
      - 8.3 dB
      - 11.37 dB
 
-The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.2 dB short, and that alone raises the pair's share by a third. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 180 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``). Part of that is the extraction's: it counts the diffusion on the quad's common sources twice, which in a schematic proxy costs 0.74 dB at the worst condition (README, section Stretch noise figure).
+The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.2 dB short, and that alone raises the pair's share by a third. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 179 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``). Part of that is the extraction's: it counts the diffusion on the quad's common sources twice, which in a schematic proxy costs 0.74 dB at the worst condition (README, section Stretch noise figure).
 
 Neither the kit's models nor the capacitance-only extraction carry the gate resistance of the pair's fingers. From the drawn geometry (6 um fingers at L = 0.15 um, contacted at one end, 48.2 ohm per square of poly) each device has about 16 ohm, which adds about 0.1 dB. That is a hand estimate and was not simulated.
 
@@ -461,7 +461,7 @@ The curves are from ``make two-tone-curve`` at tt: the model bench, then two-ton
 Offset
 ------
 
-The differential IF offset with the LO running and no RF, over 30 mismatch samples at tt with fixed seeds, has a mean of -1.44 mV and a sigma of 3.65 mV (offset bench, sign-off run and ``make curves``, extracted). The loads are 2.85 um wide, so that their heads do not dominate, the quad pairs are interdigitated on their shared sources, and every matched device is a separate instance.
+The differential IF offset with the LO running and no RF, over 30 mismatch samples at tt with fixed seeds, has a mean of -1.87 mV and a sigma of 4.62 mV (offset bench, sign-off run and ``make curves``, extracted). The samples differ from those before the modes, a mean of -1.44 mV and a sigma of 3.65 mV, because the devices added to bias and rfin take random values ahead of the core's (README, section Results). The loads are 2.85 um wide, so that their heads do not dominate, the quad pairs are interdigitated on their shared sources, and every matched device is a separate instance.
 
 .. image:: offset_histogram.png
 
@@ -610,8 +610,14 @@ Model
    * - noise
      - white noise at the pins, sized to the excess of F_static
      - the noise bench's two .noise runs
+   * - power-down
+     - with en low, RF and IF currents off, outputs at the followers' power-down level, supply current i_pd
+     - an operating point with en low
+   * - termination
+     - with match high, g_match and C_match across the RF pins, with the thermal noise of g_match
+     - AC of the pins at 915 MHz with match low and high, the difference
 
-Only continuous-time operators are used. The commutation is a smooth function of the quad-gate voltage, so the model needs no event. The model's figures against the transistors at each corner, from the model bench:
+Only continuous-time operators are used. The commutation is a smooth function of the quad-gate voltage, so the model needs no event. The model's figures against the transistors at each corner, from the model bench of the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -622,47 +628,57 @@ Only continuous-time operators are used. The commutation is a smooth function of
      - ff_hot
      - Limit
    * - conversion gain, transistors
-     - 11.39 dB
-     - 10.56 dB
-     - 11.66 dB
+     - 11.48 dB
+     - 10.81 dB
+     - 11.41 dB
      -
    * - conversion gain, model
-     - 11.65 dB
-     - 10.78 dB
-     - 12.00 dB
+     - 11.79 dB
+     - 11.11 dB
+     - 11.77 dB
      -
    * - gain error, magnitude
-     - 0.26 dB
-     - 0.22 dB
-     - 0.35 dB
+     - 0.32 dB
+     - 0.29 dB
+     - 0.36 dB
      - 1 dB
-   * - pin voltage, model against transistors
-     - 0.004 dB
-     - 0.006 dB
-     - 0.002 dB
+   * - gain error with match high, magnitude
+     - 0.32 dB
+     - 0.29 dB
+     - 0.36 dB
+     - 1 dB
+   * - pin voltage, model against transistors, match low and high
+     - 0.003, 0.005 dB
+     - 0.005, 0.007 dB
+     - -0.002, 0.003 dB
      - 0.2 dB
    * - switching efficiency, model
      - 0.975
-     - 0.972
-     - 0.976
+     - 0.973
+     - 0.974
      -
    * - switching efficiency, implied by the transistors
-     - 0.942
-     - 0.945
      - 0.937
+     - 0.937
+     - 0.935
      -
    * - IIP3 error, magnitude
-     - 1.16 dB
+     - 0.63 dB
      -
      -
      - 2 dB
+   * - IIP3 with match high, model
+     - 1.50 dBm
+     - 0.09 dBm
+     - 3.37 dBm
+     -
    * - F_static, model against noise bench
-     - 11.19 / 11.19 dB
-     - 11.07 / 11.07 dB
-     - 11.19 / 11.19 dB
+     - 11.17 / 11.17 dB
+     - 10.92 / 10.92 dB
+     - 11.44 / 11.44 dB
      -
 
-The model's gain is 0.2 to 0.35 dB high, as is its switching efficiency: the steering curve is static, so it does not hold what the quad loses while its common sources follow the LO at 905 MHz. The transistor conversion run is no input to any fit, so that comparison can fail.
+The model's gain is 0.29 to 0.36 dB high, as is its switching efficiency: the steering curve is static, so it does not hold what the quad loses while its common sources follow the LO at 905 MHz. The transistor conversion run is no input to any fit, so that comparison can fail.
 
 Layout
 ------
