@@ -146,71 +146,71 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - Source
    * - conversion gain, RF pins to IF pins
      - 915 MHz RF, 10 MHz IF, -40 dBm
-     - 10.35
-     - 11.39
-     - 12.61
+     - 10.27
+     - 11.48
+     - 12.14
      - dB
-     - conversion bench, sign-off run, extracted
+     - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
    * - conversion gain after power-up
      - supply ramp from 0 V, each corner's own supply and temperature
-     - 10.30
-     - 11.33
-     - 11.63
+     - 10.77
+     - 11.45
+     - 11.45
      - dB
      - function bench, sign-off run, extracted
    * - gain spread over corners, supplies and temperatures
      -
      -
      -
-     - 2.26
+     - 1.87
      - dB
      - goal gain_spread_db, sign-off run, extracted
    * - gain at 1.5 GHz against 915 MHz, magnitude
      - LO 1490 MHz
      -
      -
-     - 1.07
+     - 1.04
      - dB
      - conversion bench, sign-off run, extracted
    * - conversion gain, 0.5 to 2 GHz
      - each corner's own supply and temperature
-     - 8.86
+     - @GAIN_MIN@
      -
-     - 12.14
+     - @GAIN_MAX@
      - dB
      - make curves, extracted
    * - noise figure, double-sideband estimate
      - quad held static, see Noise
-     - 9.37
-     - 12.10
-     - 14.18
+     - 10.11
+     - @NF_TYP@
+     - 13.98
      - dB
      - noise bench, sign-off run, extracted
    * - IIP3, available from the 100 ohm source
      - 915 and 920 MHz, LO 905 MHz
-     - -3.76
-     - -3.76
-     - -2.90
+     - -4.98
+     - -3.96
+     - -2.63
      - dBm
      - model bench, model fitted on the extracted core
    * - IIP3 of the transistors
      - typical only, two levels 5 dB apart
      -
-     - -4.91
+     - -4.58
      -
      - dBm
      - model bench, two-tone run, extracted
    * - IF offset, differential, LO running, no RF
      - 30 mismatch samples at tt
-     - -12.39
-     - -1.44
-     - 9.52
+     - -15.74
+     - -1.87
+     - 11.99
      - mV
      - offset bench, sign-off run, extracted (mean and 3 sigma)
    * - supply power, LO running
      - typical
      -
-     - 1.49
+     - 1.56
      -
      - mW
      - function bench, sign-off run, extracted
@@ -218,16 +218,65 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - 20 ns and 20 us ramps
      -
      -
-     - 0.19
+     - 0.20
      - us
      - startup bench, sign-off run, schematic of bias
    * - RF pin voltage against source EMF
-     - 915 MHz
+     - 915 MHz, match low
+     - 0.92
+     - 0.92
      - 0.93
-     - 0.93
-     - 0.94
      -
      - model bench, block runs, extracted
+   * - supply current with en low
+     - LO and RF running
+     -
+     - 0.011
+     - 0.246
+     - uA
+     - power_down bench, sign-off run, extracted
+   * - wake time after en rises
+     - supply up
+     -
+     - 0.70
+     - 1.00
+     - us
+     - wake bench, sign-off run, extracted
+   * - S11 against 100 ohm, match high
+     - 0.5 to 1.5 GHz, pin DC 0 and 0.3 V
+     -
+     - -14.09
+     - -13.26
+     - dB
+     - match bench, sign-off run, extracted
+   * - termination's load on a pin, match low
+     - 915 MHz, pin DC 0 and 0.3 V
+     -
+     -
+     - 133
+     - fF
+     - match bench, sign-off run, termination alone
+   * - conversion gain, match high
+     - 915 MHz RF, 10 MHz IF
+     - 10.27
+     - 11.48
+     - 12.14
+     - dB
+     - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
+   * - noise figure, match high, double-sideband estimate
+     - quad held static
+     - 15.99
+     -
+     - 18.73
+     - dB
+     - noise bench, sign-off run, extracted
+   * - IIP3 available from the source, match high
+     - 915 and 920 MHz, LO 905 MHz
+     - 0.09
+     - 1.50
+     - 3.37
+     - dBm
+     - model bench, model fitted on the extracted core
 
 The noise figure's typical value is tt at 27 C and 1.8 V from ``make curves``; its minimum and maximum are from the sign-off run at 1.62 and 1.98 V and -40 and 85 C. The IIP3 is the model's, in line with the specification, and the model's agreement with the transistors is given under Model.
 
@@ -417,7 +466,7 @@ The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 
      - 8.3 dB
      - 11.37 dB
 
-The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.2 dB short, and that alone raises the pair's share by a third. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 179 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``). Part of that is the extraction's: it counts the diffusion on the quad's common sources twice, which in a schematic proxy costs 0.74 dB at the worst condition (README, section Stretch noise figure).
+The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.1 dB short, and that alone raises the pair's share by about 30 %. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 179 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.10 dB at 27 C in ``make curves``). Part of that is the extraction's: it counts the diffusion on the quad's common sources twice, which in a schematic proxy costs 0.74 dB at the worst condition (README, section Stretch noise figure).
 
 Neither the kit's models nor the capacitance-only extraction carry the gate resistance of the pair's fingers. From the drawn geometry (6 um fingers at L = 0.15 um, contacted at one end, 48.2 ohm per square of poly) each device has about 16 ohm, which adds about 0.1 dB. That is a hand estimate and was not simulated.
 
@@ -436,23 +485,23 @@ IIP3 is given in dBm available from the 100 ohm source, P = Vemf,rms^2 / (4 x 10
      - ss_cold
      - ff_hot
    * - single-tone a3/a1 at the pins, extracted
-     - -4.39 /V^2
-     - -4.40 /V^2
-     - -3.54 /V^2
+     - -4.70 /V^2
+     - -6.02 /V^2
+     - -3.39 /V^2
    * - IIP3 that a3/a1 predicts
-     - -3.60 dBm
-     - -3.56 dBm
-     - -2.76 dBm
+     - -3.81 dBm
+     - -4.83 dBm
+     - -2.48 dBm
    * - IIP3 of the model's two-tone run
-     - -3.76 dBm
-     - -3.71 dBm
-     - -2.90 dBm
+     - -3.96 dBm
+     - -4.98 dBm
+     - -2.63 dBm
    * - IIP3 of the transistors' two-tone run
-     - -4.91 dBm
+     - -4.58 dBm
      -
      -
 
-The transistors' third-order products grow by 2.87 and 2.98 dB per dB between -28.6 and -23.6 dBm per tone, and their intercept lies 1.2 dB below the model's. Both lie about 9 dB above the plan's budget of -14 dBm. The levels of both two-tone runs are set 25 and 20 dB below the intercept that the single-tone fit predicts.
+The figures are the model bench's in the sign-off run, with match low. The transistors' third-order products grow by 2.91 and 2.93 dB per dB between -28.8 and -23.8 dBm per tone, and their intercept lies 0.63 dB below the model's. Both lie about 9 to 10 dB above the plan's budget of -14 dBm. With match high the intercepts available from the source are 5.1 to 6.0 dB higher (Input match). The levels of both two-tone runs are set 25 and 20 dB below the intercept that the single-tone fit predicts.
 
 .. image:: two_tone.png
 

@@ -60,16 +60,22 @@ def parse_where(where):
     return corner, conditions, sample
 
 
-def read_values(folder):
-    path = Path(folder) / VALUES_FILE
+def _read_csv(path, header):
+    """the lines of a csv file, its header checked"""
     try:
         lines = list(csv.reader(path.read_text().splitlines()))
     except FileNotFoundError:
         raise MeasureError(f"{path}: file missing") from None
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
-    if not lines or lines[0] != VALUES_HEADER:
-        raise MeasureError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    if not lines or lines[0] != header:
+        raise MeasureError(f"{path}: header is not {','.join(header)}")
+    return lines
+
+
+def read_values(folder):
+    path = Path(folder) / VALUES_FILE
+    lines = _read_csv(path, VALUES_HEADER)
     values = []
     for number, cells in enumerate(lines[1:], start=2):
         if len(cells) != len(VALUES_HEADER):
@@ -162,14 +168,7 @@ MATCH_HEADER = ["frequency_hz", "zin_real_ohm", "zin_imag_ohm", "s11_db"]
 
 
 def _match_curve(path):
-    try:
-        lines = list(csv.reader(path.read_text().splitlines()))
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file missing") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
-    if not lines or lines[0] != MATCH_HEADER:
-        raise MeasureError(f"{path}: header is not {','.join(MATCH_HEADER)}")
+    lines = _read_csv(path, MATCH_HEADER)
     if len(lines) < 2:
         raise MeasureError(f"{path}: no rows")
     curve = []
