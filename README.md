@@ -78,7 +78,7 @@ The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which buil
 | s11_2g, the same at 2 GHz | at most -10 dB | met, -11.24 dB | transistors, extracted core | ss_cold, 0.3 V | |
 | termination_off_load, match low, worse pin | at most 150 fF | 133.2 fF (90.6 to 133.2) | transistors, termination alone | ff_hot, 0 V | |
 
-The match-high gain is taken from the pins to the IF pins, like the match-low gain, and the two agree within 0.004 dB at every condition of the same run, against the 0.5 dB that the plan allowed: the termination lowers the pin voltage for a given source, not the gain from it. The power-down and wake rows, s11 and the off-state load are the project's own.
+The match-high gain is taken from the pins to the IF pins, like the match-low gain, and the two agree within 0.004 dB at every condition of the same run, against the 0.5 dB that the plan allowed: the termination lowers the pin voltage for a given source, not the gain from it. The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, and the model's match-high gain) are the project's own; the specification's locked rows run with en high and match low.
 
 The locked rows moved against the landed run, and runs outside CI on 2026-12-24 (`signoff sim` of the noise, conversion, offset and model benches in copies of the landed design and of this one without its termination) separate the causes. The RF gate replica was raised from 11 to 44 uA for wake, and now sets the pair's current closer to its design value: in the noise bench's load drops the pair's current changed by -19 % at ff_hot and -40 C and by 3 to 5 % up or down at the other ten conditions, so the conversion gain's spread narrowed from 2.26 to 1.87 dB and its top fell from 12.61 to 12.14 dB. With it the noise figure moved by -0.20 dB at its worst condition (14.18 to 13.98 dB) and by up to +0.83 dB at ff_hot and -40 C (9.72 to 10.54 dB), where the landed design ran its pair about a fifth above its design current. The same current moved the function row up by 0.12 dB at tt and 0.47 dB at ss_cold, where the landed run was also still settling in its window (design review, finding H2). At ss_cold the model's normalised compression a3/a1 grew from -4.40 to -6.02 per square volt and its IIP3 fell from -3.71 to -4.98 dBm, with the pair's current 4 % higher at 1.62 V and -40 C; which device sets that compression was not isolated. The termination's off-state load costs 0.05 to 0.08 dB of noise figure at every condition, within the 0.1 dB budgeted: the copy without the termination read 13.91 dB at the worst condition where the design reads 13.98 dB. Its conversion gain differs from the design's by at most 0.001 dB. The offset's mismatch samples are another draw: the devices added to bias and rfin take random values ahead of the core's, and the 30 samples of the two runs are uncorrelated (correlation 0.10 over the same seeds). Their sigmas, 3.65 and 4.62 mV, differ by a ratio that two 30-sample estimates of one sigma reach with a probability of 0.21 (F-test).
 
