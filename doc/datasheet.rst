@@ -549,7 +549,7 @@ Figures from the power_down, wake and function benches of the sign-off run, with
 
 The wake time at ss_cold, 0.995 us, meets the 1 us goal by 5 ns. The power-down current is leakage, and rises with temperature: 0.23 uA at ff devices, 85 C and 1.62 V in the corner crossings (README, section Corner crossings).
 
-The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica draws 33 uA more, 0.06 mW at 1.8 V, which is most of the rise in the sign-off run's power at tt from 1.49 to 1.56 mW; the gate resistors, halved to 9.5 kohm, carry no current. The pins' conductance rises by about 0.1 mS, and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by 0.013 % at ss_cold.
+The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica draws 33 uA more, 0.06 mW at 1.8 V, which is most of the rise in the sign-off run's power at tt from 1.49 to 1.56 mW; the gate resistors, halved to 9.5 kohm, carry no current. The pins' conductance rises by about 0.05 mS (0.77 to 0.82 mS at tt in the model bench's fit), and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by 0.013 % at ss_cold.
 
 Input match
 -----------
