@@ -5,6 +5,8 @@ from contextlib import contextmanager
 
 import numpy as np
 
+from .match import TABLE_FILE as MATCH_TABLE
+from .match import TABLE_HEADER as MATCH_HEADER
 from .match import at_frequency, check_legs, differential_impedance, magnitude_db, pin_capacitance, reflection, worst_db
 from .mixer import (
     band_exit_us,
@@ -313,7 +315,6 @@ MATCH_COLUMNS = ("frequency", "v(rf_p)", "v(rf_n)", "i(vrf_p)", "i(vrf_n)")
 MATCH_BAND = (0.5e9, 1.5e9)
 MATCH_CENTRE = 915e6
 MATCH_TOP = 2e9
-MATCH_TABLE = "match.csv"
 OFF_LOAD_FILE = "off_load.dat"
 OFF_LOAD_COLUMNS = ("frequency", "v(off_p)", "v(off_n)", "i(voff_p)", "i(voff_n)")
 # the termination's own pins swing 0.5 V each, in opposite phase
@@ -357,7 +358,7 @@ def match(folder):
     s11_db = magnitude_db(reflection(impedance))
     worst, worst_frequency = worst_db(frequency, s11_db, *MATCH_BAND)
     table = np.column_stack((frequency, impedance.real, impedance.imag, s11_db))
-    np.savetxt(folder / MATCH_TABLE, table, fmt="%.8g", delimiter=",", header="frequency_hz,zin_real_ohm,zin_imag_ohm,s11_db", comments="")
+    np.savetxt(folder / MATCH_TABLE, table, fmt="%.8g", delimiter=",", header=",".join(MATCH_HEADER), comments="")
     centre = at_frequency(frequency, impedance, MATCH_CENTRE)
     yield "s11_db", worst
     yield "s11_worst_ghz", worst_frequency / 1e9

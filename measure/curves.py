@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .match import TABLE_FILE as MATCH_TABLE
+from .match import TABLE_HEADER as MATCH_HEADER
 from .waveform import MeasureError
 
 VALUES_FILE = "spec/values.csv"
@@ -161,10 +163,6 @@ def offset_table(values, corners):
     header = ["corner", "sample", "offset_mv"]
     rows = [[value.corner, str(value.sample), f"{value.value:.3f}"] for value in sorted(chosen, key=lambda value: value.sample)]
     return header, rows
-
-
-MATCH_TABLE = "match.csv"
-MATCH_HEADER = ["frequency_hz", "zin_real_ohm", "zin_imag_ohm", "s11_db"]
 
 
 def _match_curve(path):

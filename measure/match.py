@@ -3,6 +3,9 @@ import numpy as np
 from .waveform import MeasureError
 
 REFERENCE_OHM = 100.0
+# the match bench's table of the differential input impedance and s11, which the s11 curve reads
+TABLE_FILE = "match.csv"
+TABLE_HEADER = ["frequency_hz", "zin_real_ohm", "zin_imag_ohm", "s11_db"]
 LEG_OHM = REFERENCE_OHM / 2
 # each run's own leg carries an emf of one volt and the other leg none
 EMF_TOLERANCE = 1e-3
