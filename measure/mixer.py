@@ -56,13 +56,7 @@ def supply_arrival(time, supply):
 
 def settle_time_us(time, supply, reference, tolerance=0.05):
     time, supply, reference = samples(time, supply, reference)
-    arrival = supply_arrival(time, supply)
-    reference_deviation = np.abs(reference - reference[-1]) - tolerance * abs(reference[-1])
-    outside = np.flatnonzero(reference_deviation > 0)
-    if outside.size == 0:
-        return 0.0
-    leaving = _crossing(time, reference_deviation, outside[-1])
-    return float(max(0.0, leaving - arrival) * 1e6)
+    return band_exit_us(time, reference, supply_arrival(time, supply), tolerance, 0.0)
 
 
 def band_exit_us(time, signal, start, relative, floor):
