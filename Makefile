@@ -2,7 +2,7 @@ XSCHEM ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells
 
-CELLS := core bias rfin loin sfbuf
+CELLS := core bias rfin loin sfbuf servo
 NETLIST_DIR := build/netlist
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 

@@ -8,14 +8,16 @@ mobile-downmix gain sweep: conversion gain at one rf frequency, 10 MHz if
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
-* mode pins through 1 kohm, each at vss or the supply; rows set en and match
-.param en=1 match=0
+* mode pins through 1 kohm, each at vss or the supply; rows set en, match and zif
+.param en=1 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf at -40 dBm available, 50 ohm a leg
 vrf_p rf_source_p 0 sin(0 {arf} {frf})

@@ -6,14 +6,16 @@ mobile-downmix match: differential input impedance and S11 with the termination 
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
 * mode pins through 1 kohm, each at vss or the supply; match is high here, rows set vcm
-.param en=1 match=1
+.param en=1 match=1 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf legs of 50 ohm on the pins' dc level; each leg's source drives in turn
 vcm rf_common 0 {vcm}
@@ -37,6 +39,7 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) i(vrf_p) i(vrf_n) v(off_p) v(off_n) i(voff_p) i(voff_n)

@@ -6,14 +6,16 @@ mobile-downmix offset: differential if offset with the lo running and no rf
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
-* mode pins through 1 kohm, each at vss or the supply; rows set en and match
-.param en=1 match=0
+* mode pins through 1 kohm, each at vss or the supply; rows set en, match and zif
+.param en=1 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf source at zero, 50 ohm a leg
 vrf_p rf_source_p 0 0
@@ -32,6 +34,7 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)

@@ -13,13 +13,16 @@ xrfin rf_p rf_n g_p g_n vb_rf match 0 rfin
 xcore vdd 0 g_p g_n lo_gp lo_gn out_p out_n core
 xbuf_p vdd 0 out_p if_p vb_sf sfbuf
 xbuf_n vdd 0 out_n if_n vb_sf sfbuf
+xservo vdd 0 if_p if_n out_p out_n vb_sf zif servo
 
-* mode pins through 1 kohm, each at vss or the supply; rows set en and match
-.param en=1 match=0
+* mode pins through 1 kohm, each at vss or the supply; rows set en, match and zif
+.param en=1 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 vlo_p lo_source_p 0 1
@@ -30,6 +33,7 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 
 .control
+set num_threads=1
 * lo at its mid level
 op
 let lo_mid = v(vb_lo)

@@ -7,14 +7,16 @@ mobile-downmix power-down: supply current with en low, lo and rf running
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
 * mode pins through 1 kohm, each at vss or the supply; en low here
-.param en=0 match=0
+.param en=0 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf at -40 dBm available, 50 ohm a leg
 vrf_p rf_source_p 0 sin(0 {arf} {frf})

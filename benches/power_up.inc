@@ -4,14 +4,16 @@
 
 * supply ramp from 0 V
 vsupply vdd 0 pwl(0 0 100n {vdd})
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
-* mode pins through 1 kohm, each at vss or the supply; rows set en and match
-.param en=1 match=0
+* mode pins through 1 kohm, each at vss or the supply; rows set en, match and zif
+.param en=1 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf at -40 dBm available, 50 ohm a leg
 vrf_p rf_source_p 0 sin(0 {arf} {frf})
@@ -30,6 +32,7 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)

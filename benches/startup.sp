@@ -7,14 +7,16 @@ mobile-downmix startup: bias settling after a supply ramp, with every block that
 
 * supply ramp from 0 V
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
-* mode pins through 1 kohm, each at vss or the supply; rows set en and match
-.param en=1 match=0
+* mode pins through 1 kohm, each at vss or the supply; rows set en, match and zif
+.param en=1 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf and lo sources idle, 50 ohm a leg
 rrf_p rf_p 0 50
@@ -27,6 +29,7 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xdut.xbias.vr) v(xdut.xbias.st) v(xdut.xbias.vn)

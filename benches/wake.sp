@@ -7,14 +7,16 @@ mobile-downmix wake: en rising with the supply up, lo and rf idle
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
-* en rising through 1 kohm with a 1 ns edge, match low
+* en rising through 1 kohm with a 1 ns edge, match and zif low
 ven en_source 0 pwl(0 0 {rise} 0 {rise+1n} {vdd})
 ren en_source en 1k
-.param match=0
+.param match=0 zif=0
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * rf and lo sources idle, 50 ohm a leg
 rrf_p rf_p 0 50

@@ -5,14 +5,16 @@ mobile-downmix model bench: lo path, rf pins with match low and high, and power-
 
 * supply
 vsupply vdd 0 {vdd}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match downmix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n en match zif downmix
 
-* mode pins through 1 kohm, each at vss or the supply; rows set en and match
-.param en=1 match=0
+* mode pins through 1 kohm, each at vss or the supply; rows set en, match and zif
+.param en=1 match=0 zif=0
 een en_source 0 vdd 0 {en}
 ren en_source en 1k
 ematch match_source 0 vdd 0 {match}
 rmatch match_source match 1k
+ezif zif_source 0 vdd 0 {zif}
+rzif zif_source zif 1k
 
 * one floating rf source, 50 ohm a leg, idle until the pin runs
 vrf rf_source_p rf_source_n dc 0 ac 0
