@@ -22,7 +22,9 @@ from .mixer import (
     tail_us,
 )
 from .noise import count_noisy, device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, sum_power
+from .servo import loop_figures
 from .spectrum import tone
+from .twotone import emf_amplitude, second_order_intercept_dbm
 from .waveform import MeasureError, average, log_values, read
 
 
@@ -142,18 +144,43 @@ def gain_sweep(folder):
     yield "gain_db", gain
 
 
-# offset bench
+# offset bench: a run without rf, and one with a single rf tone for the second-order intercept
 OFFSET_FILE = "offset.dat"
 OFFSET_COLUMNS = ("time", "v(if_p)", "v(if_n)")
 OFFSET_LO = 905e6
 OFFSET_WINDOW = (100e-9, 100e-9 + 181 / OFFSET_LO)
+OFFSET_TONE_FILE = "offset_tone.dat"
+OFFSET_TONE_COLUMNS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
+OFFSET_RF = 915e6
+OFFSET_IF = 10e6
+OFFSET_TONE_DBM = -20.0
+# the pins carry about 0.92 of the emf in use, so a share outside this range is a run at another level
+OFFSET_TONE_SHARE = (0.4, 1.0)
 
 
 def offset(folder):
-    path = folder / OFFSET_FILE
+    path, tone_path = folder / OFFSET_FILE, folder / OFFSET_TONE_FILE
     table = read(path, OFFSET_COLUMNS, min_rows=2)
+    toned = read(tone_path, OFFSET_TONE_COLUMNS, min_rows=2)
     with naming(path):
-        yield "offset_mv", offset_mv(*(table[name] for name in OFFSET_COLUMNS), *OFFSET_WINDOW)
+        quiet = offset_mv(*(table[name] for name in OFFSET_COLUMNS), *OFFSET_WINDOW)
+    time, rf_p, rf_n, if_p, if_n = (toned[name] for name in OFFSET_TONE_COLUMNS)
+    with naming(tone_path):
+        emf = emf_amplitude(OFFSET_TONE_DBM)
+        share = abs(tone(time, rf_p - rf_n, OFFSET_RF, *OFFSET_WINDOW)) / emf
+        low, high = OFFSET_TONE_SHARE
+        if not low <= share <= high:
+            raise MeasureError(
+                f"the rf pins carry {share:.3g} of the {1e3 * emf:.4g} mV emf of {OFFSET_TONE_DBM:g} dBm at {OFFSET_RF:g} Hz,"
+                f" outside {low:g} to {high:g}"
+            )
+        shift = 1e-3 * (offset_mv(time, if_p, if_n, *OFFSET_WINDOW) - quiet)
+        output = abs(tone(time, if_p - if_n, OFFSET_IF, *OFFSET_WINDOW))
+        intercept = second_order_intercept_dbm(OFFSET_TONE_DBM, output, shift)
+    yield "offset_mv", quiet
+    yield "dc_shift_mv", 1e3 * shift
+    yield "if_tone_mv", 1e3 * output
+    yield "iip2_dbm", intercept
 
 
 # startup bench
@@ -371,4 +398,70 @@ def match(folder):
     yield "off_load_ff", max(load_p, load_n) * 1e15
 
 
-BENCHES = {"power_down": power_down, "wake": wake, "function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise, "match": match}
+# servo loop bench: an ac sweep of the zero-if servo's loop gain, minus the return over the injection
+SERVO_LOOP_FILE = "servo_loop.dat"
+SERVO_LOOP_COLUMNS = ("frequency", "loop_gain")
+
+
+def servo_loop(folder):
+    path = folder / SERVO_LOOP_FILE
+    table = read(path, SERVO_LOOP_COLUMNS, min_rows=2)
+    with naming(path):
+        figures = loop_figures(table["frequency"], table["loop_gain"])
+    yield "t0_db", figures["t0_db"]
+    yield "f_hp_khz", figures["f_hp_hz"] / 1e3
+    yield "phase_margin_deg", figures["phase_margin_deg"]
+    yield "unity_crossings", figures["unity_crossings"]
+
+
+# zif settle bench: the servo switched on by zif, the if difference settling to its final offset
+ZIF_SETTLE_FILE = "zif_settle.dat"
+ZIF_SETTLE_COLUMNS = ("time", "v(zif)", "v(if_p)", "v(if_n)")
+ZIF_BAND = 1e-3
+# the limit is 80 us; a run this long after zif rises shows a servo that never settles as a miss
+ZIF_TAIL_US = 150.0
+ZIF_DRIFT_SPAN = 20e-6
+
+
+def zif_settle(folder):
+    path = folder / ZIF_SETTLE_FILE
+    table = read(path, ZIF_SETTLE_COLUMNS, min_rows=2)
+    time, zif = table["time"], table["v(zif)"]
+    difference = table["v(if_p)"] - table["v(if_n)"]
+    vdd = environment_float("SIGNOFF_VDD")
+    with naming(path):
+        event = rising_crossing(time, zif, vdd / 2)
+        tail = 1e6 * (time[-1] - event)
+        if not tail >= ZIF_TAIL_US:
+            raise MeasureError(f"run ends {tail:.4g} us after zif rises, short of {ZIF_TAIL_US:g} us")
+        drift = end_drift(time, difference, ZIF_DRIFT_SPAN)
+        settled = drift <= ZIF_BAND / 4
+        settle = band_exit_us(time, difference, event, 0.0, ZIF_BAND) if settled else tail
+    if not settled:
+        print(
+            f"note: {path}: the if difference still moves {1e3 * drift:.3g} mV over the last {1e6 * ZIF_DRIFT_SPAN:g} us,"
+            f" band {1e3 * ZIF_BAND:g} mV; not settled, so zif_settle_us is the whole tail after zif rises",
+            file=sys.stderr,
+        )
+    yield "final_offset_mv", 1e3 * difference[-1]
+    yield "settled", 1 if settled else 0
+    yield "zif_settle_us", settle
+
+
+# baseband bench: rf 916 mhz against lo 915 mhz, so the if is 1 mhz
+BASEBAND_FILE = "baseband.dat"
+BASEBAND_COLUMNS = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
+BASEBAND_RF = 916e6
+BASEBAND_IF = 1e6
+BASEBAND_WINDOW = (0.2e-6, 1.2e-6)
+
+
+def baseband(folder):
+    path = folder / BASEBAND_FILE
+    table = read(path, BASEBAND_COLUMNS, min_rows=2)
+    with naming(path):
+        gain = conversion_gain_db(*(table[name] for name in BASEBAND_COLUMNS), BASEBAND_RF, BASEBAND_IF, *BASEBAND_WINDOW)
+    yield "gain_1m_db", gain
+
+
+BENCHES = {"power_down": power_down, "wake": wake, "function": function, "conversion": conversion, "gain_sweep": gain_sweep, "offset": offset, "startup": startup, "noise": noise, "match": match, "servo_loop": servo_loop, "zif_settle": zif_settle, "baseband": baseband}

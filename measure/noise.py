@@ -131,3 +131,45 @@ def off_share(side_1_drop_p, side_1_drop_n, side_2_drop_p, side_2_drop_n):
 def off_share_check(share, limit=0.01):
     if not abs(share) <= limit:
         raise MeasureError(f"off quad devices carry {100 * share:.3g} % of their side's current, above {100 * limit:g} %")
+
+
+def _positive(label, value):
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{label} is {value}, not a positive finite number")
+
+
+def nf_dsb_baseband_db(f_static, extra_power, source_ohm=100.0):
+    """double-sideband noise figure from the static white-noise factor and the baseband terms' extra noise powers,
+    each in V^2/Hz referred to the source emf"""
+    if not (math.isfinite(f_static) and f_static >= 1):
+        raise MeasureError(f"static noise factor {f_static} is not a finite number of at least 1")
+    _positive("source resistance", source_ohm)
+    powers = np.atleast_1d(np.asarray(extra_power, dtype=float))
+    if powers.ndim != 1 or not np.all(np.isfinite(powers)) or np.any(powers < 0):
+        raise MeasureError(f"extra noise powers {extra_power} are not finite numbers of at least 0")
+    available = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohm
+    # the odd lo harmonics fold white noise in, as in nf_dsb_db; the baseband terms arrive after the folding
+    return 10 * math.log10(math.pi**2 / 8 * f_static + float(np.sum(powers)) / available)
+
+
+def switching_flicker_current(bias_current, noise_density, slope, period):
+    """output noise current density of one switching pair, in A/sqrt(Hz), from the noise voltage density at its gates
+    moving its switching instants: each of the two crossings a period moves by v_n / S while the pair carries 2 I"""
+    # Darabi and Abidi, "Noise in RF-CMOS mixers: a simple physical model", the mechanism through the switching instants
+    for label, value in (("bias current", bias_current), ("noise density", noise_density), ("lo slope", slope), ("lo period", period)):
+        _positive(label, value)
+    return 4 * bias_current * noise_density / (slope * period)
+
+
+def common_source_flicker_current(noise_density, lo_frequency, capacitance):
+    """output noise current density of one switching pair, in A/sqrt(Hz), from the noise voltage density at its gates
+    driving the capacitance at its common source"""
+    # Darabi and Abidi, "Noise in RF-CMOS mixers: a simple physical model", the mechanism through the common source.
+    # it assumes the common source follows the higher gate and the noise is slow beside the lo, so that a gate noise
+    # v_n gives the common source a component of 2 v_n / pi at the lo, and that all of the current this draws through
+    # C_P reaches the output. with ideally abrupt switching that current lies in quadrature with the switching and
+    # averages out, so this is an upper estimate; its 2 / pi is not checked against the paper's own equation.
+    for label, value in (("noise density", noise_density), ("lo frequency", lo_frequency), ("capacitance", capacitance)):
+        _positive(label, value)
+    omega = 2 * math.pi * lo_frequency
+    return 2 * noise_density * omega * capacitance / math.pi

@@ -38,6 +38,16 @@ def intercept_dbm(power_dbm, fundamental, product):
     return power_dbm + 10 * math.log10(fundamental / product)
 
 
+def second_order_intercept_dbm(power_dbm, tone, shift):
+    """input second-order intercept from one tone's output amplitude and the shift of the output's mean that the tone
+    causes, both in volts"""
+    if not (math.isfinite(shift) and shift != 0):
+        raise MeasureError(f"dc shift {shift} V is zero or not finite, so the second-order intercept is undecided")
+    if not (math.isfinite(tone) and tone > 0):
+        raise MeasureError(f"tone amplitude {tone} is not a positive finite number")
+    return power_dbm + 20 * math.log10(tone / (2 * abs(shift)))
+
+
 def two_tone(power_dbm, amplitude, frequency_a, frequency_b):
     """worst intercept of one two-tone run; amplitude maps each output frequency to its peak amplitude"""
     product_a, product_b = products(frequency_a, frequency_b)

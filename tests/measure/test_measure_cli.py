@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from measure.waveform import read
+
 RF_AMPLITUDE = 0.01
 
 
@@ -144,19 +146,89 @@ def test_conversion_refuses_a_ragged_file(tmp_path, uneven_time, write_table, ru
     assert "error: " in result.stderr and "conversion_1500.dat: ragged row at line 41" in result.stderr
 
 
+def write_offset(folder, write_table, time, difference, ripple=0.0):
+    write_table(folder / "offset.dat", {"time": time, "v(if_p)": 0.9 + difference / 2 + ripple, "v(if_n)": 0.9 - difference / 2 - ripple})
+
+
+def write_offset_tone(folder, write_table, time, difference, if_tone=30e-3, dbm=-20.0, share=0.92):
+    """a single 915 MHz tone at the pins, share of the emf of a 100 ohm source at dbm, and its 10 MHz product"""
+    rf = share * math.sqrt(8 * 100.0 * 1e-3 * 10 ** (dbm / 10)) * np.cos(2 * np.pi * 915e6 * time + 0.3)
+    output = difference + if_tone * np.cos(2 * np.pi * 10e6 * time - 0.8) + 0.05 * np.sin(2 * np.pi * 905e6 * time)
+    write_table(
+        folder / "offset_tone.dat",
+        {"time": time, "v(rf_p)": 0.6 + rf / 2, "v(rf_n)": 0.6 - rf / 2, "v(if_p)": 0.9 + output / 2, "v(if_n)": 0.9 - output / 2},
+    )
+
+
 def test_offset(tmp_path, uneven_time, write_table, run_cli):
     time = uneven_time(0.0, 320e-9, 10e-12)
-    ripple = 0.05 * np.sin(2 * np.pi * 905e6 * time)
-    write_table(tmp_path / "offset.dat", {"time": time, "v(if_p)": 0.894 + ripple, "v(if_n)": 0.9 - ripple})
+    write_offset(tmp_path, write_table, time, -6e-3, 0.05 * np.sin(2 * np.pi * 905e6 * time))
+    write_offset_tone(tmp_path, write_table, time, -5.5e-3)
     result, figures = run_cli("offset", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures == {"offset_mv": pytest.approx(-6.0, abs=0.01)}
+    assert list(figures) == ["offset_mv", "dc_shift_mv", "if_tone_mv", "iip2_dbm"]
+    # -20 dBm + 20 log10(30 mV / (2 * 0.5 mV))
+    assert figures == {
+        "offset_mv": pytest.approx(-6.0, abs=0.01),
+        "dc_shift_mv": pytest.approx(0.5, abs=0.01),
+        "if_tone_mv": pytest.approx(30.0, rel=1e-3),
+        "iip2_dbm": pytest.approx(-20 + 20 * math.log10(30), abs=0.2),
+    }
 
 
-def test_offset_missing_file_and_folder(tmp_path, run_cli):
+@pytest.mark.parametrize("tone_difference, shift_mv", [(-4e-3, 2.0), (-8e-3, -2.0), (-7e-3, -1.0)])
+def test_offset_intercept_takes_the_size_of_the_shift(tmp_path, uneven_time, write_table, run_cli, tone_difference, shift_mv):
+    time = uneven_time(0.0, 320e-9, 10e-12)
+    write_offset(tmp_path, write_table, time, -6e-3)
+    write_offset_tone(tmp_path, write_table, time, tone_difference, if_tone=20e-3)
+    result, figures = run_cli("offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["dc_shift_mv"] == pytest.approx(shift_mv, abs=0.01)
+    assert figures["if_tone_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["iip2_dbm"] == pytest.approx(-20 + 20 * math.log10(20 / (2 * abs(shift_mv))), abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "change, fault",
+    [
+        ({"dbm": -10.0}, "the rf pins carry 2.91 of the 89.44 mV emf of -20 dBm"),
+        ({"dbm": -30.0}, "the rf pins carry 0.291 of the 89.44 mV emf of -20 dBm"),
+        ({"share": 1.05}, "the rf pins carry 1.05 of"),
+        ({"share": 0.0}, "the rf pins carry 0 of"),
+    ],
+)
+def test_offset_refuses_a_tone_run_at_another_level(tmp_path, write_table, run_cli, change, fault):
+    time = np.linspace(0.0, 320e-9, 32001)
+    write_offset(tmp_path, write_table, time, -6e-3)
+    write_offset_tone(tmp_path, write_table, time, -5.5e-3, **change)
+    result, figures = run_cli("offset", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "error: " in result.stderr and "offset_tone.dat: " in result.stderr and fault in result.stderr
+
+
+def test_offset_refuses_an_undecided_intercept(tmp_path, write_table, run_cli):
+    time = np.linspace(0.0, 320e-9, 32001)
+    write_offset_tone(tmp_path, write_table, time, -6e-3, if_tone=0.0)
+    # the same if samples without rf: the tone shifts nothing, so the intercept has no finite value
+    toned = read(tmp_path / "offset_tone.dat")
+    write_table(tmp_path / "offset.dat", {name: toned[name] for name in ("time", "v(if_p)", "v(if_n)")})
+    result, figures = run_cli("offset", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "offset_tone.dat: dc shift 0.0 V is zero or not finite" in result.stderr
+
+
+def test_offset_missing_file_and_folder(tmp_path, uneven_time, write_table, run_cli):
     result, _ = run_cli("offset", tmp_path)
     assert result.returncode == 1
     assert "error: " in result.stderr and "offset.dat: file missing" in result.stderr
+    time = uneven_time(0.0, 320e-9, 10e-12)
+    write_offset(tmp_path, write_table, time, -6e-3)
+    result, figures = run_cli("offset", tmp_path)
+    assert result.returncode == 1
+    assert figures == {}
+    assert "offset_tone.dat: file missing" in result.stderr
     result, _ = run_cli("offset", None)
     assert result.returncode == 1
     assert "error: no output folder" in result.stderr
@@ -167,10 +239,12 @@ def test_offset_missing_file_and_folder(tmp_path, run_cli):
 
 def test_offset_reads_the_folder_from_the_environment(tmp_path, write_table, run_cli):
     time = np.linspace(0.0, 320e-9, 32001)
-    write_table(tmp_path / "offset.dat", {"time": time, "v(if_p)": 0.91, "v(if_n)": 0.9})
+    write_offset(tmp_path, write_table, time, 10e-3)
+    write_offset_tone(tmp_path, write_table, time, 11e-3)
     result, figures = run_cli("offset", None, SIGNOFF_DIR=str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert figures == {"offset_mv": pytest.approx(10.0, abs=1e-6)}
+    assert figures["offset_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["dc_shift_mv"] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_startup(tmp_path, write_table, run_cli):

@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from measure.noise import (
+    common_source_flicker_current,
     count_noisy,
     device_totals,
+    nf_dsb_baseband_db,
     nf_dsb_db,
     noise_factor_referred,
     noise_factor_static,
@@ -13,6 +15,7 @@ from measure.noise import (
     off_share_check,
     side_share,
     sum_power,
+    switching_flicker_current,
 )
 from measure.waveform import MeasureError
 
@@ -170,3 +173,72 @@ def test_referred_noise_factor_against_a_hand_computed_number():
         noise_factor_referred(density / 2, 27)
     with pytest.raises(MeasureError, match="not a positive"):
         noise_factor_referred(float("nan"), 27)
+
+
+# 4 k 290 K 100 ohm
+AVAILABLE = 4 * 1.380649e-23 * 290 * 100
+
+
+def test_baseband_noise_figure_against_a_hand_computed_number():
+    factor = noise_factor_static(**BASE)
+    assert nf_dsb_baseband_db(factor, 0.0) == pytest.approx(nf_dsb_db(**BASE), abs=1e-9)
+    # pi^2 / 8 * 8.560174 = 10.560691, and the source's own available noise again adds 1
+    assert nf_dsb_baseband_db(factor, AVAILABLE) == pytest.approx(10 * math.log10(11.560691), abs=1e-5)
+    assert nf_dsb_baseband_db(factor, [0.25 * AVAILABLE, 0.75 * AVAILABLE]) == pytest.approx(10.629838, abs=1e-5)
+    # a 50 ohm source makes half the noise, so the same extra power counts twice
+    assert nf_dsb_baseband_db(factor, AVAILABLE / 2, source_ohm=50.0) == pytest.approx(10.629838, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "f_static, extra, source_ohm",
+    [(0.5, 0.0, 100.0), (math.nan, 0.0, 100.0), (2.0, -1e-18, 100.0), (2.0, [1e-18, math.nan], 100.0), (2.0, 0.0, 0.0)],
+)
+def test_baseband_noise_figure_refuses_bad_inputs(f_static, extra, source_ohm):
+    with pytest.raises(MeasureError):
+        nf_dsb_baseband_db(f_static, extra, source_ohm)
+
+
+def test_switching_flicker_current_against_a_hand_computed_number():
+    # 1 mA, 100 nV, a 905 MHz sine of 0.6 V differential peak: S T = 2 pi 0.6 V, so 4e-10 / 3.7699 A
+    lo_frequency, amplitude = 905e6, 0.6
+    slope = 2 * math.pi * lo_frequency * amplitude
+    found = switching_flicker_current(1e-3, 100e-9, slope, 1 / lo_frequency)
+    assert found == pytest.approx(1.061033e-10, rel=1e-6)
+    assert switching_flicker_current(2e-3, 100e-9, slope, 1 / lo_frequency) == pytest.approx(2 * found, rel=1e-12)
+    assert switching_flicker_current(1e-3, 100e-9, 2 * slope, 1 / lo_frequency) == pytest.approx(found / 2, rel=1e-12)
+
+
+def test_switching_flicker_current_of_an_abrupt_pair():
+    # a pair that steers all of 1 mA to the higher side; 10 mV at one gate moves both crossings
+    phase = np.linspace(0, 2 * np.pi, 2_000_001)[:-1]
+    steering = np.mean(1e-3 * np.sign(0.6 * np.cos(phase) + 10e-3))
+    slope = 2 * math.pi * 905e6 * 0.6
+    assert steering / 10e-3 == pytest.approx(switching_flicker_current(1e-3, 1.0, slope, 1 / 905e6), rel=1e-3)
+
+
+def test_common_source_flicker_current_against_a_hand_computed_number():
+    # 2 * 100 nV * 2 pi 905 MHz * 50 fF / pi = 4 * 100 nV * 905 MHz * 50 fF
+    assert common_source_flicker_current(100e-9, 905e6, 50e-15) == pytest.approx(1.81e-11, rel=1e-9)
+    assert common_source_flicker_current(100e-9, 1810e6, 50e-15) == pytest.approx(3.62e-11, rel=1e-9)
+
+
+def test_common_source_flicker_current_is_the_lo_component_through_the_capacitance():
+    # the common source follows the higher gate; 0.1 mV at one gate gives it a component of 2 / pi 0.1 mV at the lo
+    phase = np.linspace(0, 2 * np.pi, 2_000_001)[:-1]
+    common_source = np.maximum(0.3 * np.cos(phase) + 1e-4, -0.3 * np.cos(phase))
+    component = 2 * abs(np.mean(common_source * np.exp(-1j * phase)))
+    assert component == pytest.approx(2 / np.pi * 1e-4, rel=1e-3)
+    current = component * 2 * np.pi * 905e6 * 50e-15
+    assert current == pytest.approx(common_source_flicker_current(1e-4, 905e6, 50e-15), rel=1e-3)
+
+
+@pytest.mark.parametrize("position", range(4))
+@pytest.mark.parametrize("bad", [0.0, -1.0, math.nan, math.inf])
+def test_flicker_currents_refuse_bad_inputs(position, bad):
+    arguments = [1e-3, 100e-9, 3.4e9, 1.1e-9]
+    arguments[position] = bad
+    with pytest.raises(MeasureError, match="not a positive finite number"):
+        switching_flicker_current(*arguments)
+    if position < 3:
+        with pytest.raises(MeasureError, match="not a positive finite number"):
+            common_source_flicker_current(*[100e-9, 905e6, 50e-15][:position], bad, *[100e-9, 905e6, 50e-15][position + 1 :])

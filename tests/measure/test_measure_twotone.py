@@ -129,3 +129,27 @@ def test_swapped_slopes_or_garbled_points_fail():
         twotone.extrapolated_intercept(levels, tones, products[:-1] + [float("nan")])
     with pytest.raises(MeasureError, match="rising order"):
         twotone.extrapolated_intercept(levels[::-1], tones[::-1], products[::-1])
+
+
+@pytest.mark.parametrize("shift", [0.5e-3, -0.5e-3])
+def test_second_order_intercept_against_a_hand_computed_number(shift):
+    # -20 dBm + 20 log10(30 mV / (2 * 0.5 mV)), whichever way the mean moves
+    assert twotone.second_order_intercept_dbm(-20.0, 30e-3, shift) == pytest.approx(9.5424, abs=1e-4)
+    assert twotone.second_order_intercept_dbm(-20.0, 30e-3, 2 * shift) == pytest.approx(3.5218, abs=1e-4)
+
+
+def test_second_order_intercept_of_a_square_law():
+    # y = x + 0.5 x^2 at 100 mV: the tone is 100 mV and the mean moves by 0.5 * 0.1^2 / 2 = 2.5 mV
+    time = np.linspace(0, 200e-9, 20001)
+    x = 0.1 * np.cos(2 * np.pi * 10e6 * time)
+    y = x + 0.5 * x**2
+    tone = 2 * abs(np.mean(y[:-1] * np.exp(-2j * np.pi * 10e6 * time[:-1])))
+    shift = np.mean(y[:-1])
+    assert tone == pytest.approx(0.1, rel=1e-9) and shift == pytest.approx(2.5e-3, rel=1e-9)
+    assert twotone.second_order_intercept_dbm(0.0, tone, shift) == pytest.approx(20 * math.log10(20), abs=1e-6)
+
+
+@pytest.mark.parametrize("tone, shift", [(30e-3, 0.0), (30e-3, math.nan), (30e-3, math.inf), (0.0, 1e-3), (math.nan, 1e-3)])
+def test_second_order_intercept_refuses_an_undecided_value(tone, shift):
+    with pytest.raises(MeasureError):
+        twotone.second_order_intercept_dbm(-20.0, tone, shift)
