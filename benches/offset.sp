@@ -1,8 +1,9 @@
-mobile-downmix offset: differential if offset with the lo running and no rf
+mobile-downmix offset: differential if offset with the lo running and no rf, then the dc shift that a -20 dBm tone makes
 .include ../spice/downmix.spice
 
 .param vdd=1.8
 .param flo=905e6 tlo={1/flo} edge=80p alo=0.3
+.param frf=915e6 arf=0
 
 * supply
 vsupply vdd 0 {vdd}
@@ -17,9 +18,9 @@ rmatch match_source match 1k
 ezif zif_source 0 vdd 0 {zif}
 rzif zif_source zif 1k
 
-* rf source at zero, 50 ohm a leg
-vrf_p rf_source_p 0 0
-vrf_n rf_source_n 0 0
+* rf source at zero for the offset, 50 ohm a leg
+vrf_p rf_source_p 0 sin(0 {arf} {frf})
+vrf_n rf_source_n 0 sin(0 {-arf} {frf})
 rrf_p rf_source_p rf_p 50
 rrf_n rf_source_n rf_n 50
 
@@ -37,8 +38,14 @@ cif_n if_n 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(if_p) v(if_n)
+save v(rf_p) v(rf_n) v(if_p) v(if_n)
 tran 10p 300n 95n 10p
 wrdata offset.dat v(if_p) v(if_n)
+
+* the same with one tone of -20 dBm available, 44.72 mV a leg, for the second-order intercept
+alterparam arf=44.72e-3
+reset
+tran 10p 300n 95n 10p
+wrdata offset_tone.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

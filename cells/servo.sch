@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1040 -800 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {gm1, integrator} 1250 -1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -1000 0 0 {name=MPtail
 L=4
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,7 +217,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {1.1 ua tail} 1282 -968 0 0 0.2 0.2 {}
+T {0.8 ua tail, sets f_hp near 25 khz} 1282 -968 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -1030 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1230 -1000 0 0 {name=l46 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1270 -970 0 1 {name=l47 sig_type=std_logic lab=common}
