@@ -25,9 +25,17 @@ ezif zif_source 0 vdd 0 {zif}
 rzif zif_source zif 1k
 
 * loop break at the servo's inputs, which are gates: the inductors close the loop at dc only,
-* and the injection drives the inputs through capacitors that are shorts down to 0.1 mhz
-lbreak_p if_p sense_p 1e12
-lbreak_n if_n sense_n 1e12
+* and the injection drives the inputs through capacitors that are shorts down to 0.1 mhz.
+* The dc closure is straight, or crossed when the straight one latches: both hold the same
+* balanced point, where if_p equals if_n, so a loop that feeds back positively still gets
+* its loop gain and phase margin there.
+.param crossed=0
+estraight_p straight_p 0 if_p 0 {1-crossed}
+ecrossed_p close_p straight_p if_n 0 {crossed}
+estraight_n straight_n 0 if_n 0 {1-crossed}
+ecrossed_n close_n straight_n if_p 0 {crossed}
+lbreak_p close_p sense_p 1e12
+lbreak_n close_n sense_n 1e12
 vinject_p inject_p 0 dc 0 ac 0.5
 vinject_n inject_n 0 dc 0 ac 0.5 180
 cinject_p inject_p sense_p 1
@@ -56,6 +64,17 @@ let lo_mid = v(vb_lo)
 alter vlo_p dc = lo_mid + alo
 alter vlo_n dc = lo_mid - alo
 op
+let latched_mv = 1e3 * abs(v(if_p) - v(if_n))
+set crossed = 0
+if latched_mv > 1
+  set crossed = 1
+  alter estraight_p gain = 0
+  alter estraight_n gain = 0
+  alter ecrossed_p gain = 1
+  alter ecrossed_n gain = 1
+  op
+end
+echo "crossed_closure = $crossed"
 let supply_ua = -1e6 * i(vsupply)
 let integrator_mv = 1e3 * v(xservo.integrator)
 let foot_mv = 1e3 * v(xservo.foot_n)
