@@ -3,6 +3,7 @@ mobile-downmix noise: double-sideband noise figure estimate with the quad held s
 
 .param vdd=1.8
 .csparam alo=0.3
+.csparam zif_level={zif}
 
 * supply
 vsupply vdd 0 {vdd}
@@ -55,7 +56,9 @@ let lo_mid = v(vb_lo)
 alter vlo_p dc = lo_mid + alo
 alter vlo_n dc = lo_mid - alo
 
-* load drops with one side of the pair conducting at a time, the other side's gate pulled to vss
+* load drops with one side of the pair conducting at a time, the other side's gate pulled to vss;
+* zif is held low here, because the servo would put its correction current into the off side's load
+alter ezif gain = 0
 alter gpull_n gain = 1
 op
 let side_1_drop_p_mv = 1e3 * (v(vdd) - v(out_p))
@@ -68,6 +71,7 @@ let side_2_drop_p_mv = 1e3 * (v(vdd) - v(out_p))
 let side_2_drop_n_mv = 1e3 * (v(vdd) - v(out_n))
 print side_2_drop_p_mv side_2_drop_n_mv
 alter gpull_p gain = 0
+alter ezif gain = zif_level
 
 * static gain, source emf to load nodes
 ac lin 1 915e6 915e6
