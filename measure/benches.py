@@ -21,7 +21,17 @@ from .mixer import (
     supply_drift,
     tail_us,
 )
-from .noise import count_noisy, device_totals, nf_dsb_db, noise_factor_static, off_share, off_share_check, sum_power
+from .noise import (
+    baseband_terms,
+    count_noisy,
+    device_totals,
+    nf_dsb_db,
+    noise_factor_referred,
+    noise_factor_static,
+    off_share,
+    off_share_check,
+    sum_power,
+)
 from .servo import loop_figures
 from .spectrum import tone
 from .twotone import emf_amplitude, second_order_intercept_dbm
@@ -292,6 +302,16 @@ TERMINATION_BODIES = r"^r\.xrfin\.xtermination\.xrt_[pn]\[\d+\]\.x0\.rbody$"
 TERMINATION_COUNT = 12
 
 
+# baseband terms at 1 MHz with the quad balanced, and the replica of one switching pair
+NOISE_BASEBAND_FILE = "noise_1m.dat"
+NOISE_REPLICA_FILE = "noise_replica.dat"
+NOISE_BASEBAND_FREQUENCY = 1e6
+BASEBAND_SCALARS = ("zl_1m", "asf_1m", "follow_real", "follow_imag", "lo_gain_905", "replica_ua", "replica_gm_ms")
+# the quad is the core's only nfet_01v8_lvt, whatever extraction names its devices
+QUAD_GENERATORS = r"^m\.xcore\..+nfet_01v8_lvt$"
+QUAD_COUNT = 4
+
+
 def _noise_table(path, frequency, names=()):
     table = read(path, ("frequency", *names))
     first = np.real(table["frequency"][0])
@@ -334,6 +354,38 @@ def noise(folder):
     yield "off_share", share
     yield "f_static_db", 10 * math.log10(noise_factor_static(*inputs))
     yield "nf_dsb_db", nf_dsb_db(*inputs)
+    yield from _baseband_noise(folder, load["inoise_spectrum"][0], temp, scalars)
+
+
+def _baseband_noise(folder, input_density_915, temp, static_scalars):
+    baseband_path, replica_path = folder / NOISE_BASEBAND_FILE, folder / NOISE_REPLICA_FILE
+    baseband = _noise_table(baseband_path, NOISE_BASEBAND_FREQUENCY, ("onoise_spectrum",))
+    replica = _noise_table(replica_path, NOISE_BASEBAND_FREQUENCY, ("inoise_spectrum",))
+    scalars = log_values(folder / NOISE_LOG, BASEBAND_SCALARS)
+    with naming(baseband_path):
+        totals = device_totals(baseband)
+        noisy = count_noisy(totals, QUAD_GENERATORS)
+        if noisy < QUAD_COUNT:
+            raise MeasureError(f"{noisy} quad devices make noise at 1 MHz, need at least {QUAD_COUNT}")
+        quad_density = math.sqrt(sum_power(totals, QUAD_GENERATORS)[0])
+    # the rf side's white noise alone; the followers count at 1 MHz with the other baseband terms
+    f_rf = noise_factor_referred(input_density_915, temp)
+    with naming(folder / NOISE_LOG):
+        terms = baseband_terms(
+            f_rf,
+            float(np.real(baseband["onoise_spectrum"][0])),
+            quad_density,
+            float(np.real(replica["inoise_spectrum"][0])),
+            1e-6 * scalars["replica_ua"],
+            2e-3 * scalars["replica_gm_ms"],
+            complex(scalars["follow_real"], scalars["follow_imag"]),
+            scalars["lo_gain_905"],
+            scalars["zl_1m"],
+            scalars["asf_1m"],
+            static_scalars["gain_load_915"],
+            static_scalars["zl_915"],
+        )
+    yield from terms.items()
 
 
 # match bench: one run from each pin's leg, whose emf is 1 V on its own leg and 0 on the other

@@ -173,3 +173,82 @@ def common_source_flicker_current(noise_density, lo_frequency, capacitance):
         _positive(label, value)
     omega = 2 * math.pi * lo_frequency
     return 2 * noise_density * omega * capacitance / math.pi
+
+
+def trapezoid_fundamental(peak, edge, frequency):
+    """amplitude of the fundamental of a symmetric trapezoid of the given peak and 10 to 100 % edge time"""
+    for label, value in (("peak", peak), ("edge", edge), ("frequency", frequency)):
+        _positive(label, value)
+    if not edge * frequency < 0.5:
+        raise MeasureError(f"edge of {edge:g} s fills half a period of {frequency:g} Hz")
+    argument = math.pi * frequency * edge
+    return 4 / math.pi * peak * math.sin(argument) / argument
+
+
+def common_source_capacitance(follow, quad_gm, frequency):
+    """capacitance at a switching pair's common source, from how it follows a common gate drive:
+    quad_gm (v_g - v_s) = (g + j w C) v_s, so C = quad_gm imag((1 - H) / H) / w with H = v_s / v_g"""
+    _positive("quad transconductance", quad_gm)
+    _positive("frequency", frequency)
+    if not (np.isfinite(follow) and abs(follow) > 0):
+        raise MeasureError(f"common-source follow ratio {follow} is zero or not finite")
+    capacitance = quad_gm * ((1 - follow) / follow).imag / (2 * math.pi * frequency)
+    if not capacitance > 0:
+        raise MeasureError(f"common-source capacitance reads {capacitance * 1e15:.4g} fF, not a capacitance")
+    return float(capacitance)
+
+
+def baseband_terms(
+    f_rf,
+    output_density,
+    quad_density,
+    pair_noise,
+    device_current,
+    quad_gm,
+    follow,
+    lo_gain,
+    zl_1m,
+    asf_1m,
+    gain_load_915,
+    zl_915,
+    lo_frequency=905e6,
+    lo_peak=0.6,
+    lo_edge=80e-12,
+    source_ohm=100.0,
+):
+    """the double-sideband noise figure at a baseband if and its terms, from a balanced static quad:
+    the output noise less the quad's own, plus each switching pair's flicker moved to baseband by its switching
+    instants and by the charging of its common source, referred through the static conversion gain"""
+    for label, value in (
+        ("output density", output_density),
+        ("pair noise", pair_noise),
+        ("load impedance at 1 MHz", zl_1m),
+        ("follower gain at 1 MHz", asf_1m),
+        ("load gain at 915 MHz", gain_load_915),
+        ("load impedance at 915 MHz", zl_915),
+        ("lo gain", lo_gain),
+    ):
+        _positive(label, value)
+    if not (math.isfinite(quad_density) and 0 <= quad_density < output_density):
+        raise MeasureError(f"quad noise {quad_density:.4g} is not below the output's {output_density:.4g}")
+    baseband_power = output_density**2 - quad_density**2
+
+    # the gates' slope is taken from the lo's fundamental there, which is gentler than its edges
+    slope = 2 * math.pi * lo_frequency * lo_gain * trapezoid_fundamental(lo_peak, lo_edge, lo_frequency)
+    instants = switching_flicker_current(device_current, pair_noise, slope, 1 / lo_frequency)
+    capacitance = common_source_capacitance(follow, quad_gm, lo_frequency)
+    charging = common_source_flicker_current(pair_noise, lo_frequency, capacitance)
+    # both come from the same gate noise, so their amplitudes add; the two pairs are independent
+    flicker_power = 2 * (zl_1m * asf_1m * (instants + charging)) ** 2
+
+    gain = gain_load_915 * zl_1m / zl_915 * asf_1m
+    extra = (baseband_power + flicker_power) * math.pi**2 / 8 / gain**2
+    return {
+        "baseband_nv": 1e9 * math.sqrt(baseband_power),
+        "quad_flicker_nv": 1e9 * math.sqrt(flicker_power),
+        "instants_pa": 1e12 * instants,
+        "charging_pa": 1e12 * charging,
+        "common_source_ff": 1e15 * capacitance,
+        "lo_slope_v_per_ns": 1e-9 * slope,
+        "nf_1m_db": nf_dsb_baseband_db(f_rf, extra, source_ohm),
+    }
