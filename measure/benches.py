@@ -351,10 +351,14 @@ def noise(folder):
         scalars["zl_915"],
         scalars["asf_10"],
     )
-    yield "off_share", share
-    yield "f_static_db", 10 * math.log10(noise_factor_static(*inputs))
-    yield "nf_dsb_db", nf_dsb_db(*inputs)
-    yield from _baseband_noise(folder, load["inoise_spectrum"][0], temp, scalars)
+    # every figure is computed before the first is printed, so that a refusal prints none
+    figures = [
+        ("off_share", share),
+        ("f_static_db", 10 * math.log10(noise_factor_static(*inputs))),
+        ("nf_dsb_db", nf_dsb_db(*inputs)),
+        *_baseband_noise(folder, load["inoise_spectrum"][0], temp, scalars),
+    ]
+    yield from figures
 
 
 def _baseband_noise(folder, input_density_915, temp, static_scalars):

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from measure.noise import baseband_terms, noise_factor_referred
 from measure.waveform import read
 
 RF_AMPLITUDE = 0.01
@@ -47,6 +48,13 @@ gain_load_915 = 2.000000e+00
 zl_10 = 3.000000e+02
 zl_915 = 1.500000e+02
 asf_10 = 8.000000e-01
+zl_1m = 4.000000e+03
+asf_1m = 8.500000e-01
+follow_real = 8.000000e-01
+follow_imag = -4.000000e-01
+lo_gain_905 = 8.000000e-01
+replica_ua = 1.100000e+02
+replica_gm_ms = 2.000000e+00
 side_1_drop_p_mv = 5.000000e+02
 side_1_drop_n_mv = 5.000000e-02
 side_2_drop_p_mv = 1.000000e-01
@@ -56,7 +64,10 @@ SWAPPED_LOG = LOG.replace("side_1_drop_p", "side_0").replace("side_1_drop_n", "s
 
 
 # the core's resistors as extraction might number them, with two shorted dummies that make none
-def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG, termination=()):
+def write_noise(
+    folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG, termination=(), quad_devices=4,
+    baseband_file=True,
+):
     resistors = {}
     for side, unit, density in termination:
         resistors[f"onoise_r.xrfin.xtermination.xrt_{side}[{unit}].x0.rbody"] = density
@@ -90,6 +101,17 @@ def write_noise(folder, write_table, core_density=3e-9, core_resistors=4, wire_d
             "onoise_spectrum": np.array([2e-8, 1e-8]),
         },
     )
+    baseband = {
+        "frequency": np.array([1e6 + 0j]),
+        "onoise_spectrum": 40e-9,
+        **{f"onoise.m.xcore.x{number}.msky130_fd_pr__nfet_01v8_lvt": 10e-9 for number in range(quad_devices)},
+        **{f"onoise.m.xcore.x{number}.msky130_fd_pr__nfet_01v8_lvt.1overf": 9e-9 for number in range(quad_devices)},
+        "onoise.m.xcore.x9.msky130_fd_pr__nfet_01v8": 5e-9,
+        "onoise.m.xbuf_p.xmf.msky130_fd_pr__nfet_01v8": 20e-9,
+    }
+    if baseband_file:
+        write_table(folder / "noise_1m.dat", baseband)
+    write_table(folder / "noise_replica.dat", {"frequency": np.array([1e6 + 0j]), "inoise_spectrum": 5e-9, "onoise_spectrum": 1e-11})
     (folder / "run.log").write_text(log)
 
 
@@ -285,11 +307,18 @@ def test_noise(tmp_path, write_table, run_cli):
     result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode == 0, result.stderr
     # follower density sqrt(8^2 + 6^2) nV = 10 nV, the rest as in the noise figure unit test
-    assert figures == {
+    assert {name: figures[name] for name in ("off_share", "f_static_db", "nf_dsb_db")} == {
         "off_share": pytest.approx(0.1 / 500.1, rel=1e-6),
         "f_static_db": pytest.approx(9.324826, abs=1e-4),
         "nf_dsb_db": pytest.approx(10.236923, abs=1e-4),
     }
+    # the quad's four devices give 20 nV of the 40 nV, and the terms land where the log and tables put them
+    expected = baseband_terms(
+        noise_factor_referred(2e-9, 27.0), 40e-9, 20e-9, 5e-9, 110e-6, 4e-3, complex(0.8, -0.4), 0.8, 4e3, 0.85, 2.0, 150.0
+    )
+    assert figures["baseband_nv"] == pytest.approx(1e9 * math.sqrt(40e-9**2 - 20e-9**2), rel=1e-5)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5), name
 
 
 @pytest.mark.parametrize(
@@ -306,6 +335,10 @@ def test_noise(tmp_path, write_table, run_cli):
         ({"log": LOG.replace("5.000000e-02", "5.00x")}, "run.log: side_1_drop_n_mv has no finite number: '5.00x'"),
         ({"log": LOG.replace("1.000000e-01", "1.000000e+01")}, "run.log: off quad devices carry 1.96 %"),
         ({"log": LOG.replace("1.000000e-01", "-1.000000e+01")}, "run.log: off quad devices carry -2.04 %"),
+        ({"quad_devices": 3}, "noise_1m.dat: 3 quad devices make noise at 1 MHz, need at least 4"),
+        ({"baseband_file": False}, "noise_1m.dat: file missing"),
+        ({"log": LOG.replace("follow_imag = -4.000000e-01", "follow_imag = 4.000000e-01")}, "not a capacitance"),
+        ({"log": LOG.replace("replica_gm_ms = 2.000000e+00\n", "")}, "run.log: replica_gm_ms appears 0 times"),
         ({"log": SWAPPED_LOG}, "run.log: side 1: the off device's load drop 500 is not below"),
     ],
 )

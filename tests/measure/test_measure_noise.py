@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from measure.noise import (
+    baseband_terms,
+    common_source_capacitance,
     common_source_flicker_current,
     count_noisy,
     device_totals,
@@ -16,6 +18,7 @@ from measure.noise import (
     side_share,
     sum_power,
     switching_flicker_current,
+    trapezoid_fundamental,
 )
 from measure.waveform import MeasureError
 
@@ -242,3 +245,57 @@ def test_flicker_currents_refuse_bad_inputs(position, bad):
     if position < 3:
         with pytest.raises(MeasureError, match="not a positive finite number"):
             common_source_flicker_current(*[100e-9, 905e6, 50e-15][:position], bad, *[100e-9, 905e6, 50e-15][position + 1 :])
+
+
+def test_trapezoid_fundamental_against_its_series():
+    # edges of a twelfth of the period: sin(pi / 12) / (pi / 12) of the square wave's 4 / pi
+    peak, frequency = 0.6, 905e6
+    edge = 1 / (12 * frequency)
+    expected = 4 / math.pi * peak * math.sin(math.pi / 12) / (math.pi / 12)
+    assert trapezoid_fundamental(peak, edge, frequency) == pytest.approx(expected, rel=1e-12)
+    phase = np.linspace(0, 1, 1_200_001)[:-1]
+    wave = np.clip((0.25 - np.abs(phase - 0.25)) / (edge * frequency / 2), -1, 1) * peak
+    wave = np.where(phase < 0.5, wave, -np.roll(wave, -600_000))
+    assert 2 * abs(np.mean(wave * np.exp(-2j * np.pi * phase))) == pytest.approx(expected, rel=1e-4)
+    with pytest.raises(MeasureError, match="half a period"):
+        trapezoid_fundamental(peak, 0.5 / frequency, frequency)
+
+
+def test_common_source_capacitance_from_a_known_node():
+    # gm (v_g - v_s) = (g + j w C) v_s with gm 4 mS, g 1 mS, C 300 fF
+    frequency, gm, conductance, capacitance = 905e6, 4e-3, 1e-3, 300e-15
+    follow = gm / (gm + conductance + 2j * math.pi * frequency * capacitance)
+    assert common_source_capacitance(follow, gm, frequency) == pytest.approx(capacitance, rel=1e-9)
+    assert common_source_capacitance(follow, 2 * gm, frequency) == pytest.approx(2 * capacitance, rel=1e-9)
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        common_source_capacitance(follow.conjugate(), gm, frequency)
+    with pytest.raises(MeasureError, match="zero or not finite"):
+        common_source_capacitance(0j, gm, frequency)
+
+
+def test_baseband_terms_by_hand():
+    # 30 nV of output noise, 10 nV of it the quad's; gain 0.5 * 4000 / 200 * 0.8 = 8
+    follow = 1 / (1 + 0.5j)
+    terms = baseband_terms(4.0, 30e-9, 10e-9, 5e-9, 100e-6, 4e-3, follow, 0.8, 4000.0, 0.8, 0.5, 200.0)
+    capacitance = 4e-3 * 0.5 / (2 * math.pi * 905e6)
+    slope = 2 * math.pi * 905e6 * 0.8 * trapezoid_fundamental(0.6, 80e-12, 905e6)
+    instants = 4 * 100e-6 * 5e-9 * 905e6 / slope
+    charging = 2 * 5e-9 * 2 * math.pi * 905e6 * capacitance / math.pi
+    flicker = 2 * (4000.0 * 0.8 * (instants + charging)) ** 2
+    extra = (30e-9**2 - 10e-9**2 + flicker) * math.pi**2 / 8 / 8.0**2
+    available = 4 * 1.380649e-23 * 290.0 * 100.0
+    assert terms["common_source_ff"] == pytest.approx(1e15 * capacitance, rel=1e-9)
+    assert terms["baseband_nv"] == pytest.approx(1e9 * math.sqrt(800e-18), rel=1e-9)
+    assert terms["instants_pa"] == pytest.approx(1e12 * instants, rel=1e-9)
+    assert terms["charging_pa"] == pytest.approx(1e12 * charging, rel=1e-9)
+    assert terms["nf_1m_db"] == pytest.approx(10 * math.log10(math.pi**2 / 8 * 4.0 + extra / available), rel=1e-9)
+    # twice the gate noise raises both flicker terms twice over
+    louder = baseband_terms(4.0, 30e-9, 10e-9, 10e-9, 100e-6, 4e-3, follow, 0.8, 4000.0, 0.8, 0.5, 200.0)
+    assert louder["quad_flicker_nv"] == pytest.approx(2 * terms["quad_flicker_nv"], rel=1e-9)
+    assert louder["nf_1m_db"] > terms["nf_1m_db"]
+
+
+@pytest.mark.parametrize("quad", [30e-9, 31e-9, -1e-9, math.nan])
+def test_baseband_terms_refuse_a_quad_at_or_above_the_output(quad):
+    with pytest.raises(MeasureError, match="quad noise"):
+        baseband_terms(4.0, 30e-9, quad, 5e-9, 100e-6, 4e-3, 1 / (1 + 0.5j), 0.8, 4000.0, 0.8, 0.5, 200.0)
