@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 MODEL := build/model/downmix.osdi
 
-.PHONY: netlist model layout layout-plot extracted-check test typical operating-point elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve clean
+.PHONY: netlist model layout layout-plot extracted-check test typical operating-point elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve if-response-curve clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -98,6 +98,12 @@ MATCH_RUNS := build/signoff/downmix.sim.match
 s11-curve: netlist layout
 	signoff sim -j 2 signoff/downmix.toml match --corner tt,ss_cold,ff_hot
 	python3 -m measure.curves s11 --config signoff/downmix.limits.toml --runs $(MATCH_RUNS) --output doc/curves/s11.csv
+
+# outside ci: the if path with the servo closed and open at each corner
+IF_RUNS := build/signoff/downmix.sim.if_response
+if-response-curve: netlist layout
+	signoff sim -j 3 signoff/downmix.toml if_response --corner tt,ss_cold,ff_hot
+	python3 -m measure.curves if_response --config signoff/downmix.limits.toml --runs $(IF_RUNS) --output doc/curves/if_response.csv
 
 # outside ci, with matplotlib
 curves-plot:

@@ -114,6 +114,23 @@ def s11_plot(rows, settings, path):
     figure.savefig(path)
 
 
+def if_response_plot(rows, settings, path):
+    figure, axes = plt.subplots(figsize=SMALL, dpi=DPI)
+    frequency = [float(row["frequency_hz"]) for row in rows]
+    for corner in settings:
+        color, _ = STYLES[corner]
+        axes.semilogx(frequency, [float(row[f"gain_{corner}_db"]) for row in rows], color=color, label=describe(settings[corner]))
+    axes.axvspan(10e3, 50e3, color="0.9", label="corner, 10 to 50 kHz")
+    axes.set_xlabel("IF frequency (Hz)")
+    axes.set_ylabel("IF path against zif low at 10 MHz (dB)")
+    axes.set_title("IF path with the servo closed, quad static, extracted core", fontsize=9)
+    axes.set_ylim(-30, 3)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(folder, output):
     folder, output = Path(folder), Path(output)
     settings = corners(folder / "curves.toml")
@@ -121,6 +138,7 @@ def main(folder, output):
     temperature_plot(table(folder / "gain_noise_temperature.csv"), settings, output / "gain_noise_temperature.png")
     offset_plot(table(folder / "offset_samples.csv"), output / "offset_histogram.png")
     s11_plot(table(folder / "s11.csv"), settings, output / "s11.png")
+    if_response_plot(table(folder / "if_response.csv"), settings, output / "if_response.png")
 
 
 if __name__ == "__main__":

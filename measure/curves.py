@@ -11,7 +11,9 @@ from pathlib import Path
 
 from .match import TABLE_FILE as MATCH_TABLE
 from .match import TABLE_HEADER as MATCH_HEADER
-from .waveform import MeasureError
+import numpy as np
+
+from .waveform import MeasureError, read
 
 VALUES_FILE = "spec/values.csv"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -200,10 +202,45 @@ def s11_table(folder, corners):
     return header, rows
 
 
+IF_RESPONSE_FILES = ("if_response.dat", "if_response_open.dat")
+IF_RESPONSE_COLUMNS = ("frequency", "v(if_p)", "v(if_n)")
+IF_REFERENCE = 10e6
+
+
+def _if_response(path):
+    table = read(path, IF_RESPONSE_COLUMNS)
+    frequency = np.real(table["frequency"])
+    response = np.abs(np.asarray(table["v(if_p)"], dtype=complex) - np.asarray(table["v(if_n)"], dtype=complex))
+    if np.any(np.diff(frequency) <= 0) or not np.all(response > 0):
+        raise MeasureError(f"{path}: frequencies not rising, or a response of zero")
+    return frequency, response
+
+
+def if_response_table(folder, corners):
+    """the if path with the servo closed, in dB against the open path at 10 MHz, at each corner"""
+    curves = {}
+    for corner in corners:
+        run = Path(folder) / "spec" / "if_response" / corner
+        (frequency, closed), (other, open_path) = (_if_response(run / name) for name in IF_RESPONSE_FILES)
+        if frequency.shape != other.shape or np.any(np.abs(frequency - other) > 1e-9 * frequency):
+            raise MeasureError(f"{run}: the closed and open sweeps differ in frequency")
+        if not frequency[0] <= IF_REFERENCE <= frequency[-1]:
+            raise MeasureError(f"{run}: the sweep does not reach {IF_REFERENCE:g} Hz")
+        reference = np.interp(np.log(IF_REFERENCE), np.log(frequency), open_path)
+        curves[corner] = (frequency, 20 * np.log10(closed / reference))
+    first = next(iter(corners))
+    for corner, (frequency, _) in curves.items():
+        if frequency.shape != curves[first][0].shape or np.any(np.abs(frequency - curves[first][0]) > 1e-9 * frequency):
+            raise MeasureError(f"corner {corner}: frequencies differ from those of {first}")
+    header = ["frequency_hz", *(f"gain_{corner}_db" for corner in corners)]
+    rows = [[f"{frequency:.6g}", *(f"{curves[corner][1][index]:.3f}" for corner in corners)] for index, frequency in enumerate(curves[first][0])]
+    return header, rows
+
+
 TABLES = {"frequency": frequency_table, "temperature": temperature_table, "offset": offset_table}
 # tables read from each run's own files, not from the values of the rows
-RUN_TABLES = {"s11": s11_table}
-TARGETS = {"s11": "make s11-curve"}
+RUN_TABLES = {"s11": s11_table, "if_response": if_response_table}
+TARGETS = {"s11": "make s11-curve", "if_response": "make if-response-curve"}
 
 
 def table_text(kind, header, rows, day):

@@ -4,9 +4,20 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from measure.curves import check_extracted, config_corners, frequency_table, offset_table, parse_where, read_values, s11_table, temperature_table
+from measure.curves import (
+    check_extracted,
+    config_corners,
+    frequency_table,
+    if_response_table,
+    offset_table,
+    parse_where,
+    read_values,
+    s11_table,
+    temperature_table,
+)
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -168,6 +179,54 @@ def test_s11_table_refuses_missing_or_garbled_runs(tmp_path, ss_cold, fault):
     folder = match_runs(tmp_path, {"tt": MATCH} if ss_cold is None else {"tt": MATCH, "ss_cold": ss_cold})
     with pytest.raises(MeasureError, match=re.escape(fault)):
         s11_table(folder, config_corners(folder / "curves.toml"))
+
+
+def response_text(corner_hz, gain):
+    """a first-order high-pass of the given corner and pass-band gain, as ngspice writes v(if_p) and v(if_n)"""
+    lines = [" frequency frequency v(if_p) v(if_p) v(if_n) v(if_n)"]
+    for frequency in (1e3, 1e5, 1e7, 1e8):
+        response = gain * (1j * frequency / corner_hz) / (1 + 1j * frequency / corner_hz) if corner_hz else gain + 0j
+        lines.append(f" {frequency:.9e} 0 {response.real / 2:.9e} {response.imag / 2:.9e} {-response.real / 2:.9e} {-response.imag / 2:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def response_runs(tmp_path, corners):
+    (tmp_path / "curves.toml").write_text(CONFIG)
+    for corner, (closed, open_path) in corners.items():
+        run = tmp_path / "spec" / "if_response" / corner
+        run.mkdir(parents=True)
+        if closed is not None:
+            (run / "if_response.dat").write_text(closed)
+        (run / "if_response_open.dat").write_text(open_path)
+    return tmp_path
+
+
+def test_if_response_table_against_a_first_order_high_pass(tmp_path):
+    # 25 kHz and 10 kHz corners; the open path of 4 kohm gives the 0 dB line at 10 MHz
+    folder = response_runs(tmp_path, {"tt": (response_text(25e3, 4e3), response_text(None, 4e3)),
+                                      "ss_cold": (response_text(10e3, 2e3), response_text(None, 4e3))})
+    header, rows = if_response_table(folder, config_corners(folder / "curves.toml"))
+    assert header == ["frequency_hz", "gain_tt_db", "gain_ss_cold_db"]
+    expected_tt = 20 * np.log10(1e3 / 25e3 / np.sqrt(1 + (1e3 / 25e3) ** 2))
+    assert float(rows[0][1]) == pytest.approx(expected_tt, abs=2e-3)
+    assert float(rows[0][2]) == pytest.approx(20 * np.log10(0.5 * 0.1 / np.sqrt(1.01)), abs=2e-3)
+    assert float(rows[2][1]) == pytest.approx(0.0, abs=2e-3)
+    assert float(rows[2][2]) == pytest.approx(-6.021, abs=2e-3)
+
+
+@pytest.mark.parametrize(
+    "closed, fault",
+    [
+        (None, "if_response.dat: file missing"),
+        (response_text(25e3, 4e3).replace("1.000000000e+07", "2.000000000e+08"), "frequencies not rising"),
+        (response_text(25e3, 4e3).replace("1.000000000e+05", "1.100000000e+05"), "the closed and open sweeps differ in frequency"),
+        ("garbled\n", "header line of vector names missing"),
+    ],
+)
+def test_if_response_table_refuses_missing_or_garbled_runs(tmp_path, closed, fault):
+    folder = response_runs(tmp_path, {"tt": (closed, response_text(None, 4e3)), "ss_cold": (response_text(10e3, 4e3), response_text(None, 4e3))})
+    with pytest.raises(MeasureError, match=re.escape(fault)):
+        if_response_table(folder, config_corners(folder / "curves.toml"))
 
 
 def test_curves_keep_the_locked_corners():
