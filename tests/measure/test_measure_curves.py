@@ -220,7 +220,8 @@ def test_if_response_table_against_a_first_order_high_pass(tmp_path):
         (None, "if_response.dat: file missing"),
         (response_text(25e3, 4e3).replace("1.000000000e+07", "2.000000000e+08"), "frequencies not rising"),
         (response_text(25e3, 4e3).replace("1.000000000e+05", "1.100000000e+05"), "the closed and open sweeps differ in frequency"),
-        ("garbled\n", "header line of vector names missing"),
+        ("garbled\n", "too few rows: 0"),
+        (response_text(25e3, 4e3).replace("v(if_n) v(if_n)", "v(if_m) v(if_m)"), "column v(if_n) absent"),
     ],
 )
 def test_if_response_table_refuses_missing_or_garbled_runs(tmp_path, closed, fault):
