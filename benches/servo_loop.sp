@@ -41,6 +41,9 @@ vinject_n inject_n 0 dc 0 ac 0.5 180
 cinject_p inject_p sense_p 1
 cinject_n inject_n sense_n 1
 
+* dc test current into the load nodes, in opposite phase, for the correction range
+iload out_n out_p dc 0
+
 * rf sources idle, 50 ohm a leg
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
@@ -84,5 +87,20 @@ print supply_ua integrator_mv foot_mv common_mv shifted_mv
 ac dec 10 0.1m 1g
 let loop_gain = -(v(if_p) - v(if_n)) / (v(sense_p) - v(sense_n))
 wrdata servo_loop.dat loop_gain
+
+* correction range: the if difference left with a dc current in the loads, the servo closed, then open
+foreach current -24e-6 -22e-6 -20e-6 -18e-6 -16e-6 -14e-6 -12e-6 -10e-6 -8e-6 -6e-6 -4e-6 -2e-6 2e-6 4e-6 6e-6 8e-6 10e-6 12e-6 14e-6 16e-6 18e-6 20e-6 22e-6 24e-6
+  alter iload dc = $current
+  op
+  let residual = v(if_p) - v(if_n)
+  echo "closed_point $current $&residual"
+end
+alter ezif gain = 0
+foreach current -10e-6 10e-6
+  alter iload dc = $current
+  op
+  let residual = v(if_p) - v(if_n)
+  echo "open_point $current $&residual"
+end
 .endc
 .end

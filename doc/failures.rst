@@ -178,3 +178,71 @@ Once the termination moved from rfin's schematic into its own cell, every noise 
 *Cause.* The bench's check that all twelve units make noise named them ``r.xrfin.xrt_p[...]``, and the new level of hierarchy renamed them ``r.xrfin.xtermination.xrt_p[...]``.
 
 *Fix.* The pattern names the termination's instance. The check refused the runs rather than pass them without the termination's noise, as it is meant to.
+
+Servo loop gain of 27 dB with a plain PMOS input pair
+-----------------------------------------------------
+
+The first integrator was a pfet_01v8_lvt pair of W = 10 um and L = 10 um on the cascoded NMOS mirror. Its loop gain at DC was 26.6 dB at tt against at least 40 dB.
+
+*Cause.* The kit's lvt PMOS stops gaining output resistance beyond L = 8 um: gm over gds at 0.56 uA reads 121, 265, 513 and 520 for L = 2, 4, 8 and 20 um at W = L, an Early voltage near 36 V. The integrator's output resistance is then the input device's own, and Gm1 R_o1 stays near 54 dB whatever the length.
+
+*Fix.* Each input device drives the output through a self-cascode: a second device on the same gate, 100 times the first's W over L, whose source holds the input device's drain about 0.25 V below its source. T0 is 53.9 to 55.7 dB over the three corners.
+
+Integrator output range too narrow for the correction pair
+----------------------------------------------------------
+
+With the correction pair's gates fed from the integrator directly, the loop needed the integrator near 1.0 V, while a PMOS input pair at an input common mode of 0.46 V (ss_cold) can lift its output only to about 0.8 V.
+
+*Cause.* The correction pair is degenerated for noise, so its gates sit a tail drop, a resistor drop and a threshold above vss, near 1.0 V, and the integrator's output lies below its input common mode plus one source-gate voltage.
+
+*Fix.* A PMOS source follower lifts the integrator by a source-gate voltage into the gate of MCp. The other gate, MCn's, sits on the input pair's tail node, which carries the IF pins' common mode and no difference, and MCn is an nfet_01v8 against MCp's nfet_01v8_lvt, so that the integrator rests just above the IF common mode, inside its range, at every corner.
+
+Correction range one-sided at ss_cold
+-------------------------------------
+
+With both correction devices of one type, a differential current of +4 uA injected into the load nodes at ss_cold was corrected to within 1 mV and -4 uA was not: MCp's gate could rise only 0.19 V before its follower's source ran into vdd.
+
+*Fix.* The threshold difference between MCp (lvt) and MCn (nfet_01v8) moves the rest point of the lifted gate about 0.2 V below the tail node, and a wider follower (W = 8 um) lowers its source-gate voltage. The loop then corrected injections of -8 to +8 uA (about 33 mV at the IF pins) to within 1.1 mV at ss_cold and within 0.1 mV at tt, and the resistors in the correction pair were shortened to 6 um (6.5 kohm), for a transconductance near 80 uS.
+
+Residual offset of 2.4 mV at one sigma
+--------------------------------------
+
+The first zif_offset run of 30 mismatch samples at tt read a sigma of 2.4 mV against 0.67 mV for the 2 mV row at 3 sigma.
+
+*Cause.* The input pair of 100 um2 and a mirror of 32 um2 in weak inversion. Trials of each size alone showed the kit's pfet_01v8_lvt mismatching about 12 mV um, against the 5 mV um that the plan assumed, and the mirror's share referred to the input close to its own.
+
+*Fix.* The input devices are W = 60 um and L = 20 um (1200 um2) and the mirror W = 16 um and L = 20 um in moderate inversion, with the cascode bias resized so that the mirror keeps about 0.18 V. The sigma is 0.55 mV and the row reads -1.68 and +1.62 mV at 3 sigma about the mean.
+
+Positive loop latched in the loop bench
+---------------------------------------
+
+With the integrator's inputs swapped, the servo_loop bench's operating point settled with the integrator at a rail, the loop gain at DC read 0.01, and the bench gave no figure, which would leave the planted fault uncaught.
+
+*Cause.* The inductors close the loop at DC, so a positive loop finds its latched state, around which it has no gain.
+
+*Fix.* When the straight DC closure leaves the IF difference above 1 mV, the bench closes it crossed. Both closures hold the same balanced point, where if_p equals if_n, so a positive loop is measured there and reads a phase margin near -90 degrees.
+
+Off-share check tripped by the servo
+------------------------------------
+
+With zif high, the noise bench's off-share runs, which pull one side of the pair off, read 10.3 % against 1 %.
+
+*Cause.* The servo answers the large IF difference by steering its whole correction current into the off side's load, which the check reads as quad leakage.
+
+*Fix.* The off-share runs hold zif low and restore it afterwards.
+
+Switching pairs' gain cancelled at the balanced quad
+----------------------------------------------------
+
+The first baseband noise deck read each switching pair's gain from a differential drive of the quad gates at the LO's mid level, and found 1e-5.
+
+*Cause.* The two pairs share their gates in opposite sense, so the LO itself cancels at the loads, which is the point of a double-balanced quad. Their noise does not cancel, because each device's is its own.
+
+*Fix.* A replica of one switching pair as drawn (nfet_01v8_lvt, W = 40 um, L = 0.35 um, four fingers), at a quad device's current and the loads' level, gives the pair's gate-referred noise and transconductance.
+
+ngspice elements on inner nodes
+-------------------------------
+
+A test current placed from the deck on xcore.d1 did not reach the core's common source: ngspice made a new top-level node of that name, so the current flowed nowhere.
+
+*Fix.* The capacitance at the common source is read from how v(xcore.d1), which a deck may read, follows a common drive of the quad gates at 905 MHz, with the quad's transconductance from the replica pair.

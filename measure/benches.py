@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from contextlib import contextmanager
 
@@ -32,7 +33,7 @@ from .noise import (
     off_share_check,
     sum_power,
 )
-from .servo import loop_figures
+from .servo import correction_range, loop_figures
 from .spectrum import tone
 from .twotone import emf_amplitude, second_order_intercept_dbm
 from .waveform import MeasureError, average, log_values, read
@@ -459,15 +460,47 @@ SERVO_LOOP_FILE = "servo_loop.dat"
 SERVO_LOOP_COLUMNS = ("frequency", "loop_gain")
 
 
+SERVO_LOOP_LOG = "run.log"
+RANGE_POINT = re.compile(r"^(closed|open)_point\s+(\S+)\s+(\S+)\s*$")
+RANGE_CLOSED_POINTS = 24
+RANGE_OPEN_POINTS = 2
+
+
+def _range_points(path):
+    points = {"closed": [], "open": []}
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file missing") from None
+    for line in lines:
+        match = RANGE_POINT.match(line)
+        if match:
+            try:
+                points[match.group(1)].append((float(match.group(2)), float(match.group(3))))
+            except ValueError:
+                raise MeasureError(f"{path}: cannot read {line.strip()!r}") from None
+    for kind, count in (("closed", RANGE_CLOSED_POINTS), ("open", RANGE_OPEN_POINTS)):
+        if len(points[kind]) != count:
+            raise MeasureError(f"{path}: {len(points[kind])} {kind}_point lines, need {count}")
+    return points["closed"], points["open"]
+
+
 def servo_loop(folder):
     path = folder / SERVO_LOOP_FILE
     table = read(path, SERVO_LOOP_COLUMNS, min_rows=2)
     with naming(path):
         figures = loop_figures(table["frequency"], table["loop_gain"])
+    log_path = folder / SERVO_LOOP_LOG
+    with naming(log_path):
+        positive, negative, transresistance = correction_range(*_range_points(log_path))
     yield "t0_db", figures["t0_db"]
     yield "f_hp_khz", figures["f_hp_hz"] / 1e3
     yield "phase_margin_deg", figures["phase_margin_deg"]
     yield "unity_crossings", figures["unity_crossings"]
+    yield "open_transresistance_ohm", transresistance
+    yield "range_positive_mv", 1e3 * positive
+    yield "range_negative_mv", 1e3 * negative
+    yield "range_mv", 1e3 * min(positive, negative)
 
 
 # zif settle bench: the servo switched on by zif, the if difference settling to its final offset

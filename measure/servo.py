@@ -70,3 +70,31 @@ def loop_figures(frequency, loop_gain):
         "phase_margin_deg": float(180.0 + crossing_phase),
         "unity_crossings": len(crossings),
     }
+
+
+def correction_range(closed, open_points, band=1e-3):
+    """the if difference that the servo can take out, each way, in volts: the largest test current that it holds
+    within band, and every smaller one of that sign, times the open path's transresistance.
+    closed and open_points are (current, if difference) pairs from dc runs with the servo closed and open."""
+    if len(open_points) < 2:
+        raise MeasureError(f"{len(open_points)} open-loop points, need 2")
+    (low_current, low_difference), (high_current, high_difference) = sorted(open_points)[0], sorted(open_points)[-1]
+    if not high_current > low_current:
+        raise MeasureError("the open-loop points share one current")
+    transresistance = (high_difference - low_difference) / (high_current - low_current)
+    if not (np.isfinite(transresistance) and transresistance > 0):
+        raise MeasureError(f"open-loop transresistance {transresistance:.4g} ohm is not positive")
+    reach = {}
+    for sign in (1, -1):
+        points = sorted((abs(current), difference) for current, difference in closed if np.sign(current) == sign)
+        if not points:
+            raise MeasureError(f"no closed-loop point of sign {sign:+d}")
+        held = 0.0
+        for current, difference in points:
+            if not np.isfinite(difference):
+                raise MeasureError(f"closed-loop difference at {sign * current:g} A is not finite")
+            if abs(difference) > band:
+                break
+            held = current
+        reach[sign] = held * transresistance
+    return reach[1], reach[-1], float(transresistance)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.servo import loop_figures, loop_phase_deg, unity_crossings
+from measure.servo import correction_range, loop_figures, loop_phase_deg, unity_crossings
 from measure.waveform import MeasureError
 
 # an ngspice log sweep from 1 mHz to 1 GHz, 20 points a decade
@@ -108,9 +108,50 @@ def test_loop_figures_refuse_bad_sweeps(frequency, loop_gain, fault):
     assert fault in str(raised.value)
 
 
-def write_loop(folder, write_table, loop_gain, frequency=SWEEP):
+RANGE_CURRENTS = [sign * 2e-6 * step for sign in (-1, 1) for step in range(1, 13)]
+
+
+def range_log(transresistance=3600.0, positive_limit=12e-6, negative_limit=10e-6, closed=None):
+    """a servo that holds the if difference within 0.1 mV up to each limit and lets it go past it"""
+    lines = []
+    for current in sorted(RANGE_CURRENTS):
+        limit = positive_limit if current > 0 else negative_limit
+        excess = max(0.0, abs(current) - limit)
+        residual = math.copysign(1e-4 if excess == 0 else transresistance * excess + 2e-3, current)
+        lines.append(f"closed_point {current:g} {residual:.6g}")
+    lines += [f"open_point {current:g} {transresistance * current:.6g}" for current in (-10e-6, 10e-6)]
+    return "\n".join(closed if closed is not None else lines) + "\n"
+
+
+def write_loop(folder, write_table, loop_gain, frequency=SWEEP, log=None):
     # ngspice writes an ac sweep's frequency as a complex pair too
     write_table(folder / "servo_loop.dat", {"frequency": frequency + 0j, "loop_gain": loop_gain})
+    (folder / "run.log").write_text(range_log() if log is None else log)
+
+
+def test_correction_range_by_hand():
+    closed = [(-4e-6, 2e-3), (-2e-6, 1e-4), (2e-6, 0.0), (4e-6, -5e-4), (6e-6, 3e-3)]
+    positive, negative, transresistance = correction_range(closed, [(10e-6, 0.036), (-10e-6, -0.036)])
+    assert transresistance == pytest.approx(3600.0)
+    assert positive == pytest.approx(4e-6 * 3600.0)
+    assert negative == pytest.approx(2e-6 * 3600.0)
+    # a point past the band ends the range even when a larger current lands back inside it
+    positive, negative, _ = correction_range([(2e-6, 2e-3), (4e-6, 0.0), (-2e-6, 0.0)], [(-1e-5, -0.02), (1e-5, 0.02)])
+    assert (positive, negative) == (0.0, pytest.approx(4e-3))
+
+
+@pytest.mark.parametrize(
+    "closed, open_points, fault",
+    [
+        ([(2e-6, 0.0)], [(-1e-5, -0.02), (1e-5, 0.02)], "no closed-loop point of sign -1"),
+        ([(2e-6, 0.0), (-2e-6, 0.0)], [(1e-5, 0.02)], "1 open-loop points, need 2"),
+        ([(2e-6, 0.0), (-2e-6, 0.0)], [(-1e-5, 0.02), (1e-5, -0.02)], "not positive"),
+        ([(2e-6, math.nan), (-2e-6, 0.0)], [(-1e-5, -0.02), (1e-5, 0.02)], "not finite"),
+    ],
+)
+def test_correction_range_refuses_bad_points(closed, open_points, fault):
+    with pytest.raises(MeasureError, match=fault):
+        correction_range(closed, open_points)
 
 
 @pytest.mark.parametrize("sign, margin", [(1.0, 90.0573), (-1.0, -89.9427)])
@@ -118,7 +159,13 @@ def test_servo_loop_bench(tmp_path, write_table, run_cli, sign, margin):
     write_loop(tmp_path, write_table, sign * poles(SWEEP, 1000.0, 1.0))
     result, figures = run_cli("servo_loop", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert list(figures) == ["t0_db", "f_hp_khz", "phase_margin_deg", "unity_crossings"]
+    assert list(figures) == [
+        "t0_db", "f_hp_khz", "phase_margin_deg", "unity_crossings",
+        "open_transresistance_ohm", "range_positive_mv", "range_negative_mv", "range_mv",
+    ]
+    assert figures["range_positive_mv"] == pytest.approx(43.2, rel=1e-4)
+    assert figures["range_negative_mv"] == pytest.approx(36.0, rel=1e-4)
+    assert figures["range_mv"] == pytest.approx(36.0, rel=1e-4)
     assert figures["t0_db"] == pytest.approx(60.0, abs=1e-4)
     assert figures["f_hp_khz"] == pytest.approx(1.0, rel=1e-4)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
@@ -143,6 +190,8 @@ def test_servo_loop_bench_counts_crossings(tmp_path, write_table, run_cli):
         ("column", "servo_loop.dat: column loop_gain absent"),
         ("falling", "servo_loop.dat: frequencies must rise"),
         ("weak", "servo_loop.dat: |loop gain| is 0.5 at the lowest frequency"),
+        ("log", "run.log: 23 closed_point lines, need 24"),
+        ("garbled", "run.log: cannot read 'open_point 1e-05 0.0x'"),
     ],
 )
 def test_servo_loop_bench_refuses_bad_files(tmp_path, write_table, run_cli, change, fault):
@@ -165,6 +214,10 @@ def test_servo_loop_bench_refuses_bad_files(tmp_path, write_table, run_cli, chan
     path.write_text("\n".join(lines) + "\n")
     if change == "missing":
         path.unlink()
+    if change == "log":
+        (tmp_path / "run.log").write_text("\n".join(range_log().splitlines()[1:]) + "\n")
+    if change == "garbled":
+        (tmp_path / "run.log").write_text(range_log().replace("open_point 1e-05 0.036", "open_point 1e-05 0.0x"))
     result, figures = run_cli("servo_loop", tmp_path)
     assert result.returncode == 1
     assert figures == {}
