@@ -460,8 +460,8 @@ C {devices/lab_pin.sym} 2340 -800 0 1 {name=l98 sig_type=std_logic lab=vdd}
 T {gm2, correction pair} 2650 -1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2650 -800 0 0 {name=MCp
 L=1
-W=10
-nf=2
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
