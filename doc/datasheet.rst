@@ -3,9 +3,9 @@ mobile-downmix datasheet
 
 mobile-downmix is a double-balanced active down-conversion mixer for a low-power wideband receiver in SKY130 at 1.8 V. It takes a differential RF input from the receiver's LNA, near 915 MHz and up to 2 GHz, and a differential LO, and delivers a differential IF near 10 MHz from source followers that drive 1 pF on each pin. Its conversion gain is 10.4 to 12.6 dB over process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C, for 1.5 mW at the typical corner.
 
-The RF stage is a pseudo-differential NMOS pair below threshold with RC source degeneration and capacitive cross-coupling. A switching quad steers the pair's current into resistive loads. A weak-inversion constant-gm bias with its start-up sets the pair's transconductance by one resistor.
+The RF stage is a pseudo-differential NMOS pair below threshold with RC source degeneration and capacitive cross-coupling. A switching quad steers the pair's current into resistive loads. A weak-inversion constant-gm bias with its start-up sets the pair's transconductance by one resistor. With zif high, a servo around the IF path takes the differential IF offset out below about 25 kHz, for zero-IF reception.
 
-Every figure below names the run that made it and whether it comes from the extracted layout of the core (with bias, rfin, loin and sfbuf as schematics with their estimated wire loads), from the schematic, or from the Verilog-A model.
+Every figure below names the run that made it and whether it comes from the extracted layout of the core (with bias, rfin, loin, sfbuf and servo as schematics with their estimated wire loads), from the schematic, or from the Verilog-A model.
 
 Block diagram
 -------------
@@ -56,6 +56,9 @@ Pins
    * - match
      - input
      - CMOS level on vdd; high switches the on-chip 100 ohm differential termination across rf_p and rf_n
+   * - zif
+     - input
+     - CMOS level on vdd; high closes the servo that drives the differential IF offset to zero below a corner of 12 to 39 kHz (Zero-IF mode)
 
 Operating conditions
 --------------------
@@ -103,12 +106,12 @@ Operating conditions
      - 1
      -
      - pF
-   * - en and match, low level
+   * - en, match and zif, low level
      - 0
      -
      - 0.3
      - V
-   * - en and match, high level
+   * - en, match and zif, high level
      - vdd - 0.3
      -
      - vdd
@@ -623,6 +626,115 @@ The S11 curves above are from ``make s11-curve``, the match bench at the three c
 The gain from the pins to the IF pins does not change with match: the termination loads the source, not the pair, and the two gains agree within 0.004 dB at every condition. From the source's EMF the termination halves the pin voltage, so the noise figure rises by 4.7 to 6.1 dB, to at most 18.73 dB, and the intercept available from the source rises by 5.1 to 6.0 dB. The termination's thermal noise is in the noise bench's figure, and the noise bench refuses a run with match high in which any of its twelve resistor units makes no noise.
 
 With match low the termination's switch loads each pin with its drain junction, its gate overlap and its drain-to-source capacitance, and the resistors with their poly's capacitance to the substrate. The kit's model splits the off switch's capacitance unevenly between its two terminals at zero drain-source voltage, so the worse pin carries 20 to 60 fF more than the other; it is at most 133 fF over the corners and 141 fF over the corner crossings, against 150 fF budgeted. It costs 0.05 to 0.08 dB of noise figure and at most 0.001 dB of gain (README, section Results).
+
+Zero-IF mode
+------------
+
+With zif high, the servo closes a loop around the IF path that drives the differential IF offset to zero, so that a receiver can place its LO on the RF channel and take its signal down to a few tens of kHz. It senses if_p and if_n, so the followers' own offset lies inside the loop. Gm1, a PMOS pair, integrates the IF difference on C_I, a PMOS source follower lifts the integrator's voltage by one source-gate voltage, and the correction pair Gm2, with its drains on out_p and out_n, steers its tail current I_c between the two loads. A positive if_p - if_n raises the integrator and draws more current from out_p, which is negative feedback. With zif low, or with en low, which takes vb_sf to vss, the pass gate that feeds the servo's references from vb_sf opens, a switch holds the integrator at vss and the servo draws nothing; its drains then only load out_p and out_n.
+
+The loop has one pole at the integrator, so its unity-gain frequency is the IF path's high-pass corner, and its gain at DC is set by the integrator's output resistance R_o1:
+
+.. math::
+
+   f_{HP} = \frac{G_{m1}\, g_{m2}\, R_L A_{sf}}{2 \pi C_I}, \qquad T_0 = G_{m1} R_{o1}\, g_{m2} R_L A_{sf}, \qquad \Delta V_{IF,max} = I_c R_L A_{sf}
+
+where G_m1 is the gm of one input device, g_m2 the degenerated transconductance of the correction pair, 1/(R_s + 1/g_m), and R_L A_sf the load and follower from a differential current at the loads to the IF pins. Below the corner a residual offset of the loop's own remains: Gm1's input offset appears at the IF pins unchanged, and the mixer's, the followers' and Gm2's are divided by T0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - Gm1 input pair
+     - pfet_01v8_lvt, W = 60 um, L = 20 um
+     - 1200 um2 a device for 0.55 mV of offset at 1 sigma; lvt for an input common mode down to 0.25 V
+   * - self-cascodes on the pair
+     - pfet_01v8_lvt, W = 300 um, L = 1 um
+     - the kit's lvt PMOS saturates near 36 V of Early voltage, so the input devices alone give Gm1 R_o1 near 54 dB
+   * - Gm1 mirror
+     - nfet_01v8, W = 16 um, L = 20 um, with W = 8 um, L = 1 um cascodes
+     - moderate inversion, so that its offset, referred to the input, stays under the pair's; about 0.18 V across it
+   * - C_I
+     - three cap_mim_m3_1 of 29 um a side, 5.1 pF
+     - a MOS capacitor near 0.8 V at ss_cold would sit in depletion
+   * - level shift
+     - pfet_01v8_lvt follower, W = 40 um, L = 1 um, at 1.1 uA
+     - the correction pair's gates sit near 1.1 V, above what a PMOS-input integrator reaches
+   * - Gm2
+     - nfet_01v8_lvt, W = 5 um, against nfet_01v8, W = 10 um, both L = 1 um, each over 6.5 kohm of res_high_po
+     - the threshold difference sets the integrator's rest just above the IF common mode, inside its range; the second gate sits on Gm1's tail node, which carries the IF pins' common mode and no difference
+   * - I_c
+     - nfet_01v8, W = 9 um, L = 0.5 um, 2.25 times the sink reference
+     - 25 uA at tt for a range of at least 30 mV at every corner
+
+The correction pair runs near 80 uS, not the 45 uS that the plan allowed for its noise. With the integrator's range bounded by the IF common mode, 45 uS would take out about 20 mV, and in the noise bench the servo's whole output noise at 1 MHz is 7 nV/sqrt(Hz) at the IF pins of 39 nV/sqrt(Hz) at tt. The servo draws 28 uA at tt, 19 uA at ss_cold and 40 uA at ff_hot with zif high (servo_loop deck, schematic of the core, against the same deck with zif low).
+
+Figures of the servo, from ``signoff sim`` runs of the servo_loop, zif_offset, zif_settle and baseband benches on 2026-12-24, with the extracted core and the servo's schematic, each corner at its own supply and temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - high-pass corner, loop's unity-gain frequency
+     - 23.8 kHz
+     - 12.3 kHz
+     - 38.7 kHz
+   * - loop gain at DC
+     - 55.1 dB
+     - 55.3 dB
+     - 52.2 dB
+   * - phase margin
+     - 87.6 degrees
+     - 88.2 degrees
+     - 86.9 degrees
+   * - correction range at the IF pins, smaller way, to within 1 mV
+     - 36.1 mV
+     - 31.4 mV
+     - 32.4 mV
+   * - settling after zif rises, to within 1 mV
+     - 24.5 us
+     - 45.8 us
+     - 16.3 us
+   * - conversion gain at 1 MHz, RF 916 MHz, LO 915 MHz
+     - 11.54 dB
+     - 10.83 dB
+     - 11.54 dB
+
+The residual offset with zif high, from 30 mismatch samples at tt, reads -1.67 and +1.63 mV at 3 sigma about the mean (sigma 0.55 mV), against 15.7 mV at 3 sigma with zif low. It is the mean of the two static LO states' operating points with the loop closed; the part that the LO's switching adds is left out, because a transient would need many servo time constants at 10 ps steps. The correction range is read from DC test currents into the load nodes, 2 uA apart, so it is known to about 7 mV. The settling runs from the integrator held at vss, so it includes the integrator's slewing, at about 0.2 V/us at tt.
+
+.. image:: if_response.png
+
+The IF path's response is from ``make if-response-curve``: an AC test current into the load nodes with the quad static, with the servo closed, against the same path with zif low at 10 MHz. It rises at 20 dB per decade below the corner, peaks by at most 0.4 dB near 300 kHz, where the loop's second pole at the follower's source meets it, and is within 0.25 dB of the 10 MHz gain at 1 MHz.
+
+The second-order intercept is taken with zif low from the offset bench's second run: a -20 dBm tone at 915 MHz shifts the differential IF DC by a few tens of uV through the quad's and the loads' mismatch, and IIP2 = P_in + 20 log(V_IF / (2 dV_DC)), with V_IF the tone's IF amplitude in the same run. Over 30 mismatch samples at tt the worst sample reads +38.4 dBm (offset bench, extracted core), which meets the row of +35 dBm and misses the goal of +45 dBm.
+
+The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``. The white terms on the RF side come from the noise bench's static quad at 915 MHz. The baseband terms are the output noise at 1 MHz with the quad balanced at the LO's mid level, where the RF pair's noise reaches the loads in common mode, less the quad devices' own. The quad's flicker is moved to baseband by the two mechanisms of Darabi and Abidi (Noise in RF-CMOS mixers: a simple physical model, the sections on the switching instants and on the common-source capacitance): each pair's gate noise v_n shifts its switching instants, i_o = 4 I v_n / (S T), and charges the capacitance C_P on its common source, taken here as 2 v_n omega_LO C_P / pi, which is an upper estimate. v_n comes from a replica of one switching pair as drawn, at a quad device's current, the slope S from the LO's fundamental at the gates through loin, and C_P from how the common source follows a common drive of the gates at 905 MHz. At tt, 1.8 V and 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at the IF pins, 1 MHz
+     - Noise density
+   * - output less the quad, balanced quad (loads, followers, servo, bias)
+     - 31.1 nV/sqrt(Hz)
+   * - quad flicker moved to baseband, both pairs
+     - 30.4 nV/sqrt(Hz)
+   * - of which the switching instants, per pair, as output current
+     - 0.63 pA/sqrt(Hz)
+   * - of which the common-source charging, per pair, as output current
+     - 5.92 pA/sqrt(Hz)
+   * - C_P, the capacitance on one common source
+     - 326 fF
+   * - LO slope at the gates, from its fundamental
+     - 3.56 V/ns
+   * - double-sideband noise figure at 1 MHz
+     - 18.2 dB
+
+The figure misses the row of 16 dB at 11 of 12 conditions (15.9 to 21.0 dB). The common source's charging dominates the quad's term, and the drawn core's C_P of 326 fF is about twice the schematic's 167 fF: the extraction adds 73 fF of wiring and counts the common sources' diffusion twice (README, section Zero-IF servo, where the recorded attempts are given). The row stands in ``signoff/pending``.
 
 Model
 -----
