@@ -132,6 +132,27 @@ The stretch noise figure of at most 12 dB is missed at 6 of 12 conditions, worst
 
 The capacitance extraction gives one shorted dummy device on each quad common source (d1, d2) a source area of 59.9 um2 and perimeter of 397 um, which equals the pair's drain strips and the quad's source strips together, while the active fingers also carry their own share of those strips. That counts the diffusion on d1 and d2 twice. In the proxy, removing that lump alone lowers the worst noise figure from 14.10 to 13.36 dB. The extraction is signoff's, by Magic, and overstates the capacitance, so every figure on the extracted core is pessimistic by that amount; it stands in `signoff/pending`.
 
+## Zero-IF servo
+
+With zif high the servo integrates the IF difference and steers a correction current between the loads, so the IF path becomes a high-pass of one pole at the loop's unity-gain frequency. The datasheet (section Zero-IF mode) gives its equations, sizes and figures. Its rows are the project's own, in `signoff/downmix.toml`: servo_stability (phase margin, at least 60 degrees, the stability row of the feedback loop, written so that it can move into the lock unchanged), servo_corner (10 to 50 kHz), servo_loop_gain (at least 40 dB), servo_range (at least 30 mV at the IF pins), zif_offset (at most 2 mV at 3 sigma of 30 samples), zif_settle (at most 80 us), baseband_gain (at least 6 dB at 1 MHz), iip2 (at least +35 dBm in every sample, with zif low) and its goal of +45 dBm, baseband_noise_figure (at most 16 dB at 1 MHz with zif high) and model_baseband_gain (the model against the transistors at 1 MHz, at most 1 dB). The specification's offset row stays with zif low: the servo corrects offset and is no part of the mixer that the row judges with no trim.
+
+The servo_loop bench breaks the loop at the servo's inputs, which are gates, with inductors that close it at DC and capacitors that inject the AC there, with the quad static as in the noise bench. It closes the DC path crossed when the straight closure latches, so that a loop that feeds back positively is still measured at its balanced point and reads a phase margin near -90 degrees. The planted fault `tests/faults/integrator_inputs_swapped.patch` does that, and servo_stability catches it. The correction range comes from DC test currents into the load nodes with the loop closed, against the open path's transresistance.
+
+The plan's budget for Gm2 was 45 uS a device, for its noise to stay under a tenth of the loads'. The drawn budget could not hold that with the range: the integrator's output stays below the IF common mode plus a PMOS source-gate voltage, and at 45 uS the servo took out about 20 mV. Gm2 runs near 80 uS, and in the noise bench at tt the servo's whole noise at 1 MHz is 7 nV/sqrt(Hz) at the IF pins of 39 nV/sqrt(Hz). With zif high the 10 MHz noise figure of the locked row's conditions rises by 0.2 dB (14.18 against 13.98 dB at its worst condition, noise bench with zif high in a `signoff sim` run on 2026-12-24), which the locked row, taken with zif low, does not see.
+
+The wake bench runs with zif low, and the servo loads vb_sf with its pass gate's junction only: wake is 0.995 us at ss_cold as before (`signoff sim`, 2026-12-24, extracted core).
+
+The noise figure at 1 MHz baseband misses its row of 16 dB at 11 of 12 conditions, worst 20.98 dB at ss_cold, 85 C and 1.62 V in a `signoff sim` run of the noise bench with zif high on 2026-12-24, and stands in `signoff/pending`. At tt the quad's flicker, moved to baseband mostly by the charging of its common sources, is 30.4 nV/sqrt(Hz) at the IF pins, and the other baseband terms 31.1 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at tt, 1.8 V and 27 C with zif high, in runs of the noise bench; none is in the design:
+
+| | Noise figure at 1 MHz | Noise figure at 10 MHz | Other baseband terms | Quad's flicker |
+|---|---|---|---|---|
+| design, extracted core | 18.21 dB | 12.27 dB | 31.1 nV/sqrt(Hz) | 30.4 nV/sqrt(Hz) |
+| 1: followers at W = 120 um, L = 0.5 um (from 30 um, 0.15 um), extracted core | 17.23 dB | 11.90 dB | 21.2 nV/sqrt(Hz) | 29.5 nV/sqrt(Hz) |
+| 2: followers at W = 240 um, L = 1 um, extracted core | 17.22 dB | 12.20 dB | 20.1 nV/sqrt(Hz) | 29.3 nV/sqrt(Hz) |
+| 3: the followers of 1 with the core's schematic, C_P 167 fF against 326 fF | 14.90 dB | 11.16 dB | 21.2 nV/sqrt(Hz) | 16.5 nV/sqrt(Hz) |
+
+Larger followers take out most of their flicker, but the quad's term stays, and with it the figure stays above 16 dB on the extracted core. It falls below only with the capacitance of the schematic's common sources, which the drawn core doubles with 73 fF of wiring and with the diffusion that the extraction counts twice (pending row extraction_diffusion). The redrawn core, with its dummies on vss and smaller common sources, is the lever. The followers' change also moves every locked row, so it waits for the same redesign.
+
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the extracted core, in 106 s on 8 cores. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, and the conversion bench every block. Every row held, and its verdict was SIGNOFF PASS.
