@@ -138,7 +138,7 @@ With zif high the servo integrates the IF difference and steers a correction cur
 
 The servo_loop bench breaks the loop at the servo's inputs, which are gates, with inductors that close it at DC and capacitors that inject the AC there, with the quad static as in the noise bench. It closes the DC path crossed when the straight closure latches, so that a loop that feeds back positively is still measured at its balanced point and reads a phase margin near -90 degrees. The planted fault `tests/faults/integrator_inputs_swapped.patch` does that, and servo_stability catches it. The correction range comes from DC test currents into the load nodes with the loop closed, against the open path's transresistance.
 
-The plan's budget for Gm2 was 45 uS a device, for its noise to stay under a tenth of the loads'. The drawn budget could not hold that with the range: the integrator's output stays below the IF common mode plus a PMOS source-gate voltage, and at 45 uS the servo took out about 20 mV. Gm2 runs near 80 uS, and in the noise bench at tt the servo's whole noise at 1 MHz is 7 nV/sqrt(Hz) at the IF pins of 39 nV/sqrt(Hz). With zif high the 10 MHz noise figure of the locked row's conditions rises by 0.2 dB (14.18 against 13.98 dB at its worst condition, noise bench with zif high in a `signoff sim` run on 2026-12-24), which the locked row, taken with zif low, does not see.
+The plan's budget for Gm2 was 45 uS a device, for its noise to stay under a tenth of the loads'. The design could not hold that budget and the range together: the integrator's output stays below the IF common mode plus a PMOS source-gate voltage, and at 45 uS the servo took out about 20 mV. Gm2 runs near 80 uS, and in the noise bench at tt the servo's whole noise at 1 MHz is 7 nV/sqrt(Hz) at the IF pins of 39 nV/sqrt(Hz). With zif high the 10 MHz noise figure of the locked row's conditions rises by 0.2 dB (14.18 against 13.98 dB at its worst condition, noise bench with zif high in a `signoff sim` run on 2026-12-24), which the locked row, taken with zif low, does not see.
 
 The wake bench runs with zif low, and the servo loads vb_sf with its pass gate's junction only: wake is 0.995 us at ss_cold as before (`signoff sim`, 2026-12-24, extracted core).
 
