@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 MODEL := build/model/downmix.osdi
 
-.PHONY: netlist model layout layout-plot extracted-check test typical operating-point elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve clean
+.PHONY: netlist model layout layout-plot extracted-check test typical operating-point compression elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -56,6 +56,11 @@ typical: netlist layout
 
 operating-point: netlist
 	signoff sim signoff/downmix.toml operating_point --corner tt --schematic
+
+# single tones by stage; the currents need the schematic's device names, the extracted core is read by its nets
+compression: netlist layout
+	signoff sim -j 2 signoff/downmix.toml compression --corner ss_cold,tt --schematic
+	signoff sim -j 2 signoff/downmix.toml compression --corner ss_cold,tt --at currents=0 --out build/signoff/downmix.sim.compression.extracted
 
 # the passives' values at each corner, for the datasheet
 elements:
