@@ -507,6 +507,62 @@ The figures are the model bench's in the sign-off run, with match low. The trans
 
 The curves are from ``make two-tone-curve`` at tt: the model bench, then two-tone runs of its transistors and of its fitted model from -40 to -10 dBm per tone. The larger of the two third-order products is drawn. Below -35 dBm the transistors' products meet the window's leakage floor near -95 dBV, and above -20 dBm they rise faster than the model's cubic, whose compression begins later. The dotted and dashed lines have slopes of 1 and 3 and are fitted to the levels at which each step grows the tone by 1 +/- 0.1 dB and the product by 3 +/- 0.3 dB per dB: -35 to -20 dBm for the transistors and -40 to -20 dBm for the model. They meet at -4.59 dBm for the transistors and -3.92 dBm for the model, within 0.05 dB of the two-tone runs in the table above.
 
+The switching quad sets the compression at ss_cold. ``make compression`` (run on 2026-12-24) drives single tones at 915 MHz, with the model bench's LO, from -30 to -9 dBm, and reads each stage against the pin voltage: the pair's drain current at 915 MHz, and the quad's output current, the load voltage and the IF at 10 MHz. a3/a1 is fitted on -30 to -20 dBm, a stage's own share is its difference from the stage before, and a quad device's VDS is taken while its gate is within 10 % of the LO's flat top. The currents and saturation voltages come from the schematic of the core, whose device names the bench reads; on the extracted core (``--at currents=0``) it reads the nets alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - Run
+   * - a3/a1 of the pair's drain current at 915 MHz
+     - -2.52 /V^2
+     - -2.18 /V^2
+     - make compression, schematic of the core
+   * - own share of the quad, from its output current at 10 MHz
+     - -3.91 /V^2
+     - -1.92 /V^2
+     - make compression, schematic of the core
+   * - own share of the loads, from out_p - out_n
+     - -0.01 /V^2
+     - -0.01 /V^2
+     - make compression, schematic of the core
+   * - own share of the followers, from if_p - if_n
+     - -0.80 /V^2
+     - -0.47 /V^2
+     - make compression, schematic of the core
+   * - a3/a1 at the IF pins
+     - -7.25 /V^2
+     - -4.58 /V^2
+     - make compression, schematic of the core
+   * - a3/a1 at the IF pins
+     - -6.02 /V^2
+     - -4.84 /V^2
+     - make compression, extracted core
+   * - input 1 dB compression at the IF pins
+     - -16.1 dBm
+     - -13.8 dBm
+     - make compression, schematic of the core
+   * - input 1 dB compression at the IF pins
+     - -15.5 dBm
+     - -13.9 dBm
+     - make compression, extracted core
+   * - quad's lowest VDS on the LO's flat top, at rest and at -15 dBm
+     - 392 mV, 27 mV
+     - 522 mV, 144 mV
+     - make compression, schematic of the core
+   * - quad's lowest VDS on the LO's flat top, at rest and at -15 dBm
+     - 403 mV, 63 mV
+     - 524 mV, 160 mV
+     - make compression, extracted core
+   * - lowest margin over VDSAT at -15 dBm: quad, pair, followers' sinks
+     - -65, 605, 32 mV
+     - 9, 513, 98 mV
+     - make compression, schematic of the core
+
+At ss_cold the quad starts with 130 mV less VDS than at tt: on the LO's flat top its gates sit at 1653 against 1533 mV, which lifts its common sources to 857 against 782 mV, and the load nodes sit at 1257 against 1314 mV on the 1.62 V supply (make compression, schematic of the core). The conducting quad device falls below its saturation voltage from about -17 dBm, where the pair keeps more than 600 mV above its own and the followers' sinks 89 mV, and from tt to ss_cold the quad's own share of a3/a1 doubles while the pair's grows by 16 %. The extracted core's a3/a1 at ss_cold equals the model bench's, -6.02 /V^2.
+
 Offset
 ------
 
