@@ -84,7 +84,7 @@ The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which buil
 
 The match-high gain is taken from the pins to the IF pins, like the match-low gain, and the two agree within 0.004 dB at every condition of the same run, against the 0.5 dB that the plan allowed: the termination lowers the pin voltage for a given source, not the gain from it. The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, and the model's match-high gain) are the project's own; the specification's locked rows run with en high and match low.
 
-The locked rows moved against the landed run, and runs outside CI on 2026-12-24 (`signoff sim` of the noise, conversion, offset and model benches in copies of the landed design and of this one without its termination) separate the causes. The RF gate replica was raised from 11 to 44 uA for wake, and now sets the pair's current closer to its design value: in the noise bench's load drops the pair's current changed by -19 % at ff_hot and -40 C and by 3 to 5 % up or down at the other ten conditions, so the conversion gain's spread narrowed from 2.26 to 1.87 dB and its top fell from 12.61 to 12.14 dB. With it the noise figure moved by -0.20 dB at its worst condition (14.18 to 13.98 dB) and by up to +0.83 dB at ff_hot and -40 C (9.72 to 10.54 dB), where the landed design ran its pair about a fifth above its design current. The same current moved the function row up by 0.12 dB at tt and 0.47 dB at ss_cold, where the landed run was also still settling in its window (design review, finding H2). At ss_cold the model's normalised compression a3/a1 grew from -4.40 to -6.02 per square volt and its IIP3 fell from -3.71 to -4.98 dBm, with the pair's current 4 % higher at 1.62 V and -40 C; which device sets that compression was not isolated. The termination's off-state load costs 0.05 to 0.08 dB of noise figure at every condition, within the 0.1 dB budgeted: the copy without the termination read 13.91 dB at the worst condition where the design reads 13.98 dB. Its conversion gain differs from the design's by at most 0.001 dB. The offset's mismatch samples are another draw: the devices added to bias and rfin take random values ahead of the core's, and the 30 samples of the two runs are uncorrelated (correlation 0.10 over the same seeds). Their sigmas, 3.65 and 4.62 mV, differ by a ratio that two 30-sample estimates of one sigma reach with a probability of 0.21 (F-test).
+The locked rows moved against the landed run, and runs outside CI on 2026-12-24 (`signoff sim` of the noise, conversion, offset and model benches in copies of the landed design and of this one without its termination) separate the causes. The RF gate replica was raised from 11 to 44 uA for wake, and now sets the pair's current closer to its design value: in the noise bench's load drops the pair's current changed by -19 % at ff_hot and -40 C and by 3 to 5 % up or down at the other ten conditions, so the conversion gain's spread narrowed from 2.26 to 1.87 dB and its top fell from 12.61 to 12.14 dB. With it the noise figure moved by -0.20 dB at its worst condition (14.18 to 13.98 dB) and by up to +0.83 dB at ff_hot and -40 C (9.72 to 10.54 dB), where the landed design ran its pair about a fifth above its design current. The same current moved the function row up by 0.12 dB at tt and 0.47 dB at ss_cold, where the landed run was also still settling in its window (design review, finding H2). At ss_cold the model's normalised compression a3/a1 grew from -4.40 to -6.02 per square volt and its IIP3 fell from -3.71 to -4.98 dBm, with the pair's current 4 % higher at 1.62 V and -40 C. `make compression` (single tones read at each stage, run on 2026-12-24) finds the switching quad setting the compression at ss_cold: its own share of a3/a1 is -3.91 of -7.25 per square volt on the schematic of the core, and its conducting device drops below its saturation voltage from about -17 dBm (datasheet, section Linearity). The 11 uA replica was not run again, so the fall itself is not tied to the quad by a measurement. The termination's off-state load costs 0.05 to 0.08 dB of noise figure at every condition, within the 0.1 dB budgeted: the copy without the termination read 13.91 dB at the worst condition where the design reads 13.98 dB. Its conversion gain differs from the design's by at most 0.001 dB. The offset's mismatch samples are another draw: the devices added to bias and rfin take random values ahead of the core's, and the 30 samples of the two runs are uncorrelated (correlation 0.10 over the same seeds). Their sigmas, 3.65 and 4.62 mV, differ by a ratio that two 30-sample estimates of one sigma reach with a probability of 0.21 (F-test).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at every corner (-26.46 to -22.65 dBm), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-9.67 to -7.83 dB), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) by LVS.
 
@@ -223,7 +223,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
+`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
 
 ## Tools
 
