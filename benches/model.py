@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import fit, twotone  # noqa: E402
-from measure.benches import FOLLOWER_GENERATORS, LOAD_DROPS  # noqa: E402
+from measure.benches import FOLLOWER_GENERATORS, LOAD_DROPS, baseband  # noqa: E402
 from measure.constants import BOLTZMANN, REFERENCE_KELVIN  # noqa: E402
 from measure.mixer import conversion_gain_db  # noqa: E402
 from measure.noise import (  # noqa: E402
@@ -271,6 +271,28 @@ def lo_terms(runs):
     return terms
 
 
+def servo_terms(runs):
+    """loop gain of the zero-if servo, the current it draws and the residual offset with zif high"""
+    loop_log, offset_log = finish([runs.start("servo_loop.sp", "servo_loop"), runs.start("zif_offset.sp", "zif_offset")])
+    table = read(runs.folder / "servo_loop.dat", ("frequency", "loop_gain"), min_rows=2)
+    terms = {}
+    terms["t0_db"], terms["f_hp"], terms["f_servo_pole"], terms["phase_margin"], terms["servo_fit_error_db"] = (
+        fit.servo_fit(table["frequency"], table["loop_gain"])
+    )
+    supply = log_values(loop_log, ("supply_zif_high", "supply_zif_low"))
+    terms["i_servo"] = supply["supply_zif_high"] - supply["supply_zif_low"]
+    if not terms["i_servo"] >= 0:
+        raise MeasureError(f"{loop_log}: the servo draws {terms['i_servo']:.4g} A with zif high, negative")
+    # the mean of the two lo states, as in the zif offset bench
+    states = log_values(offset_log, ("state_1_offset", "state_2_offset"))
+    terms["zif_offset"] = (states["state_1_offset"] + states["state_2_offset"]) / 2
+    return terms
+
+
+def baseband_gain(runs):
+    return dict(baseband(runs.folder))["gain_1m_db"]
+
+
 def pin_and_gain(path):
     names = ("time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)")
     table = read(path, names, min_rows=2)
@@ -334,20 +356,22 @@ MODEL_PARAMETERS = (
     "gm", "f_zero", "f_pole_1", "f_pole_2", "f_pole_3", "k3",
     "r_load", "c_load", "follower_gain", "r_out", "c_out", "v_out", "i_supply", "input_noise",
     "i_power_down", "v_out_power_down", "g_match", "c_match",
+    "f_hp", "t0_db", "f_servo_pole", "zif_offset", "i_servo",
 )
 NO_POLE = 1e15
 
 
 def write_model(folder, terms):
     values = {name: terms[name] for name in MODEL_PARAMETERS}
-    if math.isinf(values["f_lo_pole"]):
-        values["f_lo_pole"] = NO_POLE
+    for name in ("f_lo_pole", "f_servo_pole"):
+        if math.isinf(values[name]):
+            values[name] = NO_POLE
     card = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     path = folder / "model.spice"
     path.write_text(
         f".model downmix_fitted downmix {card}\n"
-        ".subckt downmix vdd vss rf_p rf_n lo_p lo_n if_p if_n en match\n"
-        "nmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n en match downmix_fitted\n"
+        ".subckt downmix vdd vss rf_p rf_n lo_p lo_n if_p if_n en match zif\n"
+        "nmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n en match zif downmix_fitted\n"
         ".ends downmix\n"
     )
     (folder / "model.json").write_text(json.dumps(values, indent=1) + "\n")
@@ -380,13 +404,17 @@ def main():
 
     terms = block_terms(runs)
     terms.update(lo_terms(runs))
-    # the transistor conversion runs with match low and high, no input to any fit, run beside the single tones
+    terms.update(servo_terms(runs))
+    # the transistor conversion runs with match low and high and the baseband run with zif high, no input to any
+    # fit, run beside the single tones
     conversion_params = dict(conversion_run=1, single_count=0, pair_count=0)
     conversion = runs.start("tones.sp", "transistor", conversion_params)
     match_runs = folder_runs(runs, "match")
     match_conversion = match_runs.start("tones.sp", "transistor", dict(conversion_params, match=1))
+    baseband_runs = folder_runs(runs, "baseband")
+    baseband_transistor = baseband_runs.start("baseband.sp", "transistor")
     # the single tones' own small-signal gain is no input to the model
-    ratio, _, used, cubic_miss = single_tones(runs, alongside=[conversion, match_conversion])
+    ratio, _, used, cubic_miss = single_tones(runs, alongside=[conversion, match_conversion, baseband_transistor])
     response = fit.transfer(RF, terms["f_zero"], terms["f_pole_1"], terms["f_pole_2"], terms["f_pole_3"])
     terms["a3_a1"] = ratio
     terms["k3"] = ratio / abs(response) ** 2
@@ -405,10 +433,12 @@ def main():
     model_folder.mkdir(exist_ok=True)
     inner = Runs(model_folder, runs.header, runs.netlist, runs.vdd, runs.temp)
     model_match = folder_runs(inner, "match")
+    model_baseband = folder_runs(inner, "baseband")
     params = dict(conversion_run=1, single_count=0, pair_first=low, pair_count=2, pair_settle=MODEL_SETTLE)
     finish([
         inner.start("tones.sp", "tones", params, model=model),
         model_match.start("tones.sp", "tones", dict(params, pair_first=match_low, match=1), model=model),
+        model_baseband.start("baseband.sp", "model", model=model),
     ])
     pin_model, gain_model = pin_and_gain(model_folder / "conversion.dat")
     model_pairs = [model_folder / f"pair_{index}.dat" for index in (0, 1)]
@@ -472,6 +502,14 @@ def main():
         report("match_iip3_dbm", match_intercept)
         if model_printed:
             report("match_iip3_shift_db", match_intercept - model_intercept)
+
+    gain_baseband = baseband_gain(baseband_runs)
+    gain_model_baseband = baseband_gain(model_baseband)
+    report("servo_phase_margin_deg", terms["phase_margin"])
+    report("servo_fit_error_db", terms["servo_fit_error_db"])
+    report("baseband_gain_db", gain_baseband)
+    report("model_baseband_gain_db", gain_model_baseband)
+    report("baseband_gain_error_db", abs(gain_model_baseband - gain_baseband))
 
     if corner == "tt":
         levels = (low, low + 5)

@@ -3,6 +3,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from .servo import loop_figures
 from .waveform import MeasureError
 
 TWO_PI = 2 * math.pi
@@ -286,3 +287,48 @@ def intercept_amplitude(ratio):
     if not (math.isfinite(ratio) and ratio != 0):
         raise MeasureError(f"third-order ratio {ratio} gives no intercept")
     return math.sqrt(4 / (3 * abs(ratio)))
+
+
+# a servo loop whose one-pole model with its second pole misses the closed if path by more than this is refused
+SERVO_MISS_DB = 0.5
+SERVO_ITERATIONS = 20
+
+
+def servo_loop_gain(frequency, t0_db, f_hp, f_servo_pole=math.inf):
+    """the model's servo loop: dc gain t0_db, an integrator's pole placed so that |t| is one at f_hp, and a second pole"""
+    t0 = 10 ** (t0_db / 20)
+    f_integrator = f_hp / math.sqrt(t0**2 / (1 + (f_hp / f_servo_pole) ** 2) - 1)
+    s = 1j * np.asarray(frequency, dtype=float)
+    return t0 / ((1 + s / f_integrator) * (1 + s / f_servo_pole))
+
+
+def servo_fit(frequency, loop_gain):
+    """dc loop gain in dB, unity-gain frequency and second pole of the zero-if servo from its loop gain, the pole
+    from the phase margin; returns them with the phase margin and the worst miss of the closed if path 1/(1 + t)
+    in dB over the sweep"""
+    figures = loop_figures(frequency, loop_gain)
+    frequency = np.real(np.asarray(frequency))
+    loop_gain = np.asarray(loop_gain)
+    if figures["unity_crossings"] != 1:
+        raise MeasureError(f"servo: the loop gain crosses one {figures['unity_crossings']} times; one pole needs one crossing")
+    margin = figures["phase_margin_deg"]
+    if not 0 < margin < 180:
+        raise MeasureError(f"servo: phase margin {margin:.4g} degrees; the loop is not a stable negative one")
+    t0_db, f_hp = figures["t0_db"], figures["f_hp_hz"]
+    t0 = 10 ** (t0_db / 20)
+    # the integrator's lag at f_hp depends on the second pole, so the two are found in turn
+    pole = math.inf
+    for _ in range(SERVO_ITERATIONS):
+        integrator = f_hp / math.sqrt(t0**2 / (1 + (f_hp / pole) ** 2) - 1)
+        excess = math.radians(90 - margin) + math.atan(integrator / f_hp)
+        if excess <= 0:
+            pole = math.inf
+            break
+        if excess >= math.pi / 2:
+            raise MeasureError(f"servo: phase margin {margin:.4g} degrees leaves no second pole above f_hp")
+        pole = f_hp / math.tan(excess)
+    model = servo_loop_gain(frequency, t0_db, f_hp, pole)
+    worst = float(np.max(np.abs(20 * np.log10(np.abs((1 + loop_gain) / (1 + model))))))
+    if not worst <= SERVO_MISS_DB:
+        raise MeasureError(f"servo: the fitted loop misses the closed if path by {worst:.3g} dB, above {SERVO_MISS_DB:g} dB")
+    return t0_db, f_hp, pole, margin, worst

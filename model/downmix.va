@@ -1,10 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
-    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match;
-    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match;
+module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match, zif);
+    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match, zif;
+    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match, zif;
     electrical rf_pole_1, rf_pole_2, rf_pole_3, lo_gate, load_p, load_n, termination_noise;
+    electrical servo_integrator, servo_pole;
 
     // rf pins, each to vss
     parameter real g_rf_p = 0 from [0:inf);
@@ -55,17 +56,27 @@ module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
     parameter real g_match = 0 from [0:inf);
     parameter real c_match = 0;
 
+    // zero-if servo, zif high: the loop gain is t0_db at dc and falls through one at f_hp, where the if path's
+    // high-pass corner lies; f_servo_pole is the loop's second pole, and the servo holds the if pins at zif_offset
+    parameter real f_hp = 30e3 from (0:inf);
+    parameter real t0_db = 54 from (0:inf);
+    parameter real f_servo_pole = 1e15 from (0:inf);
+    parameter real zif_offset = 0;
+    parameter real i_servo = 0 from [0:inf);
+
     // white noise referred to the rf pins, differential, in V^2/Hz
     parameter real input_noise = 0 from [0:inf);
 
     // unit impedance of the internal rc nodes
     parameter real r_unit = 1e3 from (0:inf);
 
-    real enabled, terminated, v_rf, u, i_rf, steer, i_if, v_rest;
+    real enabled, terminated, servo_on, v_rf, u, i_rf, steer, i_if, v_rest;
+    real t0, f_integrator, g_correction, i_correction;
 
     analog begin
         enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / v_transition));
         terminated = 0.5 * (1 + tanh((V(match, vss) - V(vdd, vss) / 2) / v_transition));
+        servo_on = enabled * 0.5 * (1 + tanh((V(zif, vss) - V(vdd, vss) / 2) / v_transition));
 
         // pin admittances
         I(rf_p, vss) <+ g_rf_p * V(rf_p, vss) + c_rf_p * ddt(V(rf_p, vss));
@@ -102,15 +113,27 @@ module downmix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, en, match);
         steer = (1 - steer_tail) * tanh(V(lo_gate, vss) / v_steer) + steer_tail * tanh(V(lo_gate, vss) / v_steer_tail);
         i_if = enabled * i_rf * steer;
 
+        // servo: a leaky integrator of the if difference at unit dc gain, then the second pole; the integrator's pole
+        // puts the loop gain at one at f_hp, and its reference, raised by 1 / t0, holds the pins at zif_offset
+        t0 = pow(10, t0_db / 20);
+        f_integrator = f_hp / sqrt(t0 * t0 / (1 + pow(f_hp / f_servo_pole, 2)) - 1);
+        I(servo_integrator, vss) <+ (V(servo_integrator, vss) - V(if_p, if_n) + zif_offset * (1 + 1 / t0)) / r_unit;
+        I(servo_integrator, vss) <+ ddt(V(servo_integrator, vss)) / (`M_TWO_PI * f_integrator * r_unit);
+        I(servo_pole, vss) <+ (V(servo_pole, vss) - V(servo_integrator, vss)) / r_unit;
+        I(servo_pole, vss) <+ ddt(V(servo_pole, vss)) / (`M_TWO_PI * f_servo_pole * r_unit);
+        // correction at the loads, which with the followers makes the loop gain t0 at dc
+        g_correction = t0 / (2 * r_load * follower_gain);
+        i_correction = servo_on * g_correction * V(servo_pole, vss);
+
         // loads, signal part only
-        I(load_p, vss) <+ V(load_p, vss) / r_load + c_load * ddt(V(load_p, vss)) - i_if;
-        I(load_n, vss) <+ V(load_n, vss) / r_load + c_load * ddt(V(load_n, vss)) + i_if;
+        I(load_p, vss) <+ V(load_p, vss) / r_load + c_load * ddt(V(load_p, vss)) - i_if + i_correction;
+        I(load_n, vss) <+ V(load_n, vss) / r_load + c_load * ddt(V(load_n, vss)) + i_if - i_correction;
 
         // source followers, which rest near vdd less a threshold in power-down
         v_rest = enabled * v_out + (1 - enabled) * v_out_power_down;
         I(if_p, vss) <+ (V(if_p, vss) - v_rest - follower_gain * V(load_p, vss)) / r_out + c_out * ddt(V(if_p, vss));
         I(if_n, vss) <+ (V(if_n, vss) - v_rest - follower_gain * V(load_n, vss)) / r_out + c_out * ddt(V(if_n, vss));
 
-        I(vdd, vss) <+ enabled * i_supply + (1 - enabled) * i_power_down;
+        I(vdd, vss) <+ enabled * i_supply + (1 - enabled) * i_power_down + servo_on * i_servo;
     end
 endmodule

@@ -198,3 +198,50 @@ def test_intercept_amplitude_of_a_cubic():
     assert fit.intercept_amplitude(-2.0) == pytest.approx(math.sqrt(2 / 3))
     with pytest.raises(MeasureError):
         fit.intercept_amplitude(0.0)
+
+
+# an ngspice ac sweep from 0.1 mHz to 1 GHz, 10 points a decade, as in the servo loop bench
+SERVO_SWEEP = np.logspace(-4, 9, 131)
+
+
+def two_poles(frequency, t0, first, second):
+    return t0 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_servo_fit_recovers_a_two_pole_loop():
+    # |t| = 1 where (1 + a f^2)(1 + b f^2) = t0^2, with a = 1 / 60^2 and b = 1 / 700e3^2
+    t0, first, second = 500.0, 60.0, 700e3
+    a, b = first**-2, second**-2
+    crossing = math.sqrt((-(a + b) + math.sqrt((a + b) ** 2 - 4 * a * b * (1 - t0**2))) / (2 * a * b))
+    t0_db, f_hp, pole, margin, worst = fit.servo_fit(SERVO_SWEEP, two_poles(SERVO_SWEEP, t0, first, second))
+    assert t0_db == pytest.approx(20 * math.log10(t0), abs=1e-6)
+    assert f_hp == pytest.approx(crossing, rel=1e-3)
+    assert pole == pytest.approx(second, rel=0.01)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second)), abs=0.05)
+    assert worst < 0.01
+    assert abs(fit.servo_loop_gain(f_hp, t0_db, f_hp, pole)) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_servo_fit_of_one_pole_leaves_the_second_pole_far_out():
+    _, f_hp, pole, _, worst = fit.servo_fit(SERVO_SWEEP, two_poles(SERVO_SWEEP, 500.0, 60.0, math.inf))
+    assert f_hp == pytest.approx(math.sqrt(500.0**2 - 1) * 60.0, rel=1e-3)
+    assert pole > 100 * f_hp
+    assert worst < 0.01
+
+
+def test_servo_fit_refuses_garbled_loops():
+    loop = two_poles(SERVO_SWEEP, 500.0, 60.0, 700e3)
+    with pytest.raises(MeasureError, match="stable negative"):
+        fit.servo_fit(SERVO_SWEEP, -loop)
+    with pytest.raises(MeasureError, match="not finite"):
+        fit.servo_fit(SERVO_SWEEP, np.where(SERVO_SWEEP > 1e3, np.nan, loop))
+    with pytest.raises(MeasureError, match="differ in shape"):
+        fit.servo_fit(SERVO_SWEEP[:-1], loop)
+    # a notch through one below the crossing gives three crossings
+    notch = loop * np.where((SERVO_SWEEP > 10) & (SERVO_SWEEP < 20), 1e-3, 1)
+    with pytest.raises(MeasureError, match="one pole needs one crossing"):
+        fit.servo_fit(SERVO_SWEEP, notch)
+    # a lead at twice the crossing flattens the loop at about a half, which no second pole gives
+    lead = two_poles(SERVO_SWEEP, 500.0, 60.0, 600e3) * (1 + 1j * SERVO_SWEEP / 60e3)
+    with pytest.raises(MeasureError, match="misses the closed if path"):
+        fit.servo_fit(SERVO_SWEEP, lead)
