@@ -273,7 +273,8 @@ def lo_terms(runs):
 
 def servo_terms(runs):
     """loop gain of the zero-if servo, the current it draws and the residual offset with zif high"""
-    loop_log, offset_log = finish([runs.start("servo_loop.sp", "servo_loop"), runs.start("zif_offset.sp", "zif_offset")])
+    started = [runs.start("servo_loop.sp", "servo_loop"), runs.start("zif_offset.sp", "zif_offset")]
+    loop_log, offset_log = finish(started)
     table = read(runs.folder / "servo_loop.dat", ("frequency", "loop_gain"), min_rows=2)
     terms = {}
     terms["t0_db"], terms["f_hp"], terms["f_servo_pole"], terms["phase_margin"], terms["servo_fit_error_db"] = (

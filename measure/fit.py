@@ -295,7 +295,7 @@ SERVO_ITERATIONS = 20
 
 
 def servo_loop_gain(frequency, t0_db, f_hp, f_servo_pole=math.inf):
-    """the model's servo loop: dc gain t0_db, an integrator's pole placed so that |t| is one at f_hp, and a second pole"""
+    """the model's servo loop gain: t0_db at dc, an integrator's pole that puts it at one at f_hp, and a second pole"""
     t0 = 10 ** (t0_db / 20)
     f_integrator = f_hp / math.sqrt(t0**2 / (1 + (f_hp / f_servo_pole) ** 2) - 1)
     s = 1j * np.asarray(frequency, dtype=float)
@@ -310,7 +310,9 @@ def servo_fit(frequency, loop_gain):
     frequency = np.real(np.asarray(frequency))
     loop_gain = np.asarray(loop_gain)
     if figures["unity_crossings"] != 1:
-        raise MeasureError(f"servo: the loop gain crosses one {figures['unity_crossings']} times; one pole needs one crossing")
+        raise MeasureError(
+            f"servo: the loop gain crosses one {figures['unity_crossings']} times; one pole needs one crossing"
+        )
     margin = figures["phase_margin_deg"]
     if not 0 < margin < 180:
         raise MeasureError(f"servo: phase margin {margin:.4g} degrees; the loop is not a stable negative one")
@@ -324,11 +326,15 @@ def servo_fit(frequency, loop_gain):
         if excess <= 0:
             pole = math.inf
             break
-        if excess >= math.pi / 2:
-            raise MeasureError(f"servo: phase margin {margin:.4g} degrees leaves no second pole above f_hp")
+        if excess >= math.pi / 4:
+            raise MeasureError(
+                f"servo: phase margin {margin:.4g} degrees puts a second pole below f_hp; no first-order high-pass"
+            )
         pole = f_hp / math.tan(excess)
     model = servo_loop_gain(frequency, t0_db, f_hp, pole)
     worst = float(np.max(np.abs(20 * np.log10(np.abs((1 + loop_gain) / (1 + model))))))
     if not worst <= SERVO_MISS_DB:
-        raise MeasureError(f"servo: the fitted loop misses the closed if path by {worst:.3g} dB, above {SERVO_MISS_DB:g} dB")
+        raise MeasureError(
+            f"servo: the fitted loop misses the closed if path by {worst:.3g} dB, above {SERVO_MISS_DB:g} dB"
+        )
     return t0_db, f_hp, pole, margin, worst

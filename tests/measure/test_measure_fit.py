@@ -217,7 +217,8 @@ def test_servo_fit_recovers_a_two_pole_loop():
     assert t0_db == pytest.approx(20 * math.log10(t0), abs=1e-6)
     assert f_hp == pytest.approx(crossing, rel=1e-3)
     assert pole == pytest.approx(second, rel=0.01)
-    assert margin == pytest.approx(180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second)), abs=0.05)
+    lag = math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+    assert margin == pytest.approx(180 - lag, abs=0.05)
     assert worst < 0.01
     assert abs(fit.servo_loop_gain(f_hp, t0_db, f_hp, pole)) == pytest.approx(1.0, rel=1e-9)
 
@@ -241,6 +242,8 @@ def test_servo_fit_refuses_garbled_loops():
     notch = loop * np.where((SERVO_SWEEP > 10) & (SERVO_SWEEP < 20), 1e-3, 1)
     with pytest.raises(MeasureError, match="one pole needs one crossing"):
         fit.servo_fit(SERVO_SWEEP, notch)
+    with pytest.raises(MeasureError, match="second pole below f_hp"):
+        fit.servo_fit(SERVO_SWEEP, two_poles(SERVO_SWEEP, 500.0, 60.0, 10e3))
     # a lead at twice the crossing flattens the loop at about a half, which no second pole gives
     lead = two_poles(SERVO_SWEEP, 500.0, 60.0, 600e3) * (1 + 1j * SERVO_SWEEP / 60e3)
     with pytest.raises(MeasureError, match="misses the closed if path"):
