@@ -136,7 +136,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {pmos reference, unit of four copies} 782 -968 0 0 0.2 0.2 {}
+T {pmos reference for three copies} 782 -968 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 770 -1030 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 730 -1000 0 0 {name=l30 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 770 -970 0 1 {name=l31 sig_type=std_logic lab=bias_p}
@@ -473,7 +473,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {lvt against mcn's nfet_01v8, so that the} 2682 -768 0 0 0.2 0.2 {}
-T {shifted gate rests about 0.2 v below common} 2682 -748 0 0 0.2 0.2 {}
+T {shifted gate rests about 0.1 v below common} 2682 -748 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2670 -830 0 1 {name=l99 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 2630 -800 0 0 {name=l100 sig_type=std_logic lab=shifted}
 C {devices/lab_pin.sym} 2670 -770 0 1 {name=l101 sig_type=std_logic lab=source_p}

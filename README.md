@@ -90,7 +90,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ## Model
 
-`model/downmix.va` is a Verilog-A model of downmix with the same ports, compiled by OpenVAF (`make model`). It has an admittance on each RF and LO pin, the RF transconductance with its degeneration zero and three poles on internal RC nodes and a third-order term, a commutation by two tanh terms of the LO voltage at the quad gates, the loads with their capacitance, the followers with their gain and output resistance, and white noise at the pins. With en low its RF and IF currents are zero, its outputs rest at the level that the followers reach in power-down, and it draws the power-down current. With match high it carries the termination's admittance and noise across the RF pins. It uses continuous-time operators only.
+`model/downmix.va` is a Verilog-A model of downmix with the same ports, compiled by OpenVAF (`make model`). It has an admittance on each RF and LO pin, the RF transconductance with its degeneration zero and three poles on internal RC nodes and a third-order term, a commutation by two tanh terms of the LO voltage at the quad gates, the loads with their capacitance, the followers with their gain and output resistance, and white noise at the pins. With en low its RF and IF currents are zero, its outputs rest at the level that the followers reach in power-down, and it draws the power-down current. With match high it carries the termination's admittance and noise across the RF pins. With zif high a leaky integrator of its IF difference, followed by a second pole, drives a correction current into its load nodes, and it draws the servo's current; the corner, the loop gain at DC, the second pole, the residual offset and the current are fitted at each corner from a run of the servo's loop with the quad static and from operating points with zif high and low. Its conversion gain at 1 MHz baseband (RF 916 MHz, LO 915 MHz) is compared with a transistor run of the same deck as the baseband bench (row model_baseband_gain, at most 1 dB). It uses continuous-time operators only.
 
 The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fits the model at each corner from block runs on the extracted core: AC and `.noise` with the quad held static, a DC sweep of the quad gates for the steering curve, an AC run of the LO path, single-tone transients of the whole circuit for the third-order term, an operating point with en low for the power-down current, and AC of the pins with match low and high for the termination. It writes the fitted parameters to `model.spice` and `model.json` in its run folder, runs the model's conversion and two-tone runs, and compares it with a transistor conversion run that no fit uses and, at tt, with a transistor two-tone run. Figures from the model bench in the sign-off run:
 
