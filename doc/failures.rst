@@ -202,7 +202,7 @@ Correction range one-sided at ss_cold
 
 With both correction devices of one type, a differential current of +4 uA injected into the load nodes at ss_cold was corrected to within 1 mV and -4 uA was not: MCp's gate could rise only 0.19 V before its follower's source ran into vdd.
 
-*Fix.* The threshold difference between MCp (lvt) and MCn (nfet_01v8) moves the rest point of the lifted gate about 0.2 V below the tail node, and a wider follower (W = 8 um) lowers its source-gate voltage. The loop then corrected injections of -8 to +8 uA (about 33 mV at the IF pins) to within 1.1 mV at ss_cold and within 0.1 mV at tt, and the resistors in the correction pair were shortened to 6 um (6.5 kohm), for a transconductance near 80 uS.
+*Fix.* The threshold difference between MCp (lvt) and MCn (nfet_01v8) sets the lifted gate's rest below the tail node, and MCp's width (5 um against MCn's 10 um) and the follower's (40 um) place the integrator's rest where it has room both ways at every corner. The resistors in the correction pair were shortened to 6 um (6.5 kohm), for a transconductance near 80 uS. The servo_range row then reads 31.4 mV at ss_cold, 36.1 mV at tt and 32.4 mV at ff_hot (servo_loop bench, ``signoff sim`` on 2026-12-24).
 
 Residual offset of 2.4 mV at one sigma
 --------------------------------------
