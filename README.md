@@ -155,14 +155,14 @@ Larger followers take out most of their flicker, but the quad's term stays, and 
 
 ## Corner crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the extracted core, in 106 s on 8 cores. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, and the conversion bench every block. Every row held, and its verdict was SIGNOFF PASS.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the extracted core and the servo in place, in 263 s on 8 cores. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, the conversion bench every block, and the servo_loop bench the servo with zif high. Every row held but servo_range, and its verdict was SIGNOFF FAIL: at 1.62 V and 85 C the servo takes out only 14 to 16 mV one way (below).
 
 | Crossing | Devices | Resistors and capacitors | Supply | Temperature | Gain | Gain at 1.5 GHz | Flatness | Noise figure | Off share | Startup, 20 ns ramp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 9.30 dB | 9.34 dB | 0.04 dB | 11.79 dB | 3.9e-7 | 0.19 us |
-| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 12.15 dB | 11.60 dB | 0.55 dB | 12.66 dB | 1.0e-5 | 0.14 us |
-| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 11.34 dB | 11.13 dB | 0.20 dB | 12.64 dB | 9.9e-6 | 0.14 us |
-| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 10.02 dB | 9.32 dB | 0.70 dB | 13.83 dB | 6.8e-6 | 0.20 us |
+| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 9.29 dB | 9.32 dB | 0.04 dB | 11.79 dB | 3.9e-7 | 0.19 us |
+| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 12.13 dB | 11.58 dB | 0.55 dB | 12.66 dB | 1.0e-5 | 0.14 us |
+| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 11.32 dB | 11.12 dB | 0.20 dB | 12.64 dB | 9.9e-6 | 0.14 us |
+| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 10.00 dB | 9.30 dB | 0.70 dB | 13.83 dB | 6.8e-6 | 0.20 us |
 
 | Crossing | Power-down current | IF pins in power-down | Wake | S11, pin DC 0 V | S11, pin DC 0.3 V | S11 at 2 GHz, 0 V | Termination's load with match low, p and n pin, 0 V |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +171,16 @@ Each block's shortest bench was run once at the crossings of the specification's
 | fast_hot_low_supply | 0.227 uA | 1393 mV | 0.72 us | -13.98 dB | -13.87 dB | -11.95 dB | 137 fF, 73 fF |
 | slow_hot_low_supply | 0.066 uA | 1341 mV | 0.80 us | -13.99 dB | -13.83 dB | -11.93 dB | 136 fF, 88 fF |
 
-The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 9.30 dB, is at slow devices with low passives and -40 C. The termination's load on its worse pin, 141 fF at fast devices, high passives and 85 C, is the highest of all runs, 9 fF under its 150 fF row; at 0.3 V of pin DC the junctions load less (at most 101 fF). Which pin carries the larger share changes with the corner, as the design failures record for the kit's switch model.
+| Crossing | Servo phase margin | Servo corner | Servo loop gain at DC | Servo range, positive and negative |
+|---|---|---|---|---|
+| slow_low_passives_cold | 87.7 degrees | 19.7 kHz | 55.0 dB | 35.3 mV, 29.4 mV |
+| fast_high_passives_hot | 88.0 degrees | 21.0 kHz | 49.5 dB | 24.7 mV, 16.5 mV |
+| fast_hot_low_supply | 87.8 degrees | 25.0 kHz | 48.9 dB | 21.7 mV, 14.5 mV |
+| slow_hot_low_supply | 87.9 degrees | 16.1 kHz | 51.5 dB | 35.9 mV, 14.4 mV |
+
+At 1.62 V and 85 C the IF pins rest near 0.35 V, and the servo's input pair holds its tail node, the correction pair's reference, about 0.3 V lower than at the locked corners. To draw less from out_p the integrator must then fall close to its mirror's floor, and the negative range stops at 14 to 16 mV. A cascode bias 50 mV lower (MNcascode at twice its width) lowered the floor but not the range, and cost 3 to 4 dB of loop gain, so it was not kept. The case stands in `signoff/pending`.
+
+The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 9.29 dB, is at slow devices with low passives and -40 C. The termination's load on its worse pin, 141 fF at fast devices, high passives and 85 C, is the highest of all runs, 9 fF under its 150 fF row; at 0.3 V of pin DC the junctions load less (at most 101 fF). Which pin carries the larger share changes with the corner, as the design failures record for the kit's switch model.
 
 ## Layout
 
