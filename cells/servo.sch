@@ -239,7 +239,7 @@ spiceprefix=X
 }
 T {1200 um2: the kit's lvt pmos mismatches about 12 mv um} 1282 -768 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -830 0 1 {name=l49 sig_type=std_logic lab=common}
-C {devices/lab_pin.sym} 1230 -800 0 0 {name=l50 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} 1230 -800 0 0 {name=l50 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 1270 -770 0 1 {name=l51 sig_type=std_logic lab=middle_p}
 N 1270 -800 1290 -800 {lab=vdd}
 C {devices/lab_pin.sym} 1290 -800 0 1 {name=l52 sig_type=std_logic lab=vdd}
@@ -260,7 +260,7 @@ spiceprefix=X
 T {self-cascode, 100x the w/l of mp1:} 1282 -568 0 0 0.2 0.2 {}
 T {the kit's pmos saturates near 36 v of early voltage} 1282 -548 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -630 0 1 {name=l53 sig_type=std_logic lab=middle_p}
-C {devices/lab_pin.sym} 1230 -600 0 0 {name=l54 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} 1230 -600 0 0 {name=l54 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 1270 -570 0 1 {name=l55 sig_type=std_logic lab=mirror}
 N 1270 -600 1290 -600 {lab=vdd}
 C {devices/lab_pin.sym} 1290 -600 0 1 {name=l56 sig_type=std_logic lab=vdd}
@@ -280,7 +280,7 @@ spiceprefix=X
 }
 T {matched to mp1} 1682 -768 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1670 -830 0 1 {name=l57 sig_type=std_logic lab=common}
-C {devices/lab_pin.sym} 1630 -800 0 0 {name=l58 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 1630 -800 0 0 {name=l58 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 1670 -770 0 1 {name=l59 sig_type=std_logic lab=middle_n}
 N 1670 -800 1690 -800 {lab=vdd}
 C {devices/lab_pin.sym} 1690 -800 0 1 {name=l60 sig_type=std_logic lab=vdd}
@@ -300,7 +300,7 @@ spiceprefix=X
 }
 T {matched to mp1c} 1682 -568 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1670 -630 0 1 {name=l61 sig_type=std_logic lab=middle_n}
-C {devices/lab_pin.sym} 1630 -600 0 0 {name=l62 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 1630 -600 0 0 {name=l62 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 1670 -570 0 1 {name=l63 sig_type=std_logic lab=integrator}
 N 1670 -600 1690 -600 {lab=vdd}
 C {devices/lab_pin.sym} 1690 -600 0 1 {name=l64 sig_type=std_logic lab=vdd}
@@ -549,6 +549,25 @@ m=1
 value=20f}
 C {devices/lab_pin.sym} 3600 -830 0 1 {name=l119 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 3600 -770 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3850 -800 0 0 {name=Rsense_p
+L=110
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {100 kohm: hides gm1's 2.7 pf from the if pin,} 3865 -768 0 0 0.2 0.2 {}
+T {a pole near 0.6 mhz in the loop} 3865 -748 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3850 -830 0 1 {name=l125 sig_type=std_logic lab=if_p}
+C {devices/lab_pin.sym} 3850 -770 0 1 {name=l126 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 3830 -800 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4150 -800 0 0 {name=Rsense_n
+L=110
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {matched to rsense_p} 4165 -768 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4150 -830 0 1 {name=l128 sig_type=std_logic lab=if_n}
+C {devices/lab_pin.sym} 4150 -770 0 1 {name=l129 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 4130 -800 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 3400 -600 0 0 {name=Cwire_if_p
 m=1
 value=20f}
