@@ -702,6 +702,9 @@ where G_m1 is the gm of one input device, g_m2 the degenerated transconductance 
    * - Device
      - Size
      - Reason
+   * - sense resistors
+     - res_high_po, 0.35 um by 110 um, 100 kohm, from each IF pin to Gm1's gate
+     - Gm1's 2.7 pF a side would load the followers three times as much as the IF pins' 1 pF; behind them each pin sees 30 fF, and the loop a pole near 0.6 MHz
    * - Gm1 input pair
      - pfet_01v8_lvt, W = 60 um, L = 20 um
      - 1200 um2 a device for 0.55 mV of offset at 1 sigma; lvt for an input common mode down to 0.25 V

@@ -246,3 +246,12 @@ ngspice elements on inner nodes
 A test current placed from the deck on xcore.d1 did not reach the core's common source: ngspice made a new top-level node of that name, so the current flowed nowhere.
 
 *Fix.* The capacitance at the common source is read from how v(xcore.d1), which a deck may read, follows a common drive of the quad gates at 905 MHz, with the quad's transconductance from the replica pair.
+
+Follower fault no longer caught after the servo
+-----------------------------------------------
+
+The first sign-off run with the servo ended SIGNOFF FAIL: the planted follower fault (sinks starved to 0.67 uA) read a model IIP3 of -19.5, -16.5 and -19.4 dBm at the three corners, above the -22 dBm that the iip3 row must miss.
+
+*Cause.* Gm1's input devices, 1500 um2 of gate a side, loaded each IF pin with 2.2 pF with zif low and 2.7 pF with zif high, more than twice the 1 pF that the pins drive. With starved followers the IF pole fell far below 10 MHz, and the model's fit of the whole circuit changed with it. In normal operation the load cost only 0.02 dB of gain at 10 MHz.
+
+*Fix.* A 100 kohm res_high_po from each IF pin to Gm1's gates, so that each pin sees 30 fF of the servo. The loop gains a pole near 0.6 MHz and its phase margin falls from 87 to 82 degrees at worst. With the fault the model's IIP3 reads -20.3, -23.4 and -21.7 dBm at ff_hot, ss_cold and tt, so the row catches it at ss_cold.
