@@ -729,7 +729,7 @@ where G_m1 is the gm of one input device, g_m2 the degenerated transconductance 
 
 The correction pair runs near 80 uS, not the 45 uS that the plan allowed for its noise. With the integrator's range bounded by the IF common mode, 45 uS would take out about 20 mV, and in the noise bench the servo's whole output noise at 1 MHz is 7 nV/sqrt(Hz) at the IF pins of 39 nV/sqrt(Hz) at tt. The servo draws 28 uA at tt, 19 uA at ss_cold and 40 uA at ff_hot with zif high (servo_loop deck, schematic of the core, against the same deck with zif low).
 
-Figures of the servo, from ``signoff sim`` runs of the servo_loop, zif_offset, zif_settle and baseband benches on 2026-12-24, with the extracted core and the servo's schematic, each corner at its own supply and temperature:
+Figures of the servo, from the servo_loop, zif_offset, zif_settle and baseband benches of the sign-off run, with the extracted core and the servo's schematic, each corner at its own supply and temperature:
 
 .. list-table::
    :header-rows: 1
@@ -741,37 +741,37 @@ Figures of the servo, from ``signoff sim`` runs of the servo_loop, zif_offset, z
    * - high-pass corner, loop's unity-gain frequency
      - 23.8 kHz
      - 12.3 kHz
-     - 38.7 kHz
+     - 38.5 kHz
    * - loop gain at DC
      - 55.1 dB
      - 55.3 dB
      - 52.2 dB
    * - phase margin
-     - 87.6 degrees
-     - 88.2 degrees
-     - 86.9 degrees
+     - 84.6 degrees
+     - 86.8 degrees
+     - 81.6 degrees
    * - correction range at the IF pins, smaller way, to within 1 mV
      - 36.1 mV
      - 31.4 mV
      - 32.4 mV
    * - settling after zif rises, to within 1 mV
-     - 24.5 us
-     - 45.8 us
-     - 16.3 us
+     - 25.8 us
+     - 48.9 us
+     - 16.5 us
    * - conversion gain at 1 MHz, RF 916 MHz, LO 915 MHz
-     - 11.54 dB
-     - 10.83 dB
-     - 11.54 dB
+     - 11.46 dB
+     - 10.77 dB
+     - 11.41 dB
 
-The residual offset with zif high, from 30 mismatch samples at tt, reads -1.67 and +1.63 mV at 3 sigma about the mean (sigma 0.55 mV), against 15.7 mV at 3 sigma with zif low. It is the mean of the two static LO states' operating points with the loop closed; the part that the LO's switching adds is left out, because a transient would need many servo time constants at 10 ps steps. The correction range is read from DC test currents into the load nodes, 2 uA apart, so it is known to about 7 mV. The settling runs from the integrator held at vss, so it includes the integrator's slewing, at about 0.2 V/us at tt.
+The residual offset with zif high, from 30 mismatch samples at tt in the sign-off run, reads -1.67 and +1.63 mV at 3 sigma about the mean (sigma 0.55 mV), against 15.7 mV at 3 sigma with zif low. It is the mean of the two static LO states' operating points with the loop closed; the part that the LO's switching adds is left out, because a transient would need many servo time constants at 10 ps steps. The correction range is read from DC test currents into the load nodes, 2 uA apart, so it is known to about 7 mV. The settling runs from the integrator held at vss, so it includes the integrator's slewing, at about 0.2 V/us at tt.
 
 .. image:: if_response.png
 
-The IF path's response is from ``make if-response-curve``: an AC test current into the load nodes with the quad static, with the servo closed, against the same path with zif low at 10 MHz. It rises at 20 dB per decade below the corner, peaks by at most 0.4 dB near 300 kHz, where the loop's second pole at the follower's source meets it, and is within 0.25 dB of the 10 MHz gain at 1 MHz.
+The IF path's response is from ``make if-response-curve``: an AC test current into the load nodes with the quad static, with the servo closed, against the same path with zif low at 10 MHz. It rises at 20 dB per decade below the corner, peaks by 0.5 to 1.0 dB between 0.1 and 0.3 MHz, where the pole of the sense resistors and the loop's other poles meet it, and is within 0.1 dB of the 10 MHz gain at 1 MHz (``make if-response-curve``, run on 2026-12-24 with the sense resistors).
 
-The second-order intercept is taken with zif low from the offset bench's second run: a -20 dBm tone at 915 MHz shifts the differential IF DC by a few tens of uV through the quad's and the loads' mismatch, and IIP2 = P_in + 20 log(V_IF / (2 dV_DC)), with V_IF the tone's IF amplitude in the same run. Over 30 mismatch samples at tt the worst sample reads +38.4 dBm (offset bench, extracted core), which meets the row of +35 dBm and misses the goal of +45 dBm.
+The second-order intercept is taken with zif low from the offset bench's second run: a -20 dBm tone at 915 MHz shifts the differential IF DC by a few tens of uV through the quad's and the loads' mismatch, and IIP2 = P_in + 20 log(V_IF / (2 dV_DC)), with V_IF the tone's IF amplitude in the same run. Over 30 mismatch samples at tt the worst sample reads +38.8 dBm (offset bench of the sign-off run, extracted core), which meets the row of +35 dBm and misses the goal of +45 dBm.
 
-The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``. The white terms on the RF side come from the noise bench's static quad at 915 MHz. The baseband terms are the output noise at 1 MHz with the quad balanced at the LO's mid level, where the RF pair's noise reaches the loads in common mode, less the quad devices' own. The quad's flicker is moved to baseband by the two mechanisms of Darabi and Abidi (Noise in RF-CMOS mixers: a simple physical model, the sections on the switching instants and on the common-source capacitance): each pair's gate noise v_n shifts its switching instants, i_o = 4 I v_n / (S T), and charges the capacitance C_P on its common source, taken here as 2 v_n omega_LO C_P / pi, which is an upper estimate. v_n comes from a replica of one switching pair as drawn, at a quad device's current, the slope S from the LO's fundamental at the gates through loin, and C_P from how the common source follows a common drive of the gates at 905 MHz. At tt, 1.8 V and 27 C:
+The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``. The white terms on the RF side come from the noise bench's static quad at 915 MHz. The baseband terms are the output noise at 1 MHz with the quad balanced at the LO's mid level, where the RF pair's noise reaches the loads in common mode, less the quad devices' own. The quad's flicker is moved to baseband by the two mechanisms of Darabi and Abidi (Noise in RF-CMOS mixers: a simple physical model, the sections on the switching instants and on the common-source capacitance): each pair's gate noise v_n shifts its switching instants, i_o = 4 I v_n / (S T), and charges the capacitance C_P on its common source, taken here as 2 v_n omega_LO C_P / pi, which is an upper estimate. v_n comes from a replica of one switching pair as drawn, at a quad device's current, the slope S from the LO's fundamental at the gates through loin, and C_P from how the common source follows a common drive of the gates at 905 MHz. At tt, 1.8 V and 27 C, from a ``signoff sim`` run of the noise bench with zif high on 2026-12-24, before the servo's sense resistors:
 
 .. list-table::
    :header-rows: 1
@@ -793,7 +793,7 @@ The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``.
    * - double-sideband noise figure at 1 MHz
      - 18.2 dB
 
-The figure misses the row of 16 dB at 11 of 12 conditions (15.9 to 21.0 dB). The common source's charging dominates the quad's term, and the drawn core's C_P of 326 fF is about twice the schematic's 167 fF: the extraction adds 73 fF of wiring and counts the common sources' diffusion twice (README, section Zero-IF servo, where the recorded attempts are given). The row stands in ``signoff/pending``.
+The figure misses the row of 16 dB at 11 of 12 conditions in the sign-off run (15.48 to 20.73 dB). The common source's charging dominates the quad's term, and the drawn core's C_P of 326 fF is about twice the schematic's 167 fF: the extraction adds 73 fF of wiring and counts the common sources' diffusion twice (README, section Zero-IF servo, where the recorded attempts are given). The row stands in ``signoff/pending``.
 
 Model
 -----

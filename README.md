@@ -52,63 +52,79 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` in 951 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin and sfbuf are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` found the extracted core in all 102 runs that instantiate it. Both configurations ended SIGNOFF PASS: every binding row is met and every planted fault is caught. The stretch noise figure, which gates nothing, is missed and stands in `signoff/pending`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match low unless it names another state. The column "Before the modes" gives the landed sign-off run of the design without en and match, from the same benches.
+The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` side by side in 2444 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin, sfbuf and servo are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` found the extracted core in all 153 runs that instantiate it. `signoff/core.toml` ended SIGNOFF PASS. `signoff/downmix.toml` ended SIGNOFF OPEN: every locked row is met and every planted fault is caught, and the one binding row that fails, the project's own noise figure at 1 MHz baseband, stands in `signoff/pending`, as do the stretch noise figure and the IIP2 goal, which gate nothing. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "Before the servo" gives the landed sign-off run of the design with en and match but without zif, from the same benches.
 
-| Row | Limit | Result | From | Worst condition | Before the modes |
+| Row | Limit | Result | From | Worst condition | Before the servo |
 |---|---|---|---|---|---|
-| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.45 dB | transistors, extracted core | tt | 11.33 dB |
-| function, the same at every corner | at least 6 dB | 10.77 dB (10.77 to 11.45) | transistors, extracted core | ss_cold | 10.30 dB |
-| core_function, the same in the core's own configuration | at least 6 dB | 10.77 dB (10.77 to 11.45) | transistors, extracted core | ss_cold | 10.30 dB |
-| power | at most 2.4 mW at tt | 1.56 mW | transistors, extracted core | tt | 1.49 mW |
-| conversion_gain, 915 MHz to 10 MHz, match low | at least 6 dB | 10.27 dB (10.27 to 12.14) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.35 dB |
-| match_gain, the same with match high | at least 6 dB | 10.27 dB (10.27 to 12.14) | transistors, extracted core | ff_hot, 85 C, 1.62 V | |
-| gain spread (goal) | at most 4 dB | 1.87 dB | transistors, extracted core | | 2.26 dB |
-| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.04 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 1.07 dB |
-| noise_figure, DSB, estimate from .noise with the quad static, match low | at most 16 dB | 13.98 dB (10.11 to 13.98) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 14.18 dB |
-| noise_figure_stretch | at most 12 dB | missed, 13.98 dB, 6 of 12 conditions above 12 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 14.18 dB |
-| match_noise_figure, the same with match high | at most 20 dB | 18.73 dB (15.99 to 18.73) | transistors, extracted core | ss_cold, 85 C, 1.62 V | |
-| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | 15.74 mV (mean -1.87 mV, sigma 4.62 mV) | transistors, extracted core | tt | 12.39 mV |
-| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.20 us | bias schematic, no core | ss_cold, 20 ns ramp | 0.19 us |
-| iip3, input intercept available from 100 ohm | at least -22 dBm | -4.98 dBm (-4.98 to -2.63) | model fitted on the extracted core | ss_cold | -3.76 dBm |
-| iip3_stretch | at least -18 dBm | met, -4.98 dBm | model fitted on the extracted core | ss_cold | -3.76 dBm |
-| model_gain, model against transistors | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | 0.35 dB |
-| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.63 dB (model -3.96 dBm, transistors -4.58 dBm) | model and extracted core | tt | 1.16 dB |
-| model_match_gain, model against transistors with match high | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | |
-| power_down_current, en low, LO and RF running | at most 1 uA | 0.246 uA (0.001 to 0.246) | transistors, extracted core | ff_hot | |
-| power_down_current_goal | at most 0.1 uA at tt | met, 0.011 uA | transistors, extracted core | tt | |
-| wake, en rising with the supply up | at most 2 us | 0.995 us (0.512 to 0.995) | transistors, extracted core | ss_cold | |
-| wake_goal | at most 1 us | met, 0.995 us | transistors, extracted core | ss_cold | |
-| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -13.26 dB (-14.39 to -13.26) | transistors, extracted core | ss_cold, 0.3 V | |
-| s11_2g, the same at 2 GHz | at most -10 dB | met, -11.24 dB | transistors, extracted core | ss_cold, 0.3 V | |
-| termination_off_load, match low, worse pin | at most 150 fF | 133.2 fF (90.6 to 133.2) | transistors, termination alone | ff_hot, 0 V | |
+| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.43 dB | transistors, extracted core | tt | 11.45 dB |
+| function, the same at every corner | at least 6 dB | 10.74 dB (10.74 to 11.43) | transistors, extracted core | ss_cold | 10.77 dB |
+| core_function, the same in the core's own configuration | at least 6 dB | 10.74 dB (10.74 to 11.43) | transistors, extracted core | ss_cold | 10.77 dB |
+| power, zif low | at most 2.4 mW at tt | 1.56 mW | transistors, extracted core | tt | 1.56 mW |
+| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 10.24 dB (10.24 to 12.11) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.27 dB |
+| match_gain, the same with match high | at least 6 dB | 10.25 dB (10.25 to 12.11) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.27 dB |
+| gain spread (goal) | at most 4 dB | 1.87 dB | transistors, extracted core | | 1.87 dB |
+| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.04 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 1.04 dB |
+| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 13.98 dB (10.11 to 13.98) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 13.98 dB |
+| noise_figure_stretch | at most 12 dB | missed, 13.98 dB, 6 of 12 conditions above 12 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 13.98 dB |
+| match_noise_figure, the same with match high | at most 20 dB | 18.73 dB (15.99 to 18.73) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 18.73 dB |
+| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | -15.76 to +12.00 mV at 3 sigma about the mean | transistors, extracted core | tt | -15.74 to +11.99 mV |
+| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.19 us | bias schematic, every block | ss_cold, 20 ns ramp | 0.20 us |
+| iip3, input intercept available from 100 ohm | at least -22 dBm | -4.97 dBm (-4.97 to -2.61) | model fitted on the extracted core | ss_cold | -4.98 dBm |
+| iip3_stretch | at least -18 dBm | met, -4.97 dBm | model fitted on the extracted core | ss_cold | -4.98 dBm |
+| model_gain, model against transistors | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | 0.36 dB |
+| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.65 dB (model -3.94 dBm, transistors -4.59 dBm) | model and extracted core | tt | 0.63 dB |
+| model_match_gain, model against transistors with match high | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | 0.36 dB |
+| power_down_current, en low, LO and RF running | at most 1 uA | 0.247 uA (0.001 to 0.247) | transistors, extracted core | ff_hot | 0.246 uA |
+| power_down_current_goal | at most 0.1 uA at tt | met, 0.011 uA | transistors, extracted core | tt | 0.011 uA |
+| wake, en rising with the supply up | at most 2 us | 0.995 us (0.512 to 0.995) | transistors, extracted core | ss_cold | 0.995 us |
+| wake_goal | at most 1 us | met, 0.995 us | transistors, extracted core | ss_cold | 0.995 us |
+| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -13.26 dB (-14.39 to -13.26) | transistors, extracted core | ss_cold, 0.3 V | -13.26 dB |
+| s11_2g, the same at 2 GHz | at most -10 dB | met, -11.24 dB | transistors, extracted core | ss_cold, 0.3 V | -11.24 dB |
+| termination_off_load, match low, worse pin | at most 150 fF | 133.4 fF (90.6 to 133.4) | transistors, termination alone | ff_hot, 0 V | 133.2 fF |
+| servo_stability, phase margin, zif high | at least 60 degrees | 81.6 degrees (81.6 to 86.8) | transistors, extracted core | ff_hot | |
+| servo_corner, IF high-pass corner, zif high | 10 to 50 kHz | 12.3 to 38.5 kHz | transistors, extracted core | ss_cold, ff_hot | |
+| servo_loop_gain, at DC | at least 40 dB | 52.2 dB (52.2 to 55.3) | transistors, extracted core | ff_hot | |
+| servo_range, at the IF pins, smaller way | at least 30 mV | 31.4 mV (31.4 to 36.1) | transistors, extracted core | ss_cold | |
+| zif_offset, zif high, 3 sigma of 30 mismatch samples | at most 2 mV | -1.67 to +1.63 mV at 3 sigma about the mean | transistors, extracted core | tt | |
+| zif_settle, after zif rises, to within 1 mV | at most 80 us | 48.9 us (16.5 to 48.9) | transistors, extracted core | ss_cold | |
+| baseband_gain, 916 MHz RF, 915 MHz LO, 1 MHz IF, zif high | at least 6 dB | 10.77 dB (10.77 to 11.46) | transistors, extracted core | ss_cold | |
+| iip2, -20 dBm tone, zif low, every one of 30 samples | at least +35 dBm | +38.8 dBm (+38.8 to +95.2) | transistors, extracted core | tt, sample 29 | |
+| iip2_goal | at least +45 dBm | missed, +38.8 dBm, 6 of 30 samples below | transistors, extracted core | tt | |
+| baseband_noise_figure, DSB at 1 MHz, zif high, estimate | at most 16 dB | missed, 20.73 dB (15.48 to 20.73), 11 of 12 conditions above | transistors, extracted core | ss_cold, 85 C, 1.62 V | |
+| model_baseband_gain, model against transistors at 1 MHz | at most 1 dB | 0.44 dB (0.38 to 0.44) | model and extracted core | ff_hot | |
 
-The match-high gain is taken from the pins to the IF pins, like the match-low gain, and the two agree within 0.004 dB at every condition of the same run, against the 0.5 dB that the plan allowed: the termination lowers the pin voltage for a given source, not the gain from it. The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, and the model's match-high gain) are the project's own; the specification's locked rows run with en high and match low.
+The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, the servo's rows, IIP2, the baseband gain and noise figure, and the model's match-high and baseband gains) are the project's own; the specification's locked rows run with en high and match and zif low. With zif low the servo only loads the IF pins with 30 fF each, through its sense resistors, and each load node with its correction pair's drains and 20 fF of wire. The locked rows moved little against the run before the servo: the gains by at most 0.03 dB and the offset's bounds by 0.02 mV, so the offset's mismatch samples draw the core's devices as before. The conversion gain at 1 MHz baseband with zif high lies within 0.05 dB of the 10 MHz gain of the model bench's transistor run at each corner (11.46, 10.77 and 11.41 dB against 11.45, 10.78 and 11.38 dB at tt, ss_cold and ff_hot), where the plan expected 0.5 dB.
 
-The locked rows moved against the landed run, and runs outside CI on 2026-12-24 (`signoff sim` of the noise, conversion, offset and model benches in copies of the landed design and of this one without its termination) separate the causes. The RF gate replica was raised from 11 to 44 uA for wake, and now sets the pair's current closer to its design value: in the noise bench's load drops the pair's current changed by -19 % at ff_hot and -40 C and by 3 to 5 % up or down at the other ten conditions, so the conversion gain's spread narrowed from 2.26 to 1.87 dB and its top fell from 12.61 to 12.14 dB. With it the noise figure moved by -0.20 dB at its worst condition (14.18 to 13.98 dB) and by up to +0.83 dB at ff_hot and -40 C (9.72 to 10.54 dB), where the landed design ran its pair about a fifth above its design current. The same current moved the function row up by 0.12 dB at tt and 0.47 dB at ss_cold, where the landed run was also still settling in its window (design review, finding H2). At ss_cold the model's normalised compression a3/a1 grew from -4.40 to -6.02 per square volt and its IIP3 fell from -3.71 to -4.98 dBm, with the pair's current 4 % higher at 1.62 V and -40 C. `make compression` (single tones read at each stage, run on 2026-12-24) finds the switching quad setting the compression at ss_cold: its own share of a3/a1 is -3.91 of -7.25 per square volt on the schematic of the core, and its conducting device drops below its saturation voltage from about -17 dBm (datasheet, section Linearity). The 11 uA replica was not run again, so the fall itself is not tied to the quad by a measurement. The termination's off-state load costs 0.05 to 0.08 dB of noise figure at every condition, within the 0.1 dB budgeted: the copy without the termination read 13.91 dB at the worst condition where the design reads 13.98 dB. Its conversion gain differs from the design's by at most 0.001 dB. The offset's mismatch samples are another draw: the devices added to bias and rfin take random values ahead of the core's, and the 30 samples of the two runs are uncorrelated (correlation 0.10 over the same seeds). Their sigmas, 3.65 and 4.62 mV, differ by a ratio that two 30-sample estimates of one sigma reach with a probability of 0.21 (F-test).
+At ss_cold the model's IIP3 fell from -3.71 to -4.98 dBm when the RF gate replica was raised for wake. `make compression` (single tones read at each stage, run on 2026-12-24) finds the switching quad setting the compression at ss_cold: its own share of a3/a1 is -3.91 of -7.25 per square volt on the schematic of the core, and its conducting device drops below its saturation voltage from about -17 dBm (datasheet, section Linearity). The 11 uA replica was not run again, so the fall itself is not tied to the quad by a measurement.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at every corner (-26.46 to -22.65 dBm), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-9.67 to -7.83 dB), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) by LVS.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at ss_cold (-23.44 dBm, and -21.72 and -20.29 dBm at tt and ff_hot; before the servo's sense resistors the servo's input capacitance hid it, as the design failures record), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-9.67 to -7.83 dB), the planted servo fault (`tests/faults/integrator_inputs_swapped.patch`, the integrator's inputs swapped) by servo_stability at every corner (-98.4 to -93.2 degrees), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) by LVS.
 
 ## Model
 
 `model/downmix.va` is a Verilog-A model of downmix with the same ports, compiled by OpenVAF (`make model`). It has an admittance on each RF and LO pin, the RF transconductance with its degeneration zero and three poles on internal RC nodes and a third-order term, a commutation by two tanh terms of the LO voltage at the quad gates, the loads with their capacitance, the followers with their gain and output resistance, and white noise at the pins. With en low its RF and IF currents are zero, its outputs rest at the level that the followers reach in power-down, and it draws the power-down current. With match high it carries the termination's admittance and noise across the RF pins. With zif high a leaky integrator of its IF difference, followed by a second pole, drives a correction current into its load nodes, and it draws the servo's current; the corner, the loop gain at DC, the second pole, the residual offset and the current are fitted at each corner from a run of the servo's loop with the quad static and from operating points with zif high and low. Its conversion gain at 1 MHz baseband (RF 916 MHz, LO 915 MHz) is compared with a transistor run of the same deck as the baseband bench (row model_baseband_gain, at most 1 dB). It uses continuous-time operators only.
 
-The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fits the model at each corner from block runs on the extracted core: AC and `.noise` with the quad held static, a DC sweep of the quad gates for the steering curve, an AC run of the LO path, single-tone transients of the whole circuit for the third-order term, an operating point with en low for the power-down current, and AC of the pins with match low and high for the termination. It writes the fitted parameters to `model.spice` and `model.json` in its run folder, runs the model's conversion and two-tone runs, and compares it with a transistor conversion run that no fit uses and, at tt, with a transistor two-tone run. Figures from the model bench in the sign-off run:
+The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fits the model at each corner from block runs on the extracted core: AC and `.noise` with the quad held static, a DC sweep of the quad gates for the steering curve, an AC run of the LO path, single-tone transients of the whole circuit for the third-order term, an operating point with en low for the power-down current, and AC of the pins with match low and high for the termination. It writes the fitted parameters to `model.spice` and `model.json` in its run folder, runs the model's conversion and two-tone runs, and compares it with a transistor conversion run that no fit uses and, at tt, with a transistor two-tone run. Figures from the model bench in the sign-off run, zif low unless a row says otherwise:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion gain, transistors, match low | 11.48 dB | 10.81 dB | 11.41 dB |
-| conversion gain, model, match low | 11.79 dB | 11.11 dB | 11.77 dB |
-| conversion gain, transistors, match high | 11.48 dB | 10.81 dB | 11.41 dB |
-| conversion gain, model, match high | 11.79 dB | 11.11 dB | 11.77 dB |
+| conversion gain, transistors, match low | 11.45 dB | 10.78 dB | 11.38 dB |
+| conversion gain, model, match low | 11.76 dB | 11.08 dB | 11.74 dB |
+| conversion gain, transistors, match high | 11.45 dB | 10.78 dB | 11.38 dB |
+| conversion gain, model, match high | 11.77 dB | 11.08 dB | 11.75 dB |
 | model's pin voltage against the transistors', match low and high | 0.003 dB, 0.005 dB | 0.005 dB, 0.007 dB | -0.002 dB, 0.003 dB |
 | pin voltage against source EMF, match low and high | 0.92, 0.49 | 0.92, 0.51 | 0.93, 0.47 |
-| switching efficiency, model and implied by the transistors | 0.975, 0.937 | 0.973, 0.937 | 0.974, 0.935 |
-| IIP3 available from 100 ohm, model, match low | -3.96 dBm | -4.98 dBm | -2.63 dBm |
-| IIP3 available from 100 ohm, model, match high | 1.50 dBm | 0.09 dBm | 3.37 dBm |
-| IIP3, transistor two-tone run, match low | -4.58 dBm | | |
+| switching efficiency, model and implied by the transistors | 0.975, 0.937 | 0.973, 0.938 | 0.974, 0.935 |
+| IIP3 available from 100 ohm, model, match low | -3.94 dBm | -4.97 dBm | -2.61 dBm |
+| IIP3 available from 100 ohm, model, match high | 1.51 dBm | 0.10 dBm | 3.38 dBm |
+| IIP3, transistor two-tone run, match low | -4.59 dBm | | |
 | F_static, model and noise bench | 11.17 dB, 11.17 dB | 10.92 dB, 10.92 dB | 11.44 dB, 11.44 dB |
 | termination fitted with match high, conductance and capacitance | 9.71 mS, -46 fF | 8.86 mS, -46 fF | 10.89 mS, -46 fF |
-| power-down current fitted from an operating point | 0.80 nA | 0.05 nA | 183 nA |
+| power-down current fitted from an operating point | 0.84 nA | 0.08 nA | 185 nA |
+| servo: corner, loop gain at DC, second pole | 23.8 kHz, 55.1 dB, 246 kHz | 12.3 kHz, 55.3 dB, 211 kHz | 38.5 kHz, 52.2 dB, 256 kHz |
+| servo: residual offset at the corner, current | -0.007 mV, 28.3 uA | -0.035 mV, 19.5 uA | 0.026 mV, 39.7 uA |
+| conversion gain at 1 MHz baseband, transistors and model, zif high | 11.46 dB, 11.85 dB | 10.77 dB, 11.15 dB | 11.41 dB, 11.85 dB |
+
+The model's baseband gain lies 0.38 to 0.44 dB above the transistors', most of it the same excess as at 10 MHz, from its switching efficiency. The fitted second pole of the servo's loop, 0.21 to 0.26 MHz, is one pole that stands for all of the loop's poles above its corner, among them that of the sense resistors with the input pair's gates; the residual offsets are those of the nominal corners, which carry no mismatch.
 
 With match high the termination takes about half of the source's EMF, so the intercept available from the source rises by 5.1 to 6.0 dB, close to the 5 dB that the plan expected. The fitted capacitance is the change in the pins' capacitance when the switch closes. It is negative because the closed switch holds the termination's midpoint at the pins' mid level, where the switch's and the resistors' capacitance there no longer loads the pins differentially. The power-down bench's figure is larger at tt and ss_cold than the model's, because it takes the larger of the operating point and a transient whose residual error is about 1 nA (Power-down in the datasheet).
 
@@ -142,7 +158,7 @@ The plan's budget for Gm2 was 45 uS a device, for its noise to stay under a tent
 
 The wake bench runs with zif low, and the servo loads vb_sf with its pass gate's junction only: wake is 0.995 us at ss_cold as before (`signoff sim`, 2026-12-24, extracted core).
 
-The noise figure at 1 MHz baseband misses its row of 16 dB at 11 of 12 conditions, worst 20.98 dB at ss_cold, 85 C and 1.62 V in a `signoff sim` run of the noise bench with zif high on 2026-12-24, and stands in `signoff/pending`. At tt the quad's flicker, moved to baseband mostly by the charging of its common sources, is 30.4 nV/sqrt(Hz) at the IF pins, and the other baseband terms 31.1 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at tt, 1.8 V and 27 C with zif high, in runs of the noise bench; none is in the design:
+The noise figure at 1 MHz baseband misses its row of 16 dB at 11 of 12 conditions, worst 20.73 dB at ss_cold, 85 C and 1.62 V in the sign-off run (15.48 to 20.73 dB), and stands in `signoff/pending`. At tt the quad's flicker, moved to baseband mostly by the charging of its common sources, is 30.4 nV/sqrt(Hz) at the IF pins, and the other baseband terms 31.1 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at tt, 1.8 V and 27 C with zif high, in runs of the noise bench; none is in the design:
 
 | | Noise figure at 1 MHz | Noise figure at 10 MHz | Other baseband terms | Quad's flicker |
 |---|---|---|---|---|
@@ -232,7 +248,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
+`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. The whole of `.ci/run` took 2444 s on 8 cores on 2026-12-24, over the 30 minutes that CI aims at: the downmix configuration's rows took 1360 s and its planted faults 1044 s, most of that the model bench at three corners under the follower fault. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
 
 ## Tools
 
