@@ -186,7 +186,7 @@ The first integrator was a pfet_01v8_lvt pair of W = 10 um and L = 10 um on the 
 
 *Cause.* The kit's lvt PMOS stops gaining output resistance beyond L = 8 um: gm over gds at 0.56 uA reads 121, 265, 513 and 520 for L = 2, 4, 8 and 20 um at W = L, an Early voltage near 36 V. The integrator's output resistance is then the input device's own, and Gm1 R_o1 stays near 54 dB whatever the length.
 
-*Fix.* Each input device drives the output through a self-cascode: a second device on the same gate, 100 times the first's W over L, whose source holds the input device's drain about 0.25 V below its source. T0 is 53.9 to 55.7 dB over the three corners.
+*Fix.* Each input device drives the output through a self-cascode: a second device on the same gate, 100 times the first's W over L, whose source holds the input device's drain about 0.25 V below its source. T0 is 52.2 to 55.3 dB over the three corners in the sign-off run.
 
 Integrator output range too narrow for the correction pair
 ----------------------------------------------------------
