@@ -1,7 +1,7 @@
 mobile-downmix datasheet
 ========================
 
-mobile-downmix is a double-balanced active down-conversion mixer for a low-power wideband receiver in SKY130 at 1.8 V. It takes a differential RF input from the receiver's LNA, near 915 MHz and up to 2 GHz, and a differential LO, and delivers a differential IF near 10 MHz from source followers that drive 1 pF on each pin. Its conversion gain is 10.4 to 12.6 dB over process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C, for 1.5 mW at the typical corner.
+mobile-downmix is a double-balanced active down-conversion mixer for a low-power wideband receiver in SKY130 at 1.8 V. It takes a differential RF input from the receiver's LNA, near 915 MHz and up to 2 GHz, and a differential LO, and delivers a differential IF near 10 MHz from source followers that drive 1 pF on each pin. Its conversion gain is 10.2 to 12.1 dB over process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C, for 1.5 mW at the typical corner.
 
 The RF stage is a pseudo-differential NMOS pair below threshold with RC source degeneration and capacitive cross-coupling. A switching quad steers the pair's current into resistive loads. A weak-inversion constant-gm bias with its start-up sets the pair's transconductance by one resistor. With zif high, a servo around the IF path takes the differential IF offset out below about 25 kHz, for zero-IF reception.
 
@@ -149,16 +149,16 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - Source
    * - conversion gain, RF pins to IF pins
      - 915 MHz RF, 10 MHz IF, -40 dBm
-     - 10.27
-     - 11.48
-     - 12.14
+     - 10.24
+     - 11.45
+     - 12.11
      - dB
      - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
    * - conversion gain after power-up
      - supply ramp from 0 V, each corner's own supply and temperature
-     - 10.77
-     - 11.45
-     - 11.45
+     - 10.74
+     - 11.43
+     - 11.43
      - dB
      - function bench, sign-off run, extracted
    * - gain spread over corners, supplies and temperatures
@@ -191,23 +191,23 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - noise bench, sign-off run, extracted
    * - IIP3, available from the 100 ohm source
      - 915 and 920 MHz, LO 905 MHz
-     - -4.98
-     - -3.96
-     - -2.63
+     - -4.97
+     - -3.94
+     - -2.61
      - dBm
      - model bench, model fitted on the extracted core
    * - IIP3 of the transistors
      - typical only, two levels 5 dB apart
      -
-     - -4.58
+     - -4.59
      -
      - dBm
      - model bench, two-tone run, extracted
    * - IF offset, differential, LO running, no RF
      - 30 mismatch samples at tt
-     - -15.74
-     - -1.87
-     - 11.99
+     - -15.76
+     - -1.88
+     - 12.00
      - mV
      - offset bench, sign-off run, extracted (mean and 3 sigma)
    * - supply power, LO running
@@ -221,7 +221,7 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - 20 ns and 20 us ramps
      -
      -
-     - 0.20
+     - 0.19
      - us
      - startup bench, sign-off run, schematic of bias
    * - RF pin voltage against source EMF
@@ -235,7 +235,7 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - LO and RF running
      -
      - 0.011
-     - 0.246
+     - 0.247
      - uA
      - power_down bench, sign-off run, extracted
    * - wake time after en rises
@@ -261,9 +261,9 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - match bench, sign-off run, termination alone
    * - conversion gain, match high
      - 915 MHz RF, 10 MHz IF
-     - 10.27
-     - 11.48
-     - 12.14
+     - 10.25
+     - 11.45
+     - 12.11
      - dB
      - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
    * - noise figure, match high, double-sideband estimate
@@ -275,9 +275,9 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - noise bench, sign-off run, extracted
    * - IIP3 available from the source, match high
      - 915 and 920 MHz, LO 905 MHz
-     - 0.09
-     - 1.50
-     - 3.37
+     - 0.10
+     - 1.51
+     - 3.38
      - dBm
      - model bench, model fitted on the extracted core
 
