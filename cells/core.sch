@@ -118,25 +118,25 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {matched to m1} 1102 -368 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -360 0 0 {name=Cc2 model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -360 0 0 {name=Cc2 model=cap_mim_m3_1 W=24.3 L=24.3 MF=2 spiceprefix=X}
 T {matched to cc1} 675 -328 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -360 0 0 {name=Cc1 model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
-T {0.6 pf cross-coupling} 895 -328 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -360 0 0 {name=Cc1 model=cap_mim_m3_1 W=24.3 L=24.3 MF=2 spiceprefix=X}
+T {2.4 pf, two units, sets the noise} 895 -328 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 250 -240 2 1 {name=Rdeg1
 L=1.7
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 T {170 ohm, gm rdeg near 0.7} 265 -208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -240 0 0 {name=Cdeg1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-T {1.0 pf, bottom on vss} 535 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -240 0 0 {name=Cdeg1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {0.25 pf, bottom on vss, cc carries the rf} 535 -208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 990 -240 2 1 {name=Rdeg2
 L=1.7
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 T {matched to rdeg1} 1005 -208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -240 0 0 {name=Cdeg2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -240 0 0 {name=Cdeg2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 T {matched to cdeg1} 1275 -208 0 0 0.2 0.2 {}
 N 0 -860 100 -860 {lab=vdd}
 N 100 -860 320 -860 {lab=vdd}
@@ -232,3 +232,83 @@ N 230 -240 210 -240 {lab=vss}
 C {devices/lab_pin.sym} 210 -240 0 0 {name=l19 sig_type=std_logic lab=vss}
 N 970 -240 950 -240 {lab=vss}
 C {devices/lab_pin.sym} 950 -240 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MD1
+L=0.15
+W=48
+nf=8
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {m1's eight dummy fingers, on vss} 332 -28 0 0 0.2 0.2 {}
+N 320 -90 320 -110 {lab=s1}
+C {devices/lab_pin.sym} 320 -110 0 0 {name=l21 sig_type=std_logic lab=s1}
+N 280 -60 260 -60 {lab=vss}
+C {devices/lab_pin.sym} 260 -60 0 0 {name=l22 sig_type=std_logic lab=vss}
+N 320 -60 340 -60 {lab=vss}
+C {devices/lab_pin.sym} 340 -60 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 320 -30 320 -10 {lab=vss}
+C {devices/lab_pin.sym} 320 -10 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -60 0 0 {name=MD2
+L=0.15
+W=48
+nf=8
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {m2's, the same} 612 -28 0 0 0.2 0.2 {}
+N 600 -90 600 -110 {lab=s2}
+C {devices/lab_pin.sym} 600 -110 0 0 {name=l25 sig_type=std_logic lab=s2}
+N 560 -60 540 -60 {lab=vss}
+C {devices/lab_pin.sym} 540 -60 0 0 {name=l26 sig_type=std_logic lab=vss}
+N 600 -60 620 -60 {lab=vss}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=l27 sig_type=std_logic lab=vss}
+N 600 -30 600 -10 {lab=vss}
+C {devices/lab_pin.sym} 600 -10 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -60 0 0 {name=MD3
+L=0.35
+W=20
+nf=2
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {quad's two dummy fingers on d1's island} 932 -28 0 0 0.2 0.2 {}
+N 920 -90 920 -110 {lab=d1}
+C {devices/lab_pin.sym} 920 -110 0 0 {name=l29 sig_type=std_logic lab=d1}
+N 880 -60 860 -60 {lab=vss}
+C {devices/lab_pin.sym} 860 -60 0 0 {name=l30 sig_type=std_logic lab=vss}
+N 920 -60 940 -60 {lab=vss}
+C {devices/lab_pin.sym} 940 -60 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 920 -30 920 -10 {lab=vss}
+C {devices/lab_pin.sym} 920 -10 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -60 0 0 {name=MD4
+L=0.35
+W=20
+nf=2
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {the same on d2's island} 1212 -28 0 0 0.2 0.2 {}
+N 1200 -90 1200 -110 {lab=d2}
+C {devices/lab_pin.sym} 1200 -110 0 0 {name=l33 sig_type=std_logic lab=d2}
+N 1160 -60 1140 -60 {lab=vss}
+C {devices/lab_pin.sym} 1140 -60 0 0 {name=l34 sig_type=std_logic lab=vss}
+N 1200 -60 1220 -60 {lab=vss}
+C {devices/lab_pin.sym} 1220 -60 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 1200 -30 1200 -10 {lab=vss}
+C {devices/lab_pin.sym} 1200 -10 0 0 {name=l36 sig_type=std_logic lab=vss}

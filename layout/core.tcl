@@ -65,7 +65,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # rf pair: ten islands of 6 um fingers, D A B B A B A A B D, A = M1, B = M2
-# each island has a dummy finger at each end, shorted to the outer source strip
+# each island has a dummy finger at each end, on vss with its outer strip
 set pitch 7.5
 set pair_units {D A B B A B A A B D}
 set g_track(A) 4.3
@@ -96,15 +96,18 @@ for {set k 0} {$k < 10} {incr k} {
         rect m1 [expr {$x - 3.55}] -0.2 [expr {$x + 3.55}] 0.2
         continue
     }
-    for {set i 0} {$i <= 12} {incr i} {
+    # the outer strips belong to the dummy fingers and go to vss
+    for {set i 1} {$i < 12} {incr i} {
         set sx [expr {$x - 2.88 + 0.48 * $i}]
-        if {$i % 2 == 0 && $i > 0 && $i < 12} {
+        if {$i % 2 == 0} {
             via1 $sx $d_track($unit)
         } else {
             via1 $sx $s_track($unit)
         }
     }
-    # dummy fingers 0 and 11
+    rect li [expr {$x - 3.5}] -0.4 [expr {$x - 2.9}] 0.4
+    rect li [expr {$x + 2.9}] -0.4 [expr {$x + 3.5}] 0.4
+    # dummy fingers 0 and 11, gates on the outer strips
     rect li [expr {$x - 2.965}] -3.36 [expr {$x - 2.725}] -3.02
     rect li [expr {$x + 2.725}] 3.02 [expr {$x + 2.965}] 3.36
     rect m1 [expr {$x - 2.785}] -3.49 [expr {$x - 2.495}] -3.16
@@ -127,15 +130,15 @@ foreach y {2.2 1.2 -1.2 -2.2} {
     rect m2 -29.6 [expr {$y - 0.2}] 29.6 [expr {$y + 0.2}]
 }
 # pair row ties to the core ring
-rect m1 -39.5 -0.2 -37.5 0.2
-rect m1 37.5 -0.2 39.5 0.2
+rect m1 -40.5 -0.2 -37.5 0.2
+rect m1 37.5 -0.2 40.5 0.2
 
 # switching quad: one island a side, drains M3 M4 M4 M3 on a shared source
 set quad_y 12.5
 foreach {side x} {-1 -5.0 1 5.0} {
     device nfet_01v8_lvt $x $quad_y 0 w 10 l 0.35 nf 10
     set drains [expr {$side < 0 ? {2 15.8 4 14.8 6 14.8 8 15.8} : {2 14.8 4 15.8 6 15.8 8 14.8}}]
-    for {set i 0} {$i <= 10} {incr i} {
+    for {set i 1} {$i < 10} {incr i} {
         set sx [expr {$x - 3.2 + 0.64 * $i}]
         if {[dict exists $drains $i]} {
             via1 $sx [dict get $drains $i]
@@ -143,6 +146,9 @@ foreach {side x} {-1 -5.0 1 5.0} {
             via1 $sx [expr {$quad_y - 2.8}]
         }
     }
+    # outer strips to the island's ring on vss
+    rect li [expr {$x - 3.8}] [expr {$quad_y - 0.4}] [expr {$x - 3.15}] [expr {$quad_y + 0.4}]
+    rect li [expr {$x + 3.15}] [expr {$quad_y - 0.4}] [expr {$x + 3.8}] [expr {$quad_y + 0.4}]
     rect m2 [expr {$x - 3.4}] [expr {$quad_y - 3.0}] [expr {$x + 3.4}] [expr {$quad_y - 2.6}]
     # pads left off a strap get area for met1.6
     for {set f 0} {$f < 10} {incr f} {
@@ -154,7 +160,7 @@ foreach {side x} {-1 -5.0 1 5.0} {
             rect m1 [expr {$fx - 0.155}] [expr {$quad_y + 5.16}] [expr {$fx + 0.155}] [expr {$quad_y + 5.49}]
         }
     }
-    # dummy fingers 0 and 9 shorted to the outer source strips
+    # dummy fingers 0 and 9, gates on the outer strips
     rect li [expr {$x - 3.285}] [expr {$quad_y - 5.36}] [expr {$x - 2.975}] [expr {$quad_y - 5.02}]
     rect li [expr {$x + 2.975}] [expr {$quad_y - 5.36}] [expr {$x + 3.285}] [expr {$quad_y - 5.02}]
     # lo_gp on the top pads of fingers 1 2 7 8, lo_gn on the bottom pads of fingers 3 to 6
@@ -175,7 +181,7 @@ foreach {side x} {-1 -5.0 1 5.0} {
     foreach dy {-4.0 -2.0 0.0 2.0 4.0} {
         rect mcon [expr {$x + $side * 4.1}] [expr {$quad_y + $dy - 0.085}] [expr {$x + $side * 4.27}] [expr {$quad_y + $dy + 0.085}]
     }
-    rect m1 $tab [expr {$quad_y - 0.2}] [expr {$side * 39.5}] [expr {$quad_y + 0.2}]
+    rect m1 $tab [expr {$quad_y - 0.2}] [expr {$side * 40.5}] [expr {$quad_y + 0.2}]
 }
 foreach y {15.8 14.8} {
     rect m2 -8.4 [expr {$y - 0.2}] 8.4 [expr {$y + 0.2}]
@@ -223,43 +229,43 @@ foreach side {-1 1} {
     stack $x 41.55
 }
 
-# cross-coupling capacitors, mirror images: Cc2 (g_n to s1) left, Cc1 (g_p to s2) right.
-# Each link runs on past its own track to the height of the other side's, so both are the same length.
-set coupling_y -14.8
-device cap_mim_m3_1 -12.0 $coupling_y 0 w 17.2 l 17.2
-device cap_mim_m3_1 12.0 $coupling_y h w 17.2 l 17.2
+# cross-coupling capacitors, mirror images: Cc2 (g_n to s1) left, Cc1 (g_p to s2) right, two units each.
+# Bottom plates on the sources, top plates on the gates through trunks of the same length.
+set coupling_x 13.3
+set coupling_y -33.0
+device cap_mim_m3_1 -$coupling_x $coupling_y 0 w 24.3 l 24.3 ny 2
+device cap_mim_m3_1 $coupling_x $coupling_y h w 24.3 l 24.3 ny 2
 foreach {side source_track gate_track} {-1 -1.2 -4.3 1 -2.2 4.3} {
-    set x [expr {$side * 12.0}]
-    rect m3 [expr {$x - 0.2}] -6.2 [expr {$x + 0.2}] -1.0
+    set x [expr {$side * $coupling_x}]
+    rect m3 [expr {$x - 0.2}] -8.2 [expr {$x + 0.2}] -1.0
     via2 $x $source_track
     set trunk [expr {$side * 31.0}]
-    rect m4 [expr {$side * 20.5}] -8.3 [expr {$trunk + $side * 0.2}] -7.7
-    via3 $trunk -8.0
-    rect m3 [expr {$trunk - 0.2}] -8.2 [expr {$trunk + 0.2}] 4.5
+    rect m4 [expr {$side * 25.0}] -9.3 [expr {$trunk + $side * 0.2}] -8.7
+    via3 $trunk -9.0
+    rect m3 [expr {$trunk - 0.2}] -9.2 [expr {$trunk + 0.2}] 4.5
     via2 $trunk $gate_track
 }
 
-# degeneration: Rdeg beside Cc, Cdeg below, mirror images
-set deg_y -38.0
-device cap_mim_m3_1 -14.0 $deg_y 0 w 22.2 l 22.2
-device cap_mim_m3_1 14.0 $deg_y h w 22.2 l 22.2
-device res_high_po_5p73 -26.0 $coupling_y 0 l 1.7 guard 0
-device res_high_po_5p73 26.0 $coupling_y 0 l 1.7 guard 0
+# degeneration beside Cc, mirror images: Rdeg above Cdeg, both from the source's bottom plate
+set deg_x 34.0
+device res_high_po_5p73 -$deg_x -16.0 0 l 1.7 guard 0
+device res_high_po_5p73 $deg_x -16.0 0 l 1.7 guard 0
+device cap_mim_m3_1 -$deg_x -30.0 0 w 11 l 11
+device cap_mim_m3_1 $deg_x -30.0 h w 11 l 11
 foreach side {-1 1} {
-    set x [expr {$side * 12.0}]
-    rect m3 [expr {$x - 0.4}] -25.3 [expr {$x + 0.4}] -23.4
-    rect m4 [expr {$x - 0.2}] -27.3 [expr {$x + 0.2}] -24.7
-    via3 $x -24.9
-    stack [expr {$side * 23.6}] -12.95
-    rect m3 [expr {$side * 23.8}] -13.15 [expr {$side * 21.3}] -12.75
-    rect m1 [expr {$side * 26.0}] -16.85 [expr {$side * 39.5}] -16.45
-    rect m3 [expr {$side * 25.8}] -39.0 [expr {$side * 39.8}] -37.0
-    stack [expr {$side * 39.8}] -38.0
+    stack [expr {$side * ($deg_x - 2.4)}] -14.15
+    rect m3 [expr {$side * 26.0}] -14.35 [expr {$side * ($deg_x - 2.2)}] -13.95
+    rect m1 [expr {$side * $deg_x}] -18.05 [expr {$side * 40.5}] -17.65
+    rect m3 [expr {$side * 26.0}] -22.6 [expr {$side * 29.8}] -22.2
+    via3 [expr {$side * 29.6}] -22.4
+    rect m4 [expr {$side * 29.4}] -26.0 [expr {$side * 29.8}] -22.2
+    rect m3 [expr {$side * 39.5}] -30.4 [expr {$side * 41.2}] -29.6
+    stack [expr {$side * 41.0}] -30.0
 }
 
 # core guard ring on vss, contacts to the substrate on its inner half and to met1 on its outer half
-set ring_x 40.3
-set ring_y1 -51.0
+set ring_x 41.5
+set ring_y1 -62.0
 set ring_y2 63.0
 set width 1.0
 foreach {x1 y1 x2 y2 dx dy} [list -$ring_x $ring_y1 $ring_x [expr {$ring_y1 + $width}] 0 1 \
