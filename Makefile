@@ -35,7 +35,7 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 doc/core_layout.png: build/layout/core.gds doc/layout_plot.py
-	$(PYTHON_EXE) doc/layout_plot.py build/layout/core.gds $@
+	python3 doc/layout_plot.py build/layout/core.gds $@
 
 layout-plot: doc/core_layout.png
 

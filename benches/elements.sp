@@ -6,11 +6,11 @@ mobile-downmix elements: the core's passive values and the bias resistor at the 
 vsupply vdd 0 {vdd}
 rsupply vdd 0 1meg
 
-* capacitors at 1 MHz
+* capacitors at 1 MHz, sized as in cells/core.sch
 vcc cc 0 dc 0 ac 1
-xcc cc 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
+xcc cc 0 sky130_fd_pr__cap_mim_m3_1 W=24.3 L=24.3 MF=2 m=2
 vcdeg cdeg 0 dc 0 ac 1
-xcdeg cdeg 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+xcdeg cdeg 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 vcl cl 0 dc 0 ac 1
 xcl cl 0 sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
 

@@ -1,7 +1,7 @@
 mobile-downmix datasheet
 ========================
 
-mobile-downmix is a double-balanced active down-conversion mixer for a low-power wideband receiver in SKY130 at 1.8 V. It takes a differential RF input from the receiver's LNA, near 915 MHz and up to 2 GHz, and a differential LO, and delivers a differential IF near 10 MHz from source followers that drive 1 pF on each pin. Its conversion gain is 10.2 to 12.1 dB over process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C, for 1.5 mW at the typical corner.
+mobile-downmix is a double-balanced active down-conversion mixer for a low-power wideband receiver in SKY130 at 1.8 V. It takes a differential RF input from the receiver's LNA, near 915 MHz and up to 2 GHz, and a differential LO, and delivers a differential IF near 10 MHz from source followers that drive 1 pF on each pin. Its conversion gain is 14.0 to 16.1 dB over process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C, for 1.56 mW at the typical corner.
 
 The RF stage is a pseudo-differential NMOS pair below threshold with RC source degeneration and capacitive cross-coupling. A switching quad steers the pair's current into resistive loads. A weak-inversion constant-gm bias with its start-up sets the pair's transconductance by one resistor. With zif high, a servo around the IF path takes the differential IF offset out below about 25 kHz, for zero-IF reception.
 
@@ -149,30 +149,30 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - Source
    * - conversion gain, RF pins to IF pins
      - 915 MHz RF, 10 MHz IF, -40 dBm
-     - 10.24
-     - 11.45
-     - 12.11
+     - 13.96
+     - 15.30
+     - 16.08
      - dB
      - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
    * - conversion gain after power-up
      - supply ramp from 0 V, each corner's own supply and temperature
-     - 10.74
-     - 11.43
-     - 11.43
+     - 14.74
+     - 15.27
+     - 15.27
      - dB
      - function bench, sign-off run, extracted
    * - gain spread over corners, supplies and temperatures
      -
      -
      -
-     - 1.87
+     - 2.12
      - dB
      - goal gain_spread_db, sign-off run, extracted
    * - gain at 1.5 GHz against 915 MHz, magnitude
      - LO 1490 MHz
      -
      -
-     - 1.04
+     - 1.07
      - dB
      - conversion bench, sign-off run, extracted
    * - conversion gain, 0.5 to 2 GHz
@@ -184,30 +184,30 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - make curves, extracted
    * - noise figure, double-sideband estimate
      - quad held static, see Noise
-     - 10.11
-     - 12.09
-     - 13.98
+     - 8.35
+     - NFTYP
+     - 11.44
      - dB
      - noise bench, sign-off run, extracted
    * - IIP3, available from the 100 ohm source
      - 915 and 920 MHz, LO 905 MHz
-     - -4.97
-     - -3.94
-     - -2.61
+     - -6.24
+     - -5.07
+     - -3.87
      - dBm
      - model bench, model fitted on the extracted core
    * - IIP3 of the transistors
      - typical only, two levels 5 dB apart
      -
-     - -4.59
+     - -5.33
      -
      - dBm
      - model bench, two-tone run, extracted
    * - IF offset, differential, LO running, no RF
      - 30 mismatch samples at tt
-     - -15.76
-     - -1.88
-     - 12.00
+     - -10.44
+     - 0.61
+     - 11.67
      - mV
      - offset bench, sign-off run, extracted (mean and 3 sigma)
    * - supply power, LO running
@@ -226,30 +226,30 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - startup bench, sign-off run, schematic of bias
    * - RF pin voltage against source EMF
      - 915 MHz, match low
-     - 0.92
-     - 0.92
-     - 0.93
+     - 0.75
+     - 0.76
+     - 0.77
      -
      - model bench, block runs, extracted
    * - supply current with en low
      - LO and RF running
      -
-     - 0.011
-     - 0.247
+     - 0.017
+     - 0.254
      - uA
      - power_down bench, sign-off run, extracted
    * - wake time after en rises
      - supply up
      -
-     - 0.70
-     - 1.00
+     - 0.83
+     - 1.17
      - us
      - wake bench, sign-off run, extracted
    * - S11 against 100 ohm, match high
      - 0.5 to 1.5 GHz, pin DC 0 and 0.3 V
      -
-     - -14.09
-     - -13.26
+     - -10.97
+     - -10.51
      - dB
      - match bench, sign-off run, extracted
    * - termination's load on a pin, match low
@@ -261,23 +261,23 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - match bench, sign-off run, termination alone
    * - conversion gain, match high
      - 915 MHz RF, 10 MHz IF
-     - 10.25
-     - 11.45
-     - 12.11
+     - 13.96
+     - 15.30
+     - 16.08
      - dB
      - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
    * - noise figure, match high, double-sideband estimate
      - quad held static
-     - 15.99
+     - 13.10
      -
-     - 18.73
+     - 15.74
      - dB
      - noise bench, sign-off run, extracted
    * - IIP3 available from the source, match high
      - 915 and 920 MHz, LO 905 MHz
-     - 0.10
-     - 1.51
-     - 3.38
+     - -1.97
+     - -0.47
+     - 1.22
      - dBm
      - model bench, model fitted on the extracted core
 
@@ -292,9 +292,11 @@ Each source of the pair is degenerated by Rdeg in parallel with Cdeg, and each g
 
    G_m = g_m \frac{1/R_{deg} + j\omega (C_{deg} + 2 C_c)}{g_m + 1/R_{deg} + j\omega (C_{deg} + C_c + C_{gs})}
 
-At low frequency the degeneration divides gm by 1 + gm Rdeg and linearises the pair. Cdeg bypasses Rdeg above its corner, and the cross-coupling, which drives each source in antiphase to its own gate, doubles the effect of Cc. The zero therefore sits at 1/(2 pi Rdeg (Cdeg + 2 Cc)) rather than at 1/(2 pi Rdeg Cdeg), and the source-node pole, where Cgs, Cdeg and Cc load 1/gm in parallel with Rdeg, lies above it. Between the two the stage gains back the transconductance that the degeneration cost, and the RF gain rises with frequency until the quad's common-source nodes and the source-node pole take it back, which holds the gain within 1.4 dB from 0.5 to 2 GHz at tt (``make curves``).
+At low frequency the degeneration divides gm by 1 + gm Rdeg and linearises the pair. Above the corner of Rdeg with the source's capacitance the cross-coupling, which drives each source in antiphase to its own gate, doubles the effect of Cc. The zero therefore sits at 1/(2 pi Rdeg (Cdeg + 2 Cc)), and the source-node pole, where Cgs, Cdeg and Cc load 1/gm in parallel with Rdeg, lies above it. Between the two the stage gains back the transconductance that the degeneration cost, and the RF gain rises with frequency until the quad's common-source nodes and the source-node pole take it back. Since the core's second pass Cc, at 2.4 pF, carries most of the source's capacitance, and Cdeg, at 0.25 pF, keeps a shunt across Rdeg's noise; the same coupling raises the signal against the pair's own noise by |Y + j omega Cc| / |Y|, with Y the source node's admittance to ground (Noise).
 
-The element values come from ``make elements`` (the elements bench at each corner), and the fitted zero and poles from the model bench's AC runs of the extracted core with the quad held static, over 0.1 to 2.5 GHz. The fitted transconductance is the differential one, from the pins to the load nodes, so it includes the division of rfin's coupling capacitors into the gates.
+Each pin now drives the opposite source through Cc, so the pins load the source more than before the second pass: the model bench fits 4.5 mS and 1.8 pF on each pin at tt, and the pins take 0.76 of the source's EMF, against 0.92 before.
+
+The element values come from ``make elements`` (the elements bench at each corner, run on 2026-12-24 after the second pass), and the fitted zero and poles from the model bench's AC runs of the extracted core with the quad held static, over 0.1 to 2.5 GHz, in the sign-off run. The fitted transconductance is the differential one, from the pins to the load nodes, so it includes the division of rfin's coupling capacitors into the gates and the pins' loading.
 
 .. list-table::
    :header-rows: 1
@@ -308,39 +310,39 @@ The element values come from ``make elements`` (the elements bench at each corne
      - 188 ohm
      - 149 ohm
    * - Cdeg
-     - 999 fF
-     - 1123 fF
-     - 882 fF
+     - 249 fF
+     - 282 fF
+     - 218 fF
    * - Cc
-     - 602 fF
-     - 679 fF
-     - 530 fF
+     - 2391 fF
+     - 2687 fF
+     - 2112 fF
    * - 1/(2 pi Rdeg (Cdeg + 2 Cc)), drawn elements alone
-     - 427 MHz
-     - 342 MHz
-     - 551 MHz
+     - 187 MHz
+     - 150 MHz
+     - 241 MHz
    * - fitted zero
-     - 336 MHz
-     - 268 MHz
-     - 434 MHz
+     - 156 MHz
+     - 125 MHz
+     - 199 MHz
    * - fitted poles
-     - 0.76, 3.3, 3.3 GHz
-     - 0.59, 2.7, 2.7 GHz
-     - 1.00, 4.1, 4.1 GHz
+     - 0.75, 2.7, 6.1 GHz
+     - 0.58, 2.4, 4.6 GHz
+     - 0.98, 3.3, 7.8 GHz
    * - differential Gm at low frequency
-     - 1.01 mS
-     - 0.86 mS
-     - 1.18 mS
+     - 0.76 mS
+     - 0.65 mS
+     - 0.89 mS
    * - differential Gm at 915 MHz
-     - 1.74 mS
-     - 1.49 mS
-     - 1.93 mS
+     - 2.70 mS
+     - 2.35 mS
+     - 2.92 mS
    * - differential Gm at 1.5 GHz
-     - 1.74 mS
-     - 1.37 mS
-     - 2.08 mS
+     - 2.81 mS
+     - 2.27 mS
+     - 3.31 mS
 
-At 915 MHz the cross-coupled stage delivers 1.64 to 1.73 times its low-frequency transconductance (model bench of the sign-off run). The fitted zero lies about 20 % below the one from the drawn elements, because the extracted wiring adds about 150 fF to each source and because the gate division and Cgs move it further. The zero and the poles follow the Rdeg Cdeg and Rdeg Cc products, which move by about +25 % at ss_cold and -20 % at ff_hot, so the RF response tilts down at ss_cold and up at ff_hot (plot below).
+At 915 MHz the cross-coupled stage delivers 3.3 to 3.6 times its fitted low-frequency transconductance, against 1.6 to 1.7 times before the second pass (model bench of the sign-off run; the Gm figures are the fitted model's). The fitted zero lies about 17 % below the one from the drawn elements, because the extracted wiring and the gate division move it. The zero and the poles follow the Rdeg Cc product, which moves by about +25 % at ss_cold and -20 % at ff_hot, so the RF response tilts down at ss_cold and up at ff_hot (plot below).
 
 .. image:: gain_frequency.png
 
@@ -403,7 +405,7 @@ The conversion gain from the pins is (2/pi) eta Gm ZL Asf, where Gm is the diffe
      - Run
    * - alpha Gm per device at 915 MHz
      - 0.9 x 4.4 mS = 3.96 mS
-     - 3.49 mS
+     - 5.40 mS
      - model bench, AC with the quad static, extracted
    * - gm per device
      - 4.4 mS
@@ -415,65 +417,75 @@ The conversion gain from the pins is (2/pi) eta Gm ZL Asf, where Gm is the diffe
      - model bench, extracted; make elements
    * - follower gain Asf at 10 MHz
      - 0.78
-     - 0.867
+     - 0.864
      - model bench, extracted
    * - switching efficiency eta
      - 0.85
-     - 0.937
+     - 0.945
      - implied by the conversion run against the static path
    * - conversion gain
      - 10 dB
-     - 11.48 dB
-     - conversion bench, extracted
+     - 15.30 dB
+     - model bench's transistor conversion run, extracted
 
-The figures are from the model bench of the sign-off run at tt unless the table names another run. The static path (Gm, load and follower) gives 15.96 dB from the pins. The ideal commutation's 2/pi takes 3.92 dB and the switching efficiency another 0.56 dB. Against the budget's terms, alpha Gm is 1.1 dB short, and the follower gain and the switching efficiency are each about 0.9 dB above theirs.
+The figures are from the model bench of the sign-off run at tt unless the table names another run. The static path (Gm, load and follower) gives 19.75 dB from the pins. The ideal commutation's 2/pi takes 3.92 dB and the switching efficiency another 0.49 dB. Against the budget's terms, alpha Gm is 2.7 dB above, since the core's second pass raised Cc to 2.4 pF (it was 1.1 dB short before), and the follower gain and the switching efficiency are each about 0.9 dB above theirs.
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench holds the quad static by driving its gates through the 50 ohm legs at v(vb_lo) +/- 300 mV, the LO's flat tops, and leaves out loin, whose capacitors would leave the gates at vb_lo. It takes the RF-side noise at 915 MHz at the load nodes and the followers' noise at 10 MHz at the IF pins, referred through the 915 MHz gain to the load nodes and the follower gain. An ideal commutating quad folds in white noise from the odd LO harmonics, so F_DSB = (pi^2/8) F_static, 0.9 dB above the static figure.
 
-The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, with match low, run on 2026-12-24 with the 44 uA RF gate replica and the halved gate resistors, whose device names it groups; the extracted core's devices are renumbered). The noise resistances are input-referred and differential.
+The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, with match low, run on 2026-12-24 after the core's second pass, whose device names it groups; the extracted core's devices are renumbered). The noise resistances are input-referred and differential. The column "First drawing" is the same run before the second pass, with Cc at 0.6 pF and Cdeg at 1.0 pF.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Budget
-     - Simulated
+     - First drawing
+     - Second pass
    * - source resistance
+     - 100 ohm
      - 100 ohm
      - 100 ohm
    * - RF pair
      - 300 ohm
      - 469 ohm
+     - 279 ohm
    * - Rdeg
      - 60 ohm
      - 128 ohm
+     - 77 ohm
    * - quad
      -
      - 118 ohm
+     - 81 ohm
    * - loads
      - 60 ohm
      - 82 ohm
+     - 54 ohm
    * - followers
      - 30 ohm, with the bias resistors
      - 179 ohm
+     - 116 ohm
    * - rfin gate bias resistors and bias block
      -
+     - 0.7 ohm
      - 0.7 ohm
    * - F_static
      - 7.4 dB
      - 10.45 dB
+     - 8.63 dB
    * - DSB estimate
      - 8.3 dB
      - 11.37 dB
+     - 9.54 dB
 
-The pair's noise resistance is 1.6 times its budget. Its gm, and so its noise current, is on budget, while alpha Gm, which carries the signal, is 1.1 dB short, and that alone raises the pair's share by about 30 %. The quad's noise, which the budget left out, reaches the loads at 915 MHz through the capacitance of its common sources. The followers' 179 ohm is six times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). The extracted core adds 0.7 dB at tt (12.09 dB at 27 C in ``make curves``). Part of that is the extraction's: it counts the diffusion on the quad's common sources twice, which in a schematic proxy costs 0.74 dB at the worst condition (README, section Stretch noise figure).
+The second pass raised Cc from 0.6 to 2.4 pF and lowered Cdeg from 1.0 to 0.25 pF. The signal that Cc carries from the opposite gate reaches the source in antiphase to the gate's own, while the pair's noise current sees only the source node's impedance, so every term behind the pair falls with the gain that the coupling adds: the conversion gain rose by 3.5 to 4 dB at the same currents (README, section Stretch noise figure). The pair's noise resistance is now on its budget and Rdeg's and the loads' within 30 % of theirs. The quad's noise reaches the loads at 915 MHz through the capacitance of its common sources, which the drawn core raises from 163 fF on the schematic to 223 fF at this condition. The followers' 116 ohm is four times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). On the extracted core the DSB estimate at this condition is 9.94 dB, 0.4 dB above the schematic's (noise bench, ``signoff sim`` on 2026-12-24).
 
 Neither the kit's models nor the capacitance-only extraction carry the gate resistance of the pair's fingers. From the drawn geometry (6 um fingers at L = 0.15 um, contacted at one end, 48.2 ohm per square of poly) each device has about 16 ohm, which adds about 0.1 dB. That is a hand estimate and was not simulated.
 
-The stretch noise figure of 12 dB is missed at 85 C at every process corner and is listed in ``signoff/pending``.
+The stretch noise figure of 12 dB is met at every corner, supply and temperature on the extracted core, worst 11.44 dB at ss_cold, 85 C and 1.62 V, and at every corner crossing (README, section Corner crossings).
 
 Linearity
 ---------
@@ -488,23 +500,23 @@ IIP3 is given in dBm available from the 100 ohm source, P = Vemf,rms^2 / (4 x 10
      - ss_cold
      - ff_hot
    * - single-tone a3/a1 at the pins, extracted
-     - -4.70 /V^2
-     - -6.02 /V^2
-     - -3.39 /V^2
+     - -9.03 /V^2
+     - -11.92 /V^2
+     - -6.62 /V^2
    * - IIP3 that a3/a1 predicts
-     - -3.81 dBm
-     - -4.83 dBm
-     - -2.48 dBm
+     - -4.92 dBm
+     - -6.09 dBm
+     - -3.73 dBm
    * - IIP3 of the model's two-tone run
-     - -3.96 dBm
-     - -4.98 dBm
-     - -2.63 dBm
+     - -5.07 dBm
+     - -6.24 dBm
+     - -3.87 dBm
    * - IIP3 of the transistors' two-tone run
-     - -4.58 dBm
+     - -5.33 dBm
      -
      -
 
-The figures are the model bench's in the sign-off run, with match low. The transistors' third-order products grow by 2.91 and 2.93 dB per dB between -28.8 and -23.8 dBm per tone, and their intercept lies 0.63 dB below the model's. Both lie about 9 to 10 dB above the plan's budget of -14 dBm. With match high the intercepts available from the source are 5.1 to 6.0 dB higher (Input match). The levels of both two-tone runs are set 25 and 20 dB below the intercept that the single-tone fit predicts.
+The figures are the model bench's in the sign-off run, with match low. The transistors' third-order products grow by 2.95 and 2.99 dB per dB between -29.9 and -24.9 dBm per tone, and their intercept lies 0.27 dB below the model's. Both lie about 8 to 9 dB above the plan's budget of -14 dBm. The core's second pass raised the gain by 3.5 to 4 dB and lowered the intercepts by only 1.1 to 1.3 dB, because the pins now take 0.76 of the source's EMF against 0.92 before, while a3/a1 at the pins nearly doubled. With match high the intercepts available from the source are 4.3 to 5.1 dB higher (Input match). The levels of both two-tone runs are set 25 and 20 dB below the intercept that the single-tone fit predicts.
 
 .. image:: two_tone.png
 
@@ -520,56 +532,56 @@ The switching quad sets the compression at ss_cold. ``make compression`` (run on
      - tt
      - Run
    * - a3/a1 of the pair's drain current at 915 MHz
-     - -2.52 /V^2
-     - -2.18 /V^2
+     - -3.94 /V^2
+     - -4.02 /V^2
      - make compression, schematic of the core
    * - own share of the quad, from its output current at 10 MHz
-     - -3.91 /V^2
-     - -1.92 /V^2
+     - -8.79 /V^2
+     - -3.86 /V^2
      - make compression, schematic of the core
    * - own share of the loads, from out_p - out_n
      - -0.01 /V^2
      - -0.01 /V^2
      - make compression, schematic of the core
    * - own share of the followers, from if_p - if_n
-     - -0.80 /V^2
-     - -0.47 /V^2
+     - -1.85 /V^2
+     - -1.09 /V^2
      - make compression, schematic of the core
    * - a3/a1 at the IF pins
-     - -7.25 /V^2
-     - -4.58 /V^2
+     - -14.59 /V^2
+     - -8.98 /V^2
      - make compression, schematic of the core
    * - a3/a1 at the IF pins
-     - -6.02 /V^2
-     - -4.84 /V^2
+     - -11.92 /V^2
+     - -9.03 /V^2
      - make compression, extracted core
    * - input 1 dB compression at the IF pins
-     - -16.1 dBm
-     - -13.8 dBm
+     - -17.8 dBm
+     - -15.3 dBm
      - make compression, schematic of the core
    * - input 1 dB compression at the IF pins
-     - -15.5 dBm
-     - -13.9 dBm
+     - -17.1 dBm
+     - -15.3 dBm
      - make compression, extracted core
    * - quad's lowest VDS on the LO's flat top, at rest and at -15 dBm
-     - 392 mV, 27 mV
-     - 522 mV, 144 mV
+     - 391 mV, -66 mV
+     - 521 mV, 78 mV
      - make compression, schematic of the core
    * - quad's lowest VDS on the LO's flat top, at rest and at -15 dBm
-     - 403 mV, 63 mV
-     - 524 mV, 160 mV
+     - 401 mV, -36 mV
+     - 523 mV, 85 mV
      - make compression, extracted core
    * - lowest margin over VDSAT at -15 dBm: quad, pair, followers' sinks
-     - -65, 605, 32 mV
-     - 9, 513, 98 mV
+     - -147, 596, -19 mV
+     - -72, 509, 25 mV
      - make compression, schematic of the core
 
-At ss_cold the quad starts with 130 mV less VDS than at tt: on the LO's flat top its gates sit at 1653 against 1533 mV, which lifts its common sources to 857 against 782 mV, and the load nodes sit at 1257 against 1314 mV on the 1.62 V supply (make compression, schematic of the core). The conducting quad device falls below its saturation voltage from about -17 dBm, where the pair keeps more than 600 mV above its own and the followers' sinks 89 mV, and from tt to ss_cold the quad's own share of a3/a1 doubles while the pair's grows by 16 %. The extracted core's a3/a1 at ss_cold equals the model bench's, -6.02 /V^2.
+These figures are from ``make compression`` run on 2026-12-24 after the core's second pass, whose higher gain drives the quad and the followers harder for the same input: the quad's own share of a3/a1 at ss_cold rose from -3.91 to -8.79 /V^2, and the input 1 dB compression fell by 1.5 to 1.7 dB. The quad's DC levels are those of the first drawing, because the second pass changed no current. At ss_cold the quad starts with 130 mV less VDS than at tt: on the LO's flat top its gates sit at 1653 against 1533 mV, which lifts its common sources to 857 against 782 mV, and the load nodes sit at 1257 against 1313 mV on the 1.62 V supply (make compression, schematic of the core). At -15 dBm the conducting quad device is well into triode at ss_cold and the followers' sinks have just left saturation, while the pair keeps about 600 mV above its own saturation voltage. The extracted core's a3/a1 at ss_cold, -11.92 /V^2, equals the model bench's in the sign-off run.
 
 Offset
 ------
 
-The differential IF offset with the LO running and no RF, over 30 mismatch samples at tt with fixed seeds, has a mean of -1.87 mV and a sigma of 4.62 mV (offset bench, sign-off run and ``make curves``, extracted). The samples differ from those before the modes, a mean of -1.44 mV and a sigma of 3.65 mV, because the devices added to bias and rfin take random values ahead of the core's (README, section Results). The loads are 2.85 um wide, so that their heads do not dominate, the quad pairs are interdigitated on their shared sources, and every matched device is a separate instance.
+The differential IF offset with the LO running and no RF, over 30 mismatch samples at tt with fixed seeds, has a mean of 0.61 mV and a sigma of 3.69 mV (offset bench, sign-off run and ``make curves``, extracted). Before the core's second pass it was a mean of -1.87 mV and a sigma of 4.62 mV: the dummy devices added to the core's netlist draw random values of their own, so the samples draw the core's devices differently, and the larger gain divides the followers' share of the offset. The loads are 2.85 um wide, so that their heads do not dominate, the quad pairs are interdigitated on their shared sources, and every matched device is a separate instance.
 
 .. image:: offset_histogram.png
 
@@ -590,25 +602,25 @@ Figures from the power_down, wake and function benches of the sign-off run, with
      - ss_cold
      - ff_hot
    * - supply current with en low, LO and RF running
-     - 0.011 uA
+     - 0.017 uA
      - 0.001 uA
-     - 0.246 uA
+     - 0.254 uA
    * - IF pins' level with en low
      - 1525 mV
      - 1212 mV
      - 1730 mV
    * - wake time after en rises
-     - 0.70 us
-     - 1.00 us
-     - 0.51 us
+     - 0.83 us
+     - 1.17 us
+     - 0.60 us
    * - function bench's supply current drift from 1.6 to 1.8 us
-     - 0.00001 %
-     - 0.013 %
-     - 0.0003 %
+     - 0.0009 %
+     - 0.064 %
+     - 0.0006 %
 
-The wake time at ss_cold, 0.995 us, meets the 1 us goal by 5 ns. The power-down current is leakage, and rises with temperature: 0.23 uA at ff devices, 85 C and 1.62 V in the corner crossings (README, section Corner crossings).
+The wake time at ss_cold, 1.17 us, misses the 1 us goal, which the first drawing of the core met with 0.995 us: the core's second pass raised Cc to 2.4 pF, which the RF gate replica charges with the gates, and the last node to settle is the load nodes, about 0.15 us after the gates. The wake row of 2 us holds, and the goal stands in ``signoff/pending``. The power-down current is leakage, and rises with temperature: 0.23 uA at ff devices, 85 C and 1.62 V in the corner crossings (README, section Corner crossings).
 
-The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica draws 33 uA more, 0.06 mW at 1.8 V, which is most of the rise in the sign-off run's power at tt from 1.49 to 1.56 mW; the gate resistors, halved to 9.5 kohm, carry no current. The pins' conductance rises by about 0.05 mS (0.77 to 0.82 mS at tt in the model bench's fit), and the gate resistors' noise current stays below 1 % of the source's. The function bench's window now opens at 1.6 us, the worst wake time plus about 0.5 us, where its supply current moves by 0.013 % at ss_cold.
+The RF gate replica carries 44 uA, four times the reference, so that it charges the pair's gates and rfin's coupling capacitors quickly. With the 11 uA replica of the first design and rfin's 19 kohm gate resistors, the slewing alone took 0.8 us and the sign-off function run at ss_cold was still settling 3 us after the supply ramp. The faster replica draws 33 uA more, 0.06 mW at 1.8 V, which is most of the rise in the sign-off run's power at tt from 1.49 to 1.56 mW; the gate resistors, halved to 9.5 kohm, carry no current. The pins' conductance rises by about 0.05 mS (0.77 to 0.82 mS at tt in the model bench's fit, before the core's second pass, whose Cc raised it to 4.5 mS), and the gate resistors' noise current stays below 1 % of the source's. The function bench's window opens at 1.6 us, 0.43 us after the worst wake time, where its supply current moves by 0.064 % at ss_cold, well within the 1 % at which the bench gives no figure.
 
 Input match
 -----------
@@ -627,59 +639,59 @@ Figures from the sign-off run, with the extracted core; the conversion and noise
      - ss_cold
      - ff_hot
    * - S11 against 100 ohm, worst from 0.5 to 1.5 GHz, pin DC 0 and 0.3 V
-     - -14.09, -14.05 dB
-     - -13.37, -13.26 dB
-     - -14.35, -14.39 dB
+     - -10.97, -10.99 dB
+     - -11.26, -11.26 dB
+     - -10.51, -10.55 dB
    * - S11 at 915 MHz, pin DC 0 V
-     - -17.67 dB
-     - -16.73 dB
-     - -17.64 dB
+     - -13.08 dB
+     - -13.54 dB
+     - -12.60 dB
    * - S11 at 2 GHz, pin DC 0 and 0.3 V
-     - -12.04, -12.01 dB
-     - -11.33, -11.24 dB
-     - -12.44, -12.46 dB
+     - -9.69, -9.70 dB
+     - -9.76, -9.75 dB
+     - -9.38, -9.40 dB
    * - differential input impedance at 915 MHz, pin DC 0 V
-     - 92.5 - j24.3 ohm
-     - 98.8 - j29.2 ohm
-     - 84.8 - j19.1 ohm
+     - 73.3 - j28.3 ohm
+     - 77.7 - j30.6 ohm
+     - 68.9 - j25.3 ohm
    * - termination's load with match low, p and n pin, pin DC 0 V
      - 117, 87 fF
      - 107, 102 fF
-     - 69, 133 fF
+     - 133, 69 fF
    * - the same, pin DC 0.3 V
      - 91, 87 fF
      - 95, 95 fF
      - 93, 74 fF
    * - conversion gain with match high, 1.62 and 1.98 V, -40 and 85 C
-     - 10.74 to 11.99 dB
-     - 10.64 to 12.14 dB
-     - 10.27 to 11.57 dB
+     - 14.66 to 15.74 dB
+     - 14.77 to 16.08 dB
+     - 13.96 to 15.11 dB
    * - the same with match low
-     - 10.73 to 11.99 dB
-     - 10.64 to 12.14 dB
-     - 10.27 to 11.57 dB
+     - 14.66 to 15.74 dB
+     - 14.77 to 16.08 dB
+     - 13.96 to 15.10 dB
    * - noise figure with match high, DSB estimate
-     - 15.99 to 18.51 dB
-     - 16.04 to 18.73 dB
-     - 16.17 to 18.57 dB
+     - 13.21 to 15.51 dB
+     - 13.10 to 15.55 dB
+     - 13.52 to 15.74 dB
    * - the same with match low
-     - 10.57 to 13.28 dB
-     - 11.11 to 13.98 dB
-     - 10.11 to 12.70 dB
+     - 8.61 to 10.98 dB
+     - 8.92 to 11.44 dB
+     - 8.35 to 10.64 dB
    * - pin voltage against source EMF at 915 MHz, match high and low
-     - 0.49, 0.92
-     - 0.51, 0.92
-     - 0.47, 0.93
+     - 0.45, 0.76
+     - 0.46, 0.75
+     - 0.43, 0.77
    * - IIP3 available from 100 ohm, model, match high and low
-     - 1.50, -3.96 dBm
-     - 0.09, -4.98 dBm
-     - 3.37, -2.63 dBm
+     - -0.47, -5.07 dBm
+     - -1.97, -6.24 dBm
+     - 1.22, -3.87 dBm
 
 .. image:: s11.png
 
-The S11 curves above are from ``make s11-curve``, the match bench at the three corners at a pin DC level of 0 V, with the extracted core. S11 is worst at the top of the band, where the pair's gate capacitance, through rfin's coupling capacitors, pulls the input impedance capacitive; at 2 GHz it still meets -10 dB at every corner, which the stretch row s11_2g records.
+The S11 curves above are from ``make s11-curve``, the match bench at the three corners at a pin DC level of 0 V, with the extracted core. S11 is worst at the top of the band, where the pair's gate capacitance, through rfin's coupling capacitors, pulls the input impedance capacitive. Since the core's second pass each pin also drives the opposite source through Cc, at 2.4 pF, so the margin to -10 dB is 0.5 to 1.3 dB in the band, and at 2 GHz S11 misses the stretch row s11_2g at every corner, by 0.3 to 0.6 dB; the goal stands in ``signoff/pending``.
 
-The gain from the pins to the IF pins does not change with match: the termination loads the source, not the pair, and the two gains agree within 0.004 dB at every condition. From the source's EMF the termination halves the pin voltage, so the noise figure rises by 4.7 to 6.1 dB, to at most 18.73 dB, and the intercept available from the source rises by 5.1 to 6.0 dB. The termination's thermal noise is in the noise bench's figure, and the noise bench refuses a run with match high in which any of its twelve resistor units makes no noise.
+The gain from the pins to the IF pins does not change with match: the termination loads the source, not the pair, and the two gains agree within 0.005 dB at every condition. From the source's EMF the termination takes the pin voltage from about 0.76 to 0.45, so the noise figure rises by 4.1 to 5.2 dB, to at most 15.74 dB, and the intercept available from the source rises by 4.3 to 5.1 dB. The termination's thermal noise is in the noise bench's figure, and the noise bench refuses a run with match high in which any of its twelve resistor units makes no noise.
 
 With match low the termination's switch loads each pin with its drain junction, its gate overlap and its drain-to-source capacitance, and the resistors with their poly's capacitance to the substrate. The kit's model splits the off switch's capacitance unevenly between its two terminals at zero drain-source voltage, so the worse pin carries 20 to 60 fF more than the other; it is at most 133 fF over the corners and 141 fF over the corner crossings, against 150 fF budgeted. It costs 0.05 to 0.08 dB of noise figure and at most 0.001 dB of gain (README, section Results).
 
@@ -759,41 +771,49 @@ Figures of the servo, from the servo_loop, zif_offset, zif_settle and baseband b
      - 48.9 us
      - 16.5 us
    * - conversion gain at 1 MHz, RF 916 MHz, LO 915 MHz
-     - 11.46 dB
-     - 10.77 dB
-     - 11.41 dB
+     - 15.32 dB
+     - 14.80 dB
+     - 15.10 dB
 
-The residual offset with zif high, from 30 mismatch samples at tt in the sign-off run, reads -1.67 and +1.63 mV at 3 sigma about the mean (sigma 0.55 mV), against 15.7 mV at 3 sigma with zif low. It is the mean of the two static LO states' operating points with the loop closed; the part that the LO's switching adds is left out, because a transient would need many servo time constants at 10 ps steps. The correction range is read from DC test currents into the load nodes, 2 uA apart, so it is known to about 7 mV. The settling runs from the integrator held at vss, so it includes the integrator's slewing, at about 0.2 V/us at tt.
+The residual offset with zif high, from 30 mismatch samples at tt in the sign-off run, reads -1.50 and +1.43 mV at 3 sigma about the mean (sigma 0.49 mV), against 11.1 mV at 3 sigma with zif low. It is the mean of the two static LO states' operating points with the loop closed; the part that the LO's switching adds is left out, because a transient would need many servo time constants at 10 ps steps. The correction range is read from DC test currents into the load nodes, 2 uA apart, so it is known to about 7 mV. The settling runs from the integrator held at vss, so it includes the integrator's slewing, at about 0.2 V/us at tt.
 
 .. image:: if_response.png
 
-The IF path's response is from ``make if-response-curve``: an AC test current into the load nodes with the quad static, with the servo closed, against the same path with zif low at 10 MHz. It rises at 20 dB per decade below the corner, peaks by 0.5 to 1.0 dB between 0.1 and 0.3 MHz, where the pole of the sense resistors and the loop's other poles meet it, and is within 0.1 dB of the 10 MHz gain at 1 MHz (``make if-response-curve``, run on 2026-12-24 with the sense resistors).
+The IF path's response is from ``make if-response-curve``: an AC test current into the load nodes with the quad static, with the servo closed, against the same path with zif low at 10 MHz. It rises at 20 dB per decade below the corner, peaks by 0.5 to 1.0 dB between 0.1 and 0.3 MHz, where the pole of the sense resistors and the loop's other poles meet it, and is within 0.1 dB of the 10 MHz gain at 1 MHz (``make if-response-curve``, run on 2026-12-24 with the sense resistors, before the core's second pass, which left the load nodes, the followers and the servo as they were; it was not run again).
 
-The second-order intercept is taken with zif low from the offset bench's second run: a -20 dBm tone at 915 MHz shifts the differential IF DC by a few tens of uV through the quad's and the loads' mismatch, and IIP2 = P_in + 20 log(V_IF / (2 dV_DC)), with V_IF the tone's IF amplitude in the same run. Over 30 mismatch samples at tt the worst sample reads +38.8 dBm (offset bench of the sign-off run, extracted core), which meets the row of +35 dBm and misses the goal of +45 dBm.
+The second-order intercept is taken with zif low from the offset bench's second run: a -20 dBm tone at 915 MHz shifts the differential IF DC by a few tens of uV through the quad's and the loads' mismatch, and IIP2 = P_in + 20 log(V_IF / (2 dV_DC)), with V_IF the tone's IF amplitude in the same run. Over 30 mismatch samples at tt the worst sample reads +37.5 dBm (offset bench of the sign-off run, extracted core), which meets the row of +35 dBm and misses the goal of +45 dBm in 8 samples.
 
-The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``. The white terms on the RF side come from the noise bench's static quad at 915 MHz. The baseband terms are the output noise at 1 MHz with the quad balanced at the LO's mid level, where the RF pair's noise reaches the loads in common mode, less the quad devices' own. The quad's flicker is moved to baseband by the two mechanisms of Darabi and Abidi (Noise in RF-CMOS mixers: a simple physical model, the sections on the switching instants and on the common-source capacitance): each pair's gate noise v_n shifts its switching instants, i_o = 4 I v_n / (S T), and charges the capacitance C_P on its common source, taken here as 2 v_n omega_LO C_P / pi, which is an upper estimate. v_n comes from a replica of one switching pair as drawn, at a quad device's current, the slope S from the LO's fundamental at the gates through loin, and C_P from how the common source follows a common drive of the gates at 905 MHz. At tt, 1.8 V and 27 C, from a ``signoff sim`` run of the noise bench with zif high on 2026-12-24, before the servo's sense resistors:
+The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``. The white terms on the RF side come from the noise bench's static quad at 915 MHz. The baseband terms are the output noise at 1 MHz with the quad balanced at the LO's mid level, where the RF pair's noise reaches the loads in common mode, less the quad devices' own. The quad's flicker is moved to baseband by the two mechanisms of Darabi and Abidi (Noise in RF-CMOS mixers: a simple physical model, the sections on the switching instants and on the common-source capacitance): each pair's gate noise v_n shifts its switching instants, i_o = 4 I v_n / (S T), and charges the capacitance C_P on its common source, taken here as 2 v_n omega_LO C_P / pi, which is an upper estimate. v_n comes from a replica of one switching pair as drawn, at a quad device's current, the slope S from the LO's fundamental at the gates through loin, and C_P from how the common source follows a common drive of the gates at 905 MHz. At tt, 1.8 V and 27 C, from ``signoff sim`` runs of the noise bench with zif high on 2026-12-24, before and after the core's second pass (the first with the servo's inputs as they were before its sense resistors):
 
 .. list-table::
    :header-rows: 1
 
    * - Term at the IF pins, 1 MHz
-     - Noise density
+     - First drawing
+     - Second pass
    * - output less the quad, balanced quad (loads, followers, servo, bias)
      - 31.1 nV/sqrt(Hz)
+     - 27.9 nV/sqrt(Hz)
    * - quad flicker moved to baseband, both pairs
      - 30.4 nV/sqrt(Hz)
+     - 22.3 nV/sqrt(Hz)
    * - of which the switching instants, per pair, as output current
+     - 0.63 pA/sqrt(Hz)
      - 0.63 pA/sqrt(Hz)
    * - of which the common-source charging, per pair, as output current
      - 5.92 pA/sqrt(Hz)
+     - 4.22 pA/sqrt(Hz)
    * - C_P, the capacitance on one common source
      - 326 fF
+     - 233 fF
    * - LO slope at the gates, from its fundamental
+     - 3.56 V/ns
      - 3.56 V/ns
    * - double-sideband noise figure at 1 MHz
      - 18.2 dB
+     - 14.9 dB
 
-The figure misses the row of 16 dB at 11 of 12 conditions in the sign-off run (15.48 to 20.73 dB). The common source's charging dominates the quad's term, and the drawn core's C_P of 326 fF is about twice the schematic's 167 fF: the extraction adds 73 fF of wiring and counts the common sources' diffusion twice (README, section Zero-IF servo, where the recorded attempts are given). The row stands in ``signoff/pending``.
+After the second pass the figure misses the row of 16 dB at 3 of 12 conditions, worst 16.92 dB at ss_cold, 85 C and 1.62 V (13.21 to 16.92 dB, noise bench in ``signoff sim`` runs of 2026-12-24, extracted core), against 11 of 12 conditions and 20.73 dB before it. The common source's charging still dominates the quad's term; C_P fell from 326 to 233 fF because the dummy fingers moved to vss, and the gain ahead of the followers rose. What remains at the worst conditions is the followers' flicker and the quad's, and the followers are unchanged (README, section Zero-IF servo, where the recorded attempts are given). The row stands in ``signoff/pending``.
 
 Model
 -----
@@ -848,61 +868,61 @@ Only continuous-time operators are used. The commutation is a smooth function of
      - ff_hot
      - Limit
    * - conversion gain, transistors
-     - 11.48 dB
-     - 10.81 dB
-     - 11.41 dB
+     - 15.30 dB
+     - 14.81 dB
+     - 15.05 dB
      -
    * - conversion gain, model
-     - 11.79 dB
-     - 11.11 dB
-     - 11.77 dB
+     - 15.59 dB
+     - 15.07 dB
+     - 15.37 dB
      -
    * - gain error, magnitude
+     - 0.28 dB
+     - 0.26 dB
      - 0.32 dB
-     - 0.29 dB
-     - 0.36 dB
      - 1 dB
    * - gain error with match high, magnitude
+     - 0.28 dB
+     - 0.26 dB
      - 0.32 dB
-     - 0.29 dB
-     - 0.36 dB
      - 1 dB
    * - pin voltage, model against transistors, match low and high
-     - 0.003, 0.005 dB
-     - 0.005, 0.007 dB
-     - -0.002, 0.003 dB
+     - -0.011, -0.002 dB
+     - -0.006, 0.001 dB
+     - -0.018, -0.004 dB
      - 0.2 dB
    * - switching efficiency, model
-     - 0.975
-     - 0.973
-     - 0.974
+     - 0.978
+     - 0.976
+     - 0.978
      -
    * - switching efficiency, implied by the transistors
-     - 0.937
-     - 0.937
-     - 0.935
+     - 0.945
+     - 0.944
+     - 0.942
      -
    * - IIP3 error, magnitude
-     - 0.63 dB
+     - 0.27 dB
      -
      -
      - 2 dB
    * - IIP3 with match high, model
-     - 1.50 dBm
-     - 0.09 dBm
-     - 3.37 dBm
+     - -0.47 dBm
+     - -1.97 dBm
+     - 1.22 dBm
      -
    * - F_static, model against noise bench
-     - 11.17 / 11.17 dB
-     - 10.92 / 10.92 dB
-     - 11.44 / 11.44 dB
+     - 9.02 / 9.02 dB
+     - 8.63 / 8.63 dB
+     - 9.41 / 9.41 dB
      -
 
-The model's gain is 0.29 to 0.36 dB high, as is its switching efficiency: the steering curve is static, so it does not hold what the quad loses while its common sources follow the LO at 905 MHz. The transistor conversion run is no input to any fit, so that comparison can fail.
+The model's gain is 0.26 to 0.32 dB high, as is its switching efficiency: the steering curve is static, so it does not hold what the quad loses while its common sources follow the LO at 905 MHz. The transistor conversion run is no input to any fit, so that comparison can fail.
 
 Layout
 ------
 
-The core measures 80.9 um by 114.3 um (9237 um2) over its guard ring. The RF pair is ten islands of 6 um fingers on a common centroid with dummy islands at the ends, each quad pair is interdigitated on its shared source, and Cc, Rdeg, Cdeg, CL and RL are drawn in mirror image. The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS (``signoff run signoff/core.toml``).
+The core measures 83.3 um by 125.3 um (10427 um2) and carries 624 fF of extracted wiring capacitance. The RF pair is ten islands of 6 um fingers on a common centroid with dummy islands at the ends, each quad pair is interdigitated on its shared source, every island ends in a dummy finger whose gate and outer strip are on vss, and Cc (two 24.3 um MIM units a side), Rdeg, Cdeg, CL and RL are drawn in mirror image. The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS (``signoff run signoff/core.toml``).
 
 .. image:: core_layout.png

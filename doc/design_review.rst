@@ -162,11 +162,16 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - minor
      - The model's pin voltage is compared with the transistor conversion run's at -40 dBm, and a miss beyond 0.2 dB withholds iip3_dbm.
      - model bench, which prints pin_error_db (at most 0.006 dB).
+   * - H1
+     - In the extracted core, the dummy fingers shorted to s1, s2, d1 and d2 carried 51 to 62 um2 of source area and about 400 um of perimeter each, the whole node's diffusion, while the active fingers kept their own 0.99 um2, so that each node's diffusion counted twice.
+     - minor
+     - The core's second pass puts every dummy finger's gate and outer strip on vss (MD1 to MD4 in the schematic). The lump that the extraction hands to one device of a node now lands on a dummy whose every terminal is on vss.
+     - the core's extraction, read by its netlist: no device on d1, d2, s1 or s2 carries more than 2.9 um2; the stretch noise row, met at every condition.
    * - H2
      - At ss_cold the sign-off function run was still settling in its window at 3.0 us: the IF common mode fell 1.2 mV per 62 ns and the supply current moved 0.3 %. The cause, the RF gate replica's slow charge of the coupling capacitors, also sets the wake time.
      - minor
      - The RF gate replica carries 44 uA, and rfin's gate resistors are halved (G3).
-     - function bench at every corner, which prints supply_drift_pct: 0.013 % at ss_cold with the window at 1.6 us.
+     - function bench at every corner, which prints supply_drift_pct: 0.064 % at ss_cold with the window at 1.6 us after the core's second pass (0.013 % before).
    * - H3
      - The two-tone plot showed the tone and third-order lines but neither their extrapolation nor the intercept, and the layout plot was monochrome with no layer key.
      - minor

@@ -255,3 +255,28 @@ The first sign-off run with the servo ended SIGNOFF FAIL: the planted follower f
 *Cause.* Gm1's input devices, 1500 um2 of gate a side, loaded each IF pin with 2.2 pF with zif low and 2.7 pF with zif high, more than twice the 1 pF that the pins drive. With starved followers the IF pole fell far below 10 MHz, and the model's fit of the whole circuit changed with it. In normal operation the load cost only 0.02 dB of gain at 10 MHz.
 
 *Fix.* A 100 kohm res_high_po from each IF pin to Gm1's gates, so that each pin sees 30 fF of the servo. The loop gains a pole near 0.6 MHz and its phase margin falls from 87 to 82 degrees at worst. With the fault the model's IIP3 reads -20.3, -23.4 and -21.7 dBm at ff_hot, ss_cold and tt, so the row catches it at ss_cold.
+
+Cross-coupling capacitor against the degeneration capacitor
+------------------------------------------------------------
+
+The first drawing of the core's second pass failed DRC with 112 errors of capm.11: each Cdeg's bottom plate, on vss, lay 1.09 um from the edge of the neighbouring Cc's MIM, where the rule asks 1.34 um to unrelated met3.
+
+*Cause.* The kit's generator places a capacitor's contact strip on one side, so a mirrored cell's MIM is not centred on its placement point, and the spacing was taken from the placement points.
+
+*Fix.* The Cc columns sit 0.3 um closer to the core's axis and Cdeg 0.6 um further out; the guard ring grew by 1.2 um a side to hold them.
+
+Cdeg removed with the first Cc
+------------------------------
+
+Taking Cdeg out while Cc stayed at 0.6 pF raised the noise figure at ss, 85 C and 1.62 V from 12.99 to 13.75 dB in a schematic proxy of the drawn core, where the same change with Cc at 1.2 pF or more lowered it.
+
+*Cause.* The cross-coupling's gain on the signal against the pair's own noise is |Y + j omega Cc| / |Y|, with Y the source node's admittance to ground. With a small Cc, Cdeg is what shunts Rdeg's noise and holds the source's impedance down at RF; only once Cc is several times Cdeg does the coupling carry the source node.
+
+*Fix.* Cc at 2.4 pF, two 24.3 um units a side, and Cdeg kept at 0.25 pF, so that the RC degeneration keeps its zero and Rdeg its shunt.
+
+Layout fault against the redrawn core
+-------------------------------------
+
+After the redraw the planted layout fault no longer applied: its hunk named the first drawing's Cc placement, and the core configuration's fault check failed with a patch error, not a miss.
+
+*Fix.* The patch was written again against the new script. It still moves Cc1's bottom-plate link from the s2 track to the s1 track, and LVS catches it.

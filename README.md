@@ -52,52 +52,52 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone on 2026-12-24, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` side by side in 2444 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin, sfbuf and servo are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` found the extracted core in all 153 runs that instantiate it. `signoff/core.toml` ended SIGNOFF PASS. `signoff/downmix.toml` ended SIGNOFF OPEN: every locked row is met and every planted fault is caught, and the one binding row that fails, the project's own noise figure at 1 MHz baseband, stands in `signoff/pending`, as do the stretch noise figure and the IIP2 goal, which gate nothing. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "Before the servo" gives the landed sign-off run of the design with en and match but without zif, from the same benches.
+The figures below come from `.ci/run` on a fresh clone on 2026-12-24, after the core's second pass, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` side by side in 2297 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin, sfbuf and servo are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` found the extracted core in all 153 runs that instantiate it. `signoff/core.toml` ended SIGNOFF PASS. `signoff/downmix.toml` ended SIGNOFF OPEN: every locked row is met, the stretch noise figure among them, and every planted fault is caught; the one binding row that fails, the project's own noise figure at 1 MHz baseband, stands in `signoff/pending`, as do the goals of IIP2, wake and S11 at 2 GHz, which gate nothing. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "First drawing" gives the sign-off run of the same benches before the core's second pass (section Stretch noise figure).
 
-| Row | Limit | Result | From | Worst condition | Before the servo |
+| Row | Limit | Result | From | Worst condition | First drawing |
 |---|---|---|---|---|---|
-| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 11.43 dB | transistors, extracted core | tt | 11.45 dB |
-| function, the same at every corner | at least 6 dB | 10.74 dB (10.74 to 11.43) | transistors, extracted core | ss_cold | 10.77 dB |
-| core_function, the same in the core's own configuration | at least 6 dB | 10.74 dB (10.74 to 11.43) | transistors, extracted core | ss_cold | 10.77 dB |
+| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 15.27 dB | transistors, extracted core | tt | 11.43 dB |
+| function, the same at every corner | at least 6 dB | 14.74 dB (14.74 to 15.27) | transistors, extracted core | ss_cold | 10.74 dB |
+| core_function, the same in the core's own configuration | at least 6 dB | 14.74 dB (14.74 to 15.27) | transistors, extracted core | ss_cold | 10.74 dB |
 | power, zif low | at most 2.4 mW at tt | 1.56 mW | transistors, extracted core | tt | 1.56 mW |
-| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 10.24 dB (10.24 to 12.11) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.27 dB |
-| match_gain, the same with match high | at least 6 dB | 10.25 dB (10.25 to 12.11) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.27 dB |
-| gain spread (goal) | at most 4 dB | 1.87 dB | transistors, extracted core | | 1.87 dB |
-| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.04 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 1.04 dB |
-| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 13.98 dB (10.11 to 13.98) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 13.98 dB |
-| noise_figure_stretch | at most 12 dB | missed, 13.98 dB, 6 of 12 conditions above 12 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | 13.98 dB |
-| match_noise_figure, the same with match high | at most 20 dB | 18.73 dB (15.99 to 18.73) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 18.73 dB |
-| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | -15.76 to +12.00 mV at 3 sigma about the mean | transistors, extracted core | tt | -15.74 to +11.99 mV |
-| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.19 us | bias schematic, every block | ss_cold, 20 ns ramp | 0.20 us |
-| iip3, input intercept available from 100 ohm | at least -22 dBm | -4.97 dBm (-4.97 to -2.61) | model fitted on the extracted core | ss_cold | -4.98 dBm |
-| iip3_stretch | at least -18 dBm | met, -4.97 dBm | model fitted on the extracted core | ss_cold | -4.98 dBm |
-| model_gain, model against transistors | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | 0.36 dB |
-| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.65 dB (model -3.94 dBm, transistors -4.59 dBm) | model and extracted core | tt | 0.63 dB |
-| model_match_gain, model against transistors with match high | at most 1 dB | 0.36 dB (0.29 to 0.36) | model and extracted core | ff_hot | 0.36 dB |
-| power_down_current, en low, LO and RF running | at most 1 uA | 0.247 uA (0.001 to 0.247) | transistors, extracted core | ff_hot | 0.246 uA |
-| power_down_current_goal | at most 0.1 uA at tt | met, 0.011 uA | transistors, extracted core | tt | 0.011 uA |
-| wake, en rising with the supply up | at most 2 us | 0.995 us (0.512 to 0.995) | transistors, extracted core | ss_cold | 0.995 us |
-| wake_goal | at most 1 us | met, 0.995 us | transistors, extracted core | ss_cold | 0.995 us |
-| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -13.26 dB (-14.39 to -13.26) | transistors, extracted core | ss_cold, 0.3 V | -13.26 dB |
-| s11_2g, the same at 2 GHz | at most -10 dB | met, -11.24 dB | transistors, extracted core | ss_cold, 0.3 V | -11.24 dB |
-| termination_off_load, match low, worse pin | at most 150 fF | 133.4 fF (90.6 to 133.4) | transistors, termination alone | ff_hot, 0 V | 133.2 fF |
-| servo_stability, phase margin, zif high | at least 60 degrees | 81.6 degrees (81.6 to 86.8) | transistors, extracted core | ff_hot | |
-| servo_corner, IF high-pass corner, zif high | 10 to 50 kHz | 12.3 to 38.5 kHz | transistors, extracted core | ss_cold, ff_hot | |
-| servo_loop_gain, at DC | at least 40 dB | 52.2 dB (52.2 to 55.3) | transistors, extracted core | ff_hot | |
-| servo_range, at the IF pins, smaller way | at least 30 mV | 31.4 mV (31.4 to 36.1) | transistors, extracted core | ss_cold | |
-| zif_offset, zif high, 3 sigma of 30 mismatch samples | at most 2 mV | -1.67 to +1.63 mV at 3 sigma about the mean | transistors, extracted core | tt | |
-| zif_settle, after zif rises, to within 1 mV | at most 80 us | 48.9 us (16.5 to 48.9) | transistors, extracted core | ss_cold | |
-| baseband_gain, 916 MHz RF, 915 MHz LO, 1 MHz IF, zif high | at least 6 dB | 10.77 dB (10.77 to 11.46) | transistors, extracted core | ss_cold | |
-| iip2, -20 dBm tone, zif low, every one of 30 samples | at least +35 dBm | +38.8 dBm (+38.8 to +95.2) | transistors, extracted core | tt, sample 29 | |
-| iip2_goal | at least +45 dBm | missed, +38.8 dBm, 6 of 30 samples below | transistors, extracted core | tt | |
-| baseband_noise_figure, DSB at 1 MHz, zif high, estimate | at most 16 dB | missed, 20.73 dB (15.48 to 20.73), 11 of 12 conditions above | transistors, extracted core | ss_cold, 85 C, 1.62 V | |
-| model_baseband_gain, model against transistors at 1 MHz | at most 1 dB | 0.44 dB (0.38 to 0.44) | model and extracted core | ff_hot | |
+| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 13.96 dB (13.96 to 16.08) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.24 dB |
+| match_gain, the same with match high | at least 6 dB | 13.96 dB (13.96 to 16.08) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.25 dB |
+| gain spread (goal) | at most 4 dB | 2.12 dB | transistors, extracted core | | 1.87 dB |
+| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.07 dB | transistors, extracted core | ff_hot, -40 C, 1.98 V | 1.04 dB |
+| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 11.44 dB (8.35 to 11.44) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 13.98 dB |
+| noise_figure_stretch | at most 12 dB | met, 11.44 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | missed, 13.98 dB |
+| match_noise_figure, the same with match high | at most 20 dB | 15.74 dB (13.10 to 15.74) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 18.73 dB |
+| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | -10.44 to +11.67 mV at 3 sigma about the mean | transistors, extracted core | tt | -15.76 to +12.00 mV |
+| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.19 us | bias schematic, every block | ss_cold, 20 ns ramp | 0.19 us |
+| iip3, input intercept available from 100 ohm | at least -22 dBm | -6.24 dBm (-6.24 to -3.87) | model fitted on the extracted core | ss_cold | -4.97 dBm |
+| iip3_stretch | at least -18 dBm | met, -6.24 dBm | model fitted on the extracted core | ss_cold | -4.97 dBm |
+| model_gain, model against transistors | at most 1 dB | 0.32 dB (0.26 to 0.32) | model and extracted core | ff_hot | 0.36 dB |
+| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.27 dB (model -5.07 dBm, transistors -5.33 dBm) | model and extracted core | tt | 0.65 dB |
+| model_match_gain, model against transistors with match high | at most 1 dB | 0.32 dB (0.26 to 0.32) | model and extracted core | ff_hot | 0.36 dB |
+| power_down_current, en low, LO and RF running | at most 1 uA | 0.254 uA (0.001 to 0.254) | transistors, extracted core | ff_hot | 0.247 uA |
+| power_down_current_goal | at most 0.1 uA at tt | met, 0.017 uA | transistors, extracted core | tt | 0.011 uA |
+| wake, en rising with the supply up | at most 2 us | 1.174 us (0.599 to 1.174) | transistors, extracted core | ss_cold | 0.995 us |
+| wake_goal | at most 1 us | missed, 1.174 us | transistors, extracted core | ss_cold | met, 0.995 us |
+| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -10.51 dB (-11.26 to -10.51) | transistors, extracted core | ff_hot, 0 V | -13.26 dB |
+| s11_2g, the same at 2 GHz | at most -10 dB | missed, -9.38 dB (-9.76 to -9.38) | transistors, extracted core | ff_hot, 0 V | met, -11.24 dB |
+| termination_off_load, match low, worse pin | at most 150 fF | 133.4 fF (90.6 to 133.4) | transistors, termination alone | ff_hot, 0 V | 133.4 fF |
+| servo_stability, phase margin, zif high | at least 60 degrees | 81.6 degrees (81.6 to 86.8) | transistors, extracted core | ff_hot | 81.6 degrees |
+| servo_corner, IF high-pass corner, zif high | 10 to 50 kHz | 12.3 to 38.5 kHz | transistors, extracted core | ss_cold, ff_hot | 12.3 to 38.5 kHz |
+| servo_loop_gain, at DC | at least 40 dB | 52.2 dB (52.2 to 55.3) | transistors, extracted core | ff_hot | 52.2 dB |
+| servo_range, at the IF pins, smaller way | at least 30 mV | 31.4 mV (31.4 to 36.1) | transistors, extracted core | ss_cold | 31.4 mV |
+| zif_offset, zif high, 3 sigma of 30 mismatch samples | at most 2 mV | -1.50 to +1.43 mV at 3 sigma about the mean | transistors, extracted core | tt | -1.67 to +1.63 mV |
+| zif_settle, after zif rises, to within 1 mV | at most 80 us | 48.9 us (16.5 to 48.9) | transistors, extracted core | ss_cold | 48.9 us |
+| baseband_gain, 916 MHz RF, 915 MHz LO, 1 MHz IF, zif high | at least 6 dB | 14.80 dB (14.80 to 15.32) | transistors, extracted core | ss_cold | 10.77 dB |
+| iip2, -20 dBm tone, zif low, every one of 30 samples | at least +35 dBm | +37.5 dBm (+37.5 to +87.2) | transistors, extracted core | tt, sample 12 | +38.8 dBm |
+| iip2_goal | at least +45 dBm | missed, +37.5 dBm, 8 of 30 samples below | transistors, extracted core | tt | missed, +38.8 dBm |
+| baseband_noise_figure, DSB at 1 MHz, zif high, estimate | at most 16 dB | missed, 16.92 dB (13.21 to 16.92), 3 of 12 conditions above | transistors, extracted core | ss_cold, 85 C, 1.62 V | missed, 20.73 dB |
+| model_baseband_gain, model against transistors at 1 MHz | at most 1 dB | 0.39 dB (0.35 to 0.39) | model and extracted core | ff_hot | 0.44 dB |
 
-The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, the servo's rows, IIP2, the baseband gain and noise figure, and the model's match-high and baseband gains) are the project's own; the specification's locked rows run with en high and match and zif low. With zif low the servo only loads the IF pins with 30 fF each, through its sense resistors, and each load node with its correction pair's drains and 20 fF of wire. The locked rows moved little against the run before the servo: the gains by at most 0.03 dB and the offset's bounds by 0.02 mV, so the offset's mismatch samples draw the core's devices as before. The conversion gain at 1 MHz baseband with zif high lies within 0.05 dB of the 10 MHz gain of the model bench's transistor run at each corner (11.46, 10.77 and 11.41 dB against 11.45, 10.78 and 11.38 dB at tt, ss_cold and ff_hot), where the plan expected 0.5 dB.
+The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, the servo's rows, IIP2, the baseband gain and noise figure, and the model's match-high and baseband gains) are the project's own; the specification's locked rows run with en high and match and zif low. With zif low the servo only loads the IF pins with 30 fF each, through its sense resistors, and each load node with its correction pair's drains and 20 fF of wire. The second pass left the load nodes, the IF path and the servo as they were, and the servo's rows moved by at most 0.2 mV; the gains rose by 3.5 to 4.0 dB, because Cc carries more of the opposite gate's signal to each source, and the noise figure fell by 2.5 dB at its worst condition. The pins' voltage against the source's EMF fell from 0.92 to 0.76 at tt (model bench), because each pin now drives the opposite source through 2.4 pF; the wake time and the S11 margins, which the gates' capacitance sets, moved the other way.
 
-At ss_cold the model's IIP3 fell from -3.71 to -4.98 dBm when the RF gate replica was raised for wake. `make compression` (single tones read at each stage, run on 2026-12-24) finds the switching quad setting the compression at ss_cold: its own share of a3/a1 is -3.91 of -7.25 per square volt on the schematic of the core, and its conducting device drops below its saturation voltage from about -17 dBm (datasheet, section Linearity). The 11 uA replica was not run again, so the fall itself is not tied to the quad by a measurement.
+At ss_cold the switching quad sets the compression. `make compression` (single tones read at each stage, run on 2026-12-24 after the core's second pass) finds the quad's own share of a3/a1 at -8.79 of -14.59 per square volt on the schematic of the core, and its conducting device in triode at -15 dBm (datasheet, section Linearity). The model's IIP3 at ss_cold fell by 1.3 dB with the second pass, less than the 3.5 to 4 dB that the gain rose, because the pins now take a smaller share of the source's EMF.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at ss_cold (-23.44 dBm, and -21.72 and -20.29 dBm at tt and ff_hot; before the servo's sense resistors the servo's input capacitance hid it, as the design failures record), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-9.67 to -7.83 dB), the planted servo fault (`tests/faults/integrator_inputs_swapped.patch`, the integrator's inputs swapped) by servo_stability at every corner (-98.4 to -93.2 degrees), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source) by LVS.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at ss_cold and tt (-25.12 and -24.09 dBm, and -21.82 dBm at ff_hot; before the servo's sense resistors the servo's input capacitance hid it, as the design failures record), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-8.17 to -6.75 dB), the planted servo fault (`tests/faults/integrator_inputs_swapped.patch`, the integrator's inputs swapped) by servo_stability at every corner (-98.4 to -93.2 degrees), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source, written again for the second pass) by LVS.
 
 ## Model
 
@@ -107,46 +107,79 @@ The model bench (`benches/model.py`, bench `model` of `signoff/downmix.toml`) fi
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion gain, transistors, match low | 11.45 dB | 10.78 dB | 11.38 dB |
-| conversion gain, model, match low | 11.76 dB | 11.08 dB | 11.74 dB |
-| conversion gain, transistors, match high | 11.45 dB | 10.78 dB | 11.38 dB |
-| conversion gain, model, match high | 11.77 dB | 11.08 dB | 11.75 dB |
-| model's pin voltage against the transistors', match low and high | 0.003 dB, 0.005 dB | 0.005 dB, 0.007 dB | -0.002 dB, 0.003 dB |
-| pin voltage against source EMF, match low and high | 0.92, 0.49 | 0.92, 0.51 | 0.93, 0.47 |
-| switching efficiency, model and implied by the transistors | 0.975, 0.937 | 0.973, 0.938 | 0.974, 0.935 |
-| IIP3 available from 100 ohm, model, match low | -3.94 dBm | -4.97 dBm | -2.61 dBm |
-| IIP3 available from 100 ohm, model, match high | 1.51 dBm | 0.10 dBm | 3.38 dBm |
-| IIP3, transistor two-tone run, match low | -4.59 dBm | | |
-| F_static, model and noise bench | 11.17 dB, 11.17 dB | 10.92 dB, 10.92 dB | 11.44 dB, 11.44 dB |
+| conversion gain, transistors, match low | 15.30 dB | 14.81 dB | 15.05 dB |
+| conversion gain, model, match low | 15.59 dB | 15.07 dB | 15.37 dB |
+| conversion gain, transistors, match high | 15.30 dB | 14.81 dB | 15.05 dB |
+| conversion gain, model, match high | 15.59 dB | 15.08 dB | 15.37 dB |
+| model's pin voltage against the transistors', match low and high | -0.011 dB, -0.002 dB | -0.006 dB, 0.001 dB | -0.018 dB, -0.004 dB |
+| pin voltage against source EMF, match low and high | 0.76, 0.45 | 0.75, 0.46 | 0.77, 0.43 |
+| switching efficiency, model and implied by the transistors | 0.978, 0.945 | 0.976, 0.944 | 0.978, 0.942 |
+| IIP3 available from 100 ohm, model, match low | -5.07 dBm | -6.24 dBm | -3.87 dBm |
+| IIP3 available from 100 ohm, model, match high | -0.47 dBm | -1.97 dBm | 1.22 dBm |
+| IIP3, transistor two-tone run, match low | -5.33 dBm | | |
+| F_static, model and noise bench | 9.02 dB, 9.02 dB | 8.63 dB, 8.63 dB | 9.41 dB, 9.41 dB |
 | termination fitted with match high, conductance and capacitance | 9.71 mS, -46 fF | 8.86 mS, -46 fF | 10.89 mS, -46 fF |
-| power-down current fitted from an operating point | 0.84 nA | 0.08 nA | 185 nA |
+| power-down current fitted from an operating point | 0.85 nA | 0.08 nA | 185 nA |
 | servo: corner, loop gain at DC, second pole | 23.8 kHz, 55.1 dB, 246 kHz | 12.3 kHz, 55.3 dB, 211 kHz | 38.5 kHz, 52.2 dB, 256 kHz |
 | servo: residual offset at the corner, current | -0.007 mV, 28.3 uA | -0.035 mV, 19.5 uA | 0.026 mV, 39.7 uA |
-| conversion gain at 1 MHz baseband, transistors and model, zif high | 11.46 dB, 11.85 dB | 10.77 dB, 11.15 dB | 11.41 dB, 11.85 dB |
+| conversion gain at 1 MHz baseband, transistors and model, zif high | 15.32 dB, 15.67 dB | 14.80 dB, 15.15 dB | 15.10 dB, 15.48 dB |
 
-The model's baseband gain lies 0.38 to 0.44 dB above the transistors', most of it the same excess as at 10 MHz, from its switching efficiency. The fitted second pole of the servo's loop, 0.21 to 0.26 MHz, is one pole that stands for all of the loop's poles above its corner, among them that of the sense resistors with the input pair's gates; the residual offsets are those of the nominal corners, which carry no mismatch.
+The model's baseband gain lies 0.35 to 0.39 dB above the transistors', most of it the same excess as at 10 MHz, from its switching efficiency. The fitted second pole of the servo's loop, 0.21 to 0.26 MHz, is one pole that stands for all of the loop's poles above its corner, among them that of the sense resistors with the input pair's gates; the residual offsets are those of the nominal corners, which carry no mismatch.
 
-With match high the termination takes about half of the source's EMF, so the intercept available from the source rises by 5.1 to 6.0 dB, close to the 5 dB that the plan expected. The fitted capacitance is the change in the pins' capacitance when the switch closes. It is negative because the closed switch holds the termination's midpoint at the pins' mid level, where the switch's and the resistors' capacitance there no longer loads the pins differentially. The power-down bench's figure is larger at tt and ss_cold than the model's, because it takes the larger of the operating point and a transient whose residual error is about 1 nA (Power-down in the datasheet).
+With match high the termination takes a share of the source's EMF, so the intercept available from the source rises by 4.3 to 5.1 dB, close to the 5 dB that the plan expected; before the core's second pass, with less load on the pins, it rose by 5.1 to 6.0 dB. The fitted capacitance is the change in the pins' capacitance when the switch closes. It is negative because the closed switch holds the termination's midpoint at the pins' mid level, where the switch's and the resistors' capacitance there no longer loads the pins differentially. The power-down bench's figure is larger at tt and ss_cold than the model's, because it takes the larger of the operating point and a transient whose residual error is about 1 nA (Power-down in the datasheet).
 
 The [datasheet](doc/datasheet.rst) gives the characteristics over process, supply and temperature, the theory of the RF stage and the bias, the gain and noise budgets, and the main curves.
 
 ## Stretch noise figure
 
-The stretch noise figure of at most 12 dB is missed at 6 of 12 conditions, worst 13.98 dB at ss devices, 85 C and 1.62 V on the extracted core in the latest sign-off run, and 14.18 dB before the modes. Three design changes were tried on 2026-12-24, before the modes, in a copy of the project, on the schematic with `--schematic`, because each would need the core redrawn. Each was also run as a drawn-core proxy: the schematic with the extracted core's wiring capacitors and dummy devices added, which reads 14.10 dB where the extracted core reads 14.18 dB. None of them is in the design.
+The stretch noise figure of at most 12 dB is met at all 12 conditions on the extracted core since the core's second pass: worst 11.44 dB at ss devices, 85 C and 1.62 V in the sign-off run of `.ci/run` on 2026-12-24, against 13.98 dB before it. The second pass changed three things and kept every other size, the technique and every other block:
 
-| | Baseline | 1: core doubled | 2: quad at L = 0.15 um, Cc doubled | 3: 1 and 2's quad, followers at L = 0.5 um |
-|---|---|---|---|---|
-| noise figure, ss, 85 C, 1.62 V, schematic | 12.82 dB | 11.99 dB | 11.59 dB | 11.26 dB |
-| the same, drawn-core proxy | 14.10 dB | 12.61 dB | 12.77 dB | 11.76 dB |
-| lowest conversion gain, schematic | 10.80 dB | 10.33 dB | 12.82 dB | 9.07 dB |
-| gain spread, locked corners | 2.15 dB | 2.30 dB | 2.39 dB | 2.69 dB |
-| power at tt | 1.49 mW | 2.28 mW | 1.50 mW | 2.31 mW |
-| function bench's supply drift at ss_cold (no figure above 1 %) | 0.30 % | 0.74 % | 0.48 % | 0.74 % |
-| core area, scaled by hand | 9237 um2 | about 12300 um2 | about 9850 um2 | about 12300 um2 |
+| | First drawing | Second pass | Why |
+|---|---|---|---|
+| Cc1, Cc2 | 0.6 pF, one 17.2 um MIM a side | 2.4 pF, two 24.3 um MIM units a side | the coupling's gain on the signal against the pair's own noise |
+| Cdeg1, Cdeg2 | 1.0 pF, 22.2 um | 0.25 pF, 11 um | with Cc several times larger, Cdeg only loads the source node |
+| dummy fingers | shorted to s1, s2, d1 and d2 | gates and outer strips on vss | each node's diffusion counted once in the extraction |
 
-"Core doubled" is twice the pair's and quad's fingers, Rdeg and RL as two resistors in parallel, and Cdeg, Cc and CL doubled, at the same bias ratio. Only the third reaches 12 dB on the proxy, and it leaves 0.09 mW of the 2.4 mW power limit, needs a core 1.35 times larger and 1.75 times the input capacitance, and brings the function bench's settling check within 0.26 % of refusing the run. Doubling the core divides the pair's, Rdeg's and the loads' noise resistance by two only in part, because the larger gate capacitance lowers the share of the pin voltage that reaches the gates from 0.82 to 0.68. On the drawn core the quad's term, which grows with the square of the capacitance on its common sources, is 669 ohm against 251 ohm on the schematic. The row stays open in `signoff/pending`.
+With a gate signal of +v on M1 and -v on M2, the pair's current and its own noise current reach the loads through the same source degeneration, but the signal also arrives at the source through Cc from the other gate. The signal then gains |Y + j omega Cc| / |Y| over the pair's noise, where Y is the source node's admittance to ground, Rdeg's conductance with Cdeg, Cc and the node's parasitics. By hand at 915 MHz, with about 0.25 pF of the pair's and the wiring's capacitance on each source, the factor is about 1.25 with the first drawing's values and 1.75 with the second pass's.
 
-The capacitance extraction gives one shorted dummy device on each quad common source (d1, d2) a source area of 59.9 um2 and perimeter of 397 um, which equals the pair's drain strips and the quad's source strips together, while the active fingers also carry their own share of those strips. That counts the diffusion on d1 and d2 twice. In the proxy, removing that lump alone lowers the worst noise figure from 14.10 to 13.36 dB. The extraction is signoff's, by Magic, and overstates the capacitance, so every figure on the extracted core is pessimistic by that amount; it stands in `signoff/pending`.
+Before the second pass the noise at the load nodes at the worst condition was 44 % the RF pair's, 36 % the quad's, 8 % the loads' and 6 % Rdeg's, with the source at 7 %, on the extracted core. The design was chosen by `signoff sim` runs of the noise bench at ss, 85 C and 1.62 V with `--schematic`, on a proxy of the drawn core: the schematic with 45 fF from each quad common source, 60 fF from each pair source, 20 fF from each gate and 10 fF from each load node to vss. These runs were made in a copy of the project on 2026-12-24; only the last row is in the design.
+
+| Change, proxy of the drawn core | Noise figure at ss, 85 C, 1.62 V | Noise figure at 1 MHz, zif low |
+|---|---|---|
+| first drawing's sizes | 12.99 dB | 17.79 dB |
+| quad at L = 0.15 um | 12.57 dB | 18.27 dB |
+| the same, Cc at 1.2 pF | 11.74 dB | 17.39 dB |
+| the same, Cdeg left out | 11.55 dB | 17.44 dB |
+| RF pair at W = 300 um, 25 % more current | 12.82 dB | 17.95 dB |
+| Cdeg left out, Cc as drawn first | 13.75 dB | 18.81 dB |
+| Cc at 1.2 pF, Cdeg left out | 12.01 dB | 16.94 dB |
+| Cc at 1.8 pF, Cdeg left out | 11.28 dB | 16.15 dB |
+| Cc at 2.4 pF, Cdeg left out | 10.92 dB | 15.75 dB |
+| Cc at 3.0 pF, Cdeg left out | 10.70 dB | 15.52 dB |
+| Cc at 1.8 pF, Cdeg at 0.25 pF | 11.38 dB | 16.22 dB |
+| Cc at 2.4 pF, Cdeg at 0.25 pF | 11.05 dB | 15.88 dB |
+
+With 85 fF on each common source and 80 fF on each pair source, close to what the first drawing's extraction gave, the chosen sizes read 11.35 dB. The quad at L = 0.25 um would take off another 0.3 dB, and 56 um quad devices in eight fingers 0.4 dB at 1 MHz, but both would change vb_lo's headroom and the quad's drawing, and were not pursued. Cdeg stays at 0.25 pF: leaving it out gains 0.1 dB, and it keeps the RC degeneration's zero and a shunt across Rdeg's noise.
+
+The redrawn core moved these figures, each from the sign-off run of `.ci/run` before and after the second pass unless the row names another run:
+
+| Figure | First drawing | Second pass | Run |
+|---|---|---|---|
+| worst noise figure, 12 conditions | 13.98 dB, 6 conditions above 12 dB | 11.44 dB, none above 12 dB | noise bench |
+| capacitance on each quad common source at the worst condition | 348 fF | 244 fF | noise bench |
+| conversion gain, locked corners | 10.24 to 12.11 dB | 13.96 to 16.08 dB | conversion bench |
+| gain spread, locked corners and with the crossings | 1.87 dB, 3.48 dB | 2.12 dB, 3.26 dB | conversion bench; `make crossings` for the crossings |
+| power at tt | 1.56 mW | 1.56 mW | function bench |
+| noise figure at 1 MHz with zif high, worst | 20.73 dB | 16.92 dB | noise bench |
+| S11 with match high, worst from 0.5 to 1.5 GHz | -13.26 dB | -10.51 dB | match bench |
+| S11 at 2 GHz, worst (goal) | -11.24 dB | -9.38 dB | match bench |
+| wake, worst (goal of 1 us) | 0.995 us | 1.174 us | wake bench |
+| offset at 3 sigma, 30 samples | -15.76 to +12.00 mV | -10.44 to +11.67 mV | offset bench |
+| core area over its guard ring | 9237 um2 | 10375 um2 (10427 um2 in signoff's figure, the bounding box) | layout script; `signoff run signoff/core.toml` |
+
+The larger Cc adds to each RF gate's capacitance. It costs the goals of S11 at 2 GHz and of the wake time, which the RF gate replica sets by charging the gates: both stand in `signoff/pending`, and their rows, at most -10 dB to 1.5 GHz and 2 us, hold. The power is the same, because the currents are.
+
+The extraction now gives each of d1, d2, s1 and s2 its own diffusion once. Each dummy finger is a device from its signal node to vss with its gate on vss, as `MD1` to `MD4` in the schematic, and the lump of diffusion that Magic's extraction hands to one device of a node now lands on a dummy whose every terminal is on vss (92.4 um2 and 613 um), where it loads nothing. The quad's common sources keep 39.5 fF to their own pair's sources, from the interleaved met1 straps inside the pair's islands, and 5.4 fF of wiring to vss.
 
 ## Zero-IF servo
 
@@ -156,60 +189,63 @@ The servo_loop bench breaks the loop at the servo's inputs, which are gates, wit
 
 The plan's budget for Gm2 was 45 uS a device, for its noise to stay under a tenth of the loads'. The design could not hold that budget and the range together: the integrator's output stays below the IF common mode plus a PMOS source-gate voltage, and at 45 uS the servo took out about 20 mV. Gm2 runs near 80 uS, and in the noise bench at tt the servo's whole noise at 1 MHz is 7 nV/sqrt(Hz) at the IF pins of 39 nV/sqrt(Hz). With zif high the 10 MHz noise figure of the locked row's conditions rises by 0.2 dB (14.18 against 13.98 dB at its worst condition, noise bench with zif high in a `signoff sim` run on 2026-12-24), which the locked row, taken with zif low, does not see.
 
-The wake bench runs with zif low, and the servo loads vb_sf with its pass gate's junction only: wake is 0.995 us at ss_cold as before (`signoff sim`, 2026-12-24, extracted core).
+The wake bench runs with zif low, and the servo loads vb_sf with its pass gate's junction only: with the first drawing of the core wake was 0.995 us at ss_cold with the servo as without it (`signoff sim`, 2026-12-24, extracted core).
 
-The noise figure at 1 MHz baseband misses its row of 16 dB at 11 of 12 conditions, worst 20.73 dB at ss_cold, 85 C and 1.62 V in the sign-off run (15.48 to 20.73 dB), and stands in `signoff/pending`. At tt the quad's flicker, moved to baseband mostly by the charging of its common sources, is 30.4 nV/sqrt(Hz) at the IF pins, and the other baseband terms 31.1 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at tt, 1.8 V and 27 C with zif high, in runs of the noise bench; none is in the design:
+The noise figure at 1 MHz baseband misses its row of 16 dB at 3 of 12 conditions, worst 16.92 dB at ss_cold, 85 C and 1.62 V (13.21 to 16.92 dB, sign-off run of `.ci/run` on 2026-12-24, extracted core), and stands in `signoff/pending`. With the first drawing of the core it missed at 11 of 12 conditions, worst 20.73 dB. At tt, 1.8 V and 27 C with zif high the second pass reads 14.89 dB (noise bench, `signoff sim` on 2026-12-24), with the quad's flicker at 22.3 nV/sqrt(Hz) at the IF pins and the other baseband terms at 27.9 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at the same condition on the first drawing, in runs of the noise bench; none is in the design:
 
 | | Noise figure at 1 MHz | Noise figure at 10 MHz | Other baseband terms | Quad's flicker |
 |---|---|---|---|---|
-| design, extracted core | 18.21 dB | 12.27 dB | 31.1 nV/sqrt(Hz) | 30.4 nV/sqrt(Hz) |
+| first drawing, extracted core | 18.21 dB | 12.27 dB | 31.1 nV/sqrt(Hz) | 30.4 nV/sqrt(Hz) |
 | 1: followers at W = 120 um, L = 0.5 um (from 30 um, 0.15 um), extracted core | 17.23 dB | 11.90 dB | 21.2 nV/sqrt(Hz) | 29.5 nV/sqrt(Hz) |
 | 2: followers at W = 240 um, L = 1 um, extracted core | 17.22 dB | 12.20 dB | 20.1 nV/sqrt(Hz) | 29.3 nV/sqrt(Hz) |
 | 3: the followers of 1 with the core's schematic, C_P 167 fF against 326 fF | 14.90 dB | 11.16 dB | 21.2 nV/sqrt(Hz) | 16.5 nV/sqrt(Hz) |
+| second pass of the core, followers unchanged, extracted core | 14.89 dB | 10.11 dB | 27.9 nV/sqrt(Hz) | 22.3 nV/sqrt(Hz) |
 
-Larger followers take out most of their flicker, but the quad's term stays, and with it the figure stays above 16 dB on the extracted core. It falls below only with the capacitance of the schematic's common sources, which the drawn core doubles with 73 fF of wiring and with the diffusion that the extraction counts twice (pending row extraction_diffusion). The redrawn core, with its dummies on vss and smaller common sources, is the lever. The followers' change also moves every locked row, so it waits for the same redesign.
+The second pass lowered the quad's term by taking the common sources' capacitance from 326 to 233 fF at this condition and by raising the gain ahead of the followers by 3.5 dB. What is left at the worst conditions is the followers' flicker, about 45 % of the baseband output noise at ss, 85 C and 1.62 V in the proxy runs of the section Stretch noise figure, and the quad's. The followers are unchanged by the second pass, which kept every block but the core as it was; larger followers, as in the attempts above, are the remaining lever, and they move every locked row.
 
 ## Corner crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the extracted core and the servo in place, in 263 s on 8 cores. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, the conversion bench every block, and the servo_loop bench the servo with zif high. Every row held but servo_range, and its verdict was SIGNOFF FAIL: at 1.62 V and 85 C the servo takes out only 14 to 16 mV one way (below).
+Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the second pass of the extracted core and the servo in place. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, the conversion bench every block, and the servo_loop bench the servo with zif high. Every row held but servo_range, and its verdict was SIGNOFF FAIL: the servo takes out only 14 to 16 mV one way at 1.62 V and 85 C, and 29.4 mV at slow devices, low passives and -40 C (below).
 
 | Crossing | Devices | Resistors and capacitors | Supply | Temperature | Gain | Gain at 1.5 GHz | Flatness | Noise figure | Off share | Startup, 20 ns ramp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 9.29 dB | 9.32 dB | 0.04 dB | 11.79 dB | 3.9e-7 | 0.19 us |
-| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 12.13 dB | 11.58 dB | 0.55 dB | 12.66 dB | 1.0e-5 | 0.14 us |
-| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 11.32 dB | 11.12 dB | 0.20 dB | 12.64 dB | 9.9e-6 | 0.14 us |
-| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 10.00 dB | 9.30 dB | 0.70 dB | 13.83 dB | 6.8e-6 | 0.20 us |
+| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 12.90 dB | 13.44 dB | 0.53 dB | 9.82 dB | 4.0e-7 | 0.19 us |
+| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 16.16 dB | 15.84 dB | 0.31 dB | 10.35 dB | 1.3e-5 | 0.14 us |
+| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 15.24 dB | 15.33 dB | 0.09 dB | 10.42 dB | 1.2e-5 | 0.14 us |
+| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 14.02 dB | 13.75 dB | 0.27 dB | 11.43 dB | 7.2e-6 | 0.20 us |
 
 | Crossing | Power-down current | IF pins in power-down | Wake | S11, pin DC 0 V | S11, pin DC 0.3 V | S11 at 2 GHz, 0 V | Termination's load with match low, p and n pin, 0 V |
 |---|---|---|---|---|---|---|---|
-| slow_low_passives_cold | 0.001 uA | 1212 mV | 0.66 us | -14.20 dB | -14.33 dB | -12.44 dB | 99 fF, 94 fF |
-| fast_high_passives_hot | 0.230 uA | 1393 mV | 0.89 us | -12.93 dB | -12.77 dB | -11.02 dB | 77 fF, 141 fF |
-| fast_hot_low_supply | 0.227 uA | 1393 mV | 0.72 us | -13.98 dB | -13.87 dB | -11.95 dB | 137 fF, 73 fF |
-| slow_hot_low_supply | 0.066 uA | 1341 mV | 0.80 us | -13.99 dB | -13.83 dB | -11.93 dB | 136 fF, 88 fF |
+| slow_low_passives_cold | 0.001 uA | 1212 mV | 0.76 us | -10.55 dB | -10.63 dB | -9.45 dB | 99 fF, 94 fF |
+| fast_high_passives_hot | 0.236 uA | 1393 mV | 1.04 us | -11.21 dB | -11.19 dB | -9.76 dB | 141 fF, 77 fF |
+| fast_hot_low_supply | 0.234 uA | 1393 mV | 0.84 us | -11.07 dB | -11.09 dB | -9.76 dB | 137 fF, 73 fF |
+| slow_hot_low_supply | 0.059 uA | 1341 mV | 0.93 us | -11.19 dB | -11.20 dB | -9.81 dB | 136 fF, 88 fF |
 
 | Crossing | Servo phase margin | Servo corner | Servo loop gain at DC | Servo range, positive and negative |
 |---|---|---|---|---|
-| slow_low_passives_cold | 87.7 degrees | 19.7 kHz | 55.0 dB | 35.3 mV, 29.4 mV |
-| fast_high_passives_hot | 88.0 degrees | 21.0 kHz | 49.5 dB | 24.7 mV, 16.5 mV |
-| fast_hot_low_supply | 87.8 degrees | 25.0 kHz | 48.9 dB | 21.7 mV, 14.5 mV |
-| slow_hot_low_supply | 87.9 degrees | 16.1 kHz | 51.5 dB | 35.9 mV, 14.4 mV |
+| slow_low_passives_cold | 85.9 degrees | 19.6 kHz | 55.0 dB | 35.3 mV, 29.4 mV |
+| fast_high_passives_hot | 84.3 degrees | 20.9 kHz | 49.5 dB | 24.7 mV, 16.5 mV |
+| fast_hot_low_supply | 83.9 degrees | 24.9 kHz | 48.9 dB | 21.7 mV, 14.5 mV |
+| slow_hot_low_supply | 85.9 degrees | 16.1 kHz | 51.5 dB | 35.9 mV, 14.4 mV |
+
+The gain over the crossings, 12.90 to 16.16 dB, widens the spread of the locked corners to 3.26 dB, within its goal of 4 dB. The stretch noise figure holds at every crossing, worst 11.43 dB at slow devices, 1.62 V and 85 C. The servo's ranges are those of the first drawing of the core within 0.1 mV, because the second pass left the load nodes as they were; its phase margins are 2 to 4 degrees lower.
 
 At 1.62 V and 85 C the IF pins rest near 0.35 V, and the servo's input pair holds its tail node, the correction pair's reference, about 0.3 V lower than at the locked corners. To draw less from out_p the integrator must then fall close to its mirror's floor, and the negative range stops at 14 to 16 mV. A cascode bias 50 mV lower (MNcascode at twice its width) lowered the floor but not the range, and cost 3 to 4 dB of loop gain, so it was not kept. The case stands in `signoff/pending`.
 
-The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 9.29 dB, is at slow devices with low passives and -40 C. The termination's load on its worse pin, 141 fF at fast devices, high passives and 85 C, is the highest of all runs, 9 fF under its 150 fF row; at 0.3 V of pin DC the junctions load less (at most 101 fF). Which pin carries the larger share changes with the corner, as the design failures record for the kit's switch model.
+The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 12.90 dB, is at slow devices with low passives and -40 C, and so is the smallest S11 margin, -10.55 dB. The termination's load on its worse pin, 141 fF at fast devices, high passives and 85 C, is the highest of all runs, 9 fF under its 150 fF row; at 0.3 V of pin DC the junctions load less (at most 101 fF). Which pin carries the larger share changes with the corner, as the design failures record for the kit's switch model.
 
 ## Layout
 
-`layout/core.tcl` draws the core in Magic with the kit's device generators and explicit placement and wires, and `make layout` writes `build/layout/core.gds`. The core measures 80.9 um by 114.3 um (9237 um2) over its guard ring, and carries 486 fF of extracted wiring capacitance. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic (`signoff run signoff/core.toml`).
+`layout/core.tcl` draws the core in Magic with the kit's device generators and explicit placement and wires, and `make layout` writes `build/layout/core.gds`. The core measures 83.3 um by 125.3 um (10427 um2), and carries 624 fF of extracted wiring capacitance. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic (`signoff run signoff/core.toml`).
 
 ![The drawn core](doc/core_layout.png)
 
 | Part | How it is drawn |
 |---|---|
-| M1, M2 | ten islands of 6 um fingers in one row, D A B B A B A A B D, where A is M1, B is M2 and D a dummy island on vss. Each island has 10 fingers and a dummy finger at each end, shorted to its outer source strip, and its generator's guard ring. |
-| M3 to M6 | one island for each quad pair on its shared source: drains M3 M4 M4 M3 on d1 and M6 M5 M5 M6 on d2, with a dummy finger at each end |
-| Cc1, Cc2 | mirror images below the pair row; each link to the pair's source and gate tracks has the same length and layer as the other |
-| Rdeg, Cdeg, CL | mirror images |
+| M1, M2 | ten islands of 6 um fingers in one row, D A B B A B A A B D, where A is M1, B is M2 and D a dummy island on vss. Each island has 10 fingers and a dummy finger at each end, whose gate and outer strip are on vss, so that each island's end sources see a neighbour like every other finger, and its generator's guard ring. |
+| M3 to M6 | one island for each quad pair on its shared source: drains M3 M4 M4 M3 on d1 and M6 M5 M5 M6 on d2, with a dummy finger at each end, its gate and outer strip on vss |
+| Cc1, Cc2 | mirror images below the pair row, each a column of two 24.3 um units from the kit's generator; each link to the pair's source and gate tracks has the same length and layer as the other |
+| Rdeg, Cdeg, CL | mirror images; Rdeg and Cdeg beside their own side's Cc column |
 | RL1, RL2 | side by side between two dummies with both ends on vdd |
 | substrate | one 1 um guard ring on vss around the core, to which every island ring is tied; no other net taps the substrate |
 
@@ -217,7 +253,7 @@ Inside each device the straps are on met1. Tracks along the device rows are on m
 
 ## Operating point
 
-From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-24 with the RF gate replica at 44 uA), with en high, match low, the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
+From the operating_point bench at tt on the schematic (`make operating-point`, run on 2026-12-24 with the RF gate replica at 44 uA, and again after the core's second pass, which changed no figure of the table), with en high, match low, the RF idle and the quad's gates held through 50 ohm at the LO's mid level, and then at its flat-top levels. signoff does not run this bench, because no row uses it. The bench reads devices by their schematic names, which extraction renumbers, so `make operating-point` runs it on the schematic (`--schematic`) even once the core is drawn; its DC figures do not depend on wire loads.
 
 | Branch | Current | Note |
 |---|---|---|
@@ -248,7 +284,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. The whole of `.ci/run` took 2444 s on 8 cores on 2026-12-24, over the 30 minutes that CI aims at: the downmix configuration's rows took 1360 s and its planted faults 1044 s, most of that the model bench at three corners under the follower fault. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
+`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. The whole of `.ci/run` took 2297 s on 8 cores on 2026-12-24, after the core's second pass, over the 30 minutes that CI aims at: the downmix configuration's rows took 1388 s and its planted faults 868 s, most of that the model bench at three corners under the follower fault. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
 
 ## Tools
 
