@@ -177,15 +177,15 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - conversion bench, sign-off run, extracted
    * - conversion gain, 0.5 to 2 GHz
      - each corner's own supply and temperature
-     - 9.18
+     - 12.40
      -
-     - 11.83
+     - 15.86
      - dB
      - make curves, extracted
    * - noise figure, double-sideband estimate
      - quad held static, see Noise
      - 8.35
-     - NFTYP
+     - 9.94
      - 11.44
      - dB
      - noise bench, sign-off run, extracted
@@ -346,6 +346,8 @@ At 915 MHz the cross-coupled stage delivers 3.3 to 3.6 times its fitted low-freq
 
 .. image:: gain_frequency.png
 
+The curves are conversion runs of ``make curves`` on the extracted core, run on 2026-12-24 after the core's second pass, each corner at its own supply and temperature. The gain rises by 1.3 to 3.5 dB from 0.5 GHz to its peak, at 1.0 to 1.5 GHz, and lies within 2.4 dB from 0.5 to 2 GHz at tt; below 0.8 GHz it falls with the zero, where the coupling through Cc weakens.
+
 Bias: gain set by a resistor ratio
 ----------------------------------
 
@@ -369,25 +371,25 @@ With the K device's body at vss, V(Rb) is not UT ln K but 1.47 times it, because
      - 55 C
      - 85 C
    * - tt, 1.8 V
-     - 11.48 dB
-     - 11.49 dB
-     - 11.48 dB
-     - 11.44 dB
-     - 11.38 dB
+     - 15.25 dB
+     - 15.28 dB
+     - 15.30 dB
+     - 15.29 dB
+     - 15.27 dB
    * - ss_cold process, 1.62 V
-     - 10.81 dB
-     - 10.85 dB
-     - 10.83 dB
-     - 10.76 dB
-     - 10.64 dB
+     - 14.81 dB
+     - 14.87 dB
+     - 14.89 dB
+     - 14.85 dB
+     - 14.77 dB
    * - ff_hot process, 1.98 V
-     - 11.57 dB
-     - 11.68 dB
-     - 11.56 dB
-     - 11.48 dB
-     - 11.41 dB
+     - 15.10 dB
+     - 15.22 dB
+     - 15.13 dB
+     - 15.08 dB
+     - 15.05 dB
 
-These are conversion runs of ``make curves`` on the extracted core, at 915 MHz. Before the modes, with the 11 uA RF gate replica, the gain fell by 0.2 to 1.0 dB over the same range; the 44 uA replica, eight fingers of the pair's width over five times Rdeg, tracks the pair more closely over temperature.
+These are conversion runs of ``make curves`` on the extracted core, at 915 MHz, run on 2026-12-24 after the core's second pass. Before the modes, with the 11 uA RF gate replica, the gain fell by 0.2 to 1.0 dB over the same range; the 44 uA replica, eight fingers of the pair's width over five times Rdeg, tracks the pair more closely over temperature.
 
 .. image:: gain_noise_temperature.png
 
@@ -520,7 +522,7 @@ The figures are the model bench's in the sign-off run, with match low. The trans
 
 .. image:: two_tone.png
 
-The curves are from ``make two-tone-curve`` at tt: the model bench, then two-tone runs of its transistors and of its fitted model from -40 to -10 dBm per tone. The larger of the two third-order products is drawn. Below -35 dBm the transistors' products meet the window's leakage floor near -95 dBV, and above -20 dBm they rise faster than the model's cubic, whose compression begins later. The dotted and dashed lines have slopes of 1 and 3 and are fitted to the levels at which each step grows the tone by 1 +/- 0.1 dB and the product by 3 +/- 0.3 dB per dB: -35 to -20 dBm for the transistors and -40 to -20 dBm for the model. They meet at -4.59 dBm for the transistors and -3.92 dBm for the model, within 0.05 dB of the two-tone runs in the table above.
+The curves are from ``make two-tone-curve`` at tt, run on 2026-12-24 after the core's second pass: the model bench, then two-tone runs of its transistors and of its fitted model from -40 to -10 dBm per tone. The larger of the two third-order products is drawn. Below -35 dBm the transistors' products meet the window's leakage floor near -95 dBV. From -20 dBm both compress, the transistors' tone growing by 0.87 dB per dB from -25 to -20 dBm, and at -10 dBm both tones fall, the model's further, because its cubic term turns over. The dotted and dashed lines have slopes of 1 and 3 and are fitted to the levels at which each step grows the tone by 1 +/- 0.1 dB and the product by 3 +/- 0.3 dB per dB: -35 to -25 dBm for the transistors and -40 to -25 dBm for the model. They meet at -5.27 dBm for the transistors and -5.00 dBm for the model, within 0.07 dB of the two-tone runs in the table above.
 
 The switching quad sets the compression at ss_cold. ``make compression`` (run on 2026-12-24) drives single tones at 915 MHz, with the model bench's LO, from -30 to -9 dBm, and reads each stage against the pin voltage: the pair's drain current at 915 MHz, and the quad's output current, the load voltage and the IF at 10 MHz. a3/a1 is fitted on -30 to -20 dBm, a stage's own share is its difference from the stage before, and a quad device's VDS is taken while its gate is within 10 % of the LO's flat top. The currents and saturation voltages come from the schematic of the core, whose device names the bench reads; on the extracted core (``--at currents=0``) it reads the nets alone.
 

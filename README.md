@@ -159,7 +159,7 @@ Before the second pass the noise at the load nodes at the worst condition was 44
 | Cc at 1.8 pF, Cdeg at 0.25 pF | 11.38 dB | 16.22 dB |
 | Cc at 2.4 pF, Cdeg at 0.25 pF | 11.05 dB | 15.88 dB |
 
-With 85 fF on each common source and 80 fF on each pair source, close to what the first drawing's extraction gave, the chosen sizes read 11.35 dB. The quad at L = 0.25 um would take off another 0.3 dB, and 56 um quad devices in eight fingers 0.4 dB at 1 MHz, but both would change vb_lo's headroom and the quad's drawing, and were not pursued. Cdeg stays at 0.25 pF: leaving it out gains 0.1 dB, and it keeps the RC degeneration's zero and a shunt across Rdeg's noise.
+With 85 fF on each common source and 80 fF on each pair source, close to what the first drawing's extraction gave, the chosen sizes read 11.35 dB. In that proxy the quad at L = 0.25 um would take off another 0.3 dB at 10 MHz and at 1 MHz, and 56 um quad devices in eight fingers 0.3 dB at 1 MHz, but both would change vb_lo's headroom and the quad's drawing, and were not pursued. Cdeg stays at 0.25 pF: leaving it out gains about 0.1 dB, and it keeps the RC degeneration's zero and a shunt across Rdeg's noise.
 
 The redrawn core moved these figures, each from the sign-off run of `.ci/run` before and after the second pass unless the row names another run:
 
@@ -293,9 +293,9 @@ make test
 | sky130A kit under `$PDK_ROOT` | device models and xschem symbols |
 | xschem | netlisting the leaf schematics into `build/netlist/` |
 | Magic | drawing the core with the kit's device generators |
-| KLayout's Python module (`$PYTHON_EXE`) | the layout plot, outside CI |
+| KLayout's Python module (`python3 -m pip install klayout`) | the layout plot, outside CI |
 | OpenVAF | compiling the Verilog-A model into `build/model/downmix.osdi` |
-| matplotlib | the datasheet's plots (`make curves-plot`) and the layout plot, outside CI; `python3 -m pip install matplotlib`, and the same for `$PYTHON_EXE` |
+| matplotlib | the datasheet's plots (`make curves-plot`) and the layout plot, outside CI; `python3 -m pip install matplotlib` |
 | ngspice 45 | every bench |
 | signoff | sign-off over corners, mismatch and planted faults |
 | Python 3 with numpy, scipy and pytest | the measurement package `measure/` and its tests |
