@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 5p 300n 95n 5p
+tran 10p 300n 95n 10p
 wrdata conversion_915.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 
 * the same if from a 1.5 GHz rf, with match low only: the match-high rows take 915 MHz alone
@@ -48,7 +48,7 @@ if match_high = 0
   alterparam frf=1500e6
   alterparam flo=1490e6
   reset
-  tran 5p 300n 95n 5p
+  tran 10p 300n 95n 10p
   wrdata conversion_1500.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 end
 .endc

@@ -312,18 +312,15 @@ def pair_amplitudes(path, settle=0.0):
     return {frequency: abs(hann_tone(time, output, frequency, start, stop)) for frequency in frequencies}
 
 
-def single_tones(runs, alongside=()):
-    """compression of the whole circuit at 915 MHz; while the low end is not cubic, lower levels are added.
-    Runs in alongside start with the first levels and are waited for with them."""
+def single_tones(runs):
+    """compression of the whole circuit at 915 MHz; while the low end is not cubic, lower levels are added"""
     first, step, count = SINGLE_LEVELS
     amplitude, gain = [], []
     for attempt in range(SINGLE_RETRIES + 1):
         levels = [first + index * step for index in range(count)]
         folders = level_runs(runs, f"single_{attempt}", levels)
         params = [dict(conversion_run=0, single_first=level, single_count=1, pair_count=0) for level in levels]
-        started = [inner.start("tones.sp", "tones", level_params) for inner, level_params in zip(folders, params)]
-        finish(started + list(alongside))
-        alongside = ()
+        finish([inner.start("tones.sp", "tones", level_params) for inner, level_params in zip(folders, params)])
         for level, inner in zip(levels, folders):
             pin, gain_db = pin_and_gain(inner.folder / "single_0.dat")
             amplitude.append(pin)
@@ -407,15 +404,15 @@ def main():
     terms.update(lo_terms(runs))
     terms.update(servo_terms(runs))
     # the transistor conversion runs with match low and high and the baseband run with zif high, no input to any
-    # fit, run beside the single tones
+    # fit, run beside the single tones and the model's runs
     conversion_params = dict(conversion_run=1, single_count=0, pair_count=0)
-    conversion = runs.start("tones.sp", "transistor", conversion_params)
+    alongside = [runs.start("tones.sp", "transistor", conversion_params)]
     match_runs = folder_runs(runs, "match")
-    match_conversion = match_runs.start("tones.sp", "transistor", dict(conversion_params, match=1))
+    alongside.append(match_runs.start("tones.sp", "transistor", dict(conversion_params, match=1)))
     baseband_runs = folder_runs(runs, "baseband")
-    baseband_transistor = baseband_runs.start("baseband.sp", "transistor")
+    alongside.append(baseband_runs.start("baseband.sp", "transistor"))
     # the single tones' own small-signal gain is no input to the model
-    ratio, _, used, cubic_miss = single_tones(runs, alongside=[conversion, match_conversion, baseband_transistor])
+    ratio, _, used, cubic_miss = single_tones(runs)
     response = fit.transfer(RF, terms["f_zero"], terms["f_pole_1"], terms["f_pole_2"], terms["f_pole_3"])
     terms["a3_a1"] = ratio
     terms["k3"] = ratio / abs(response) ** 2
@@ -423,11 +420,14 @@ def main():
     for name in MODEL_PARAMETERS:
         report(f"fit_{name}", terms[name] if math.isfinite(terms[name]) else NO_POLE)
 
-    pin_transistor, gain_transistor = pin_and_gain(folder / "conversion.dat")
-
-    pin_transistor_match, gain_transistor_match = pin_and_gain(match_runs.folder / "conversion.dat")
-
     low, predicted = pair_levels(ratio, terms["pin_ratio"])
+    # the transistor two tones at tt start as soon as their levels are known
+    pair_folders = []
+    if corner == "tt":
+        pair_folders = level_runs(runs, "pair", (low, low + 5))
+        for inner, level in zip(pair_folders, (low, low + 5)):
+            params = dict(conversion_run=0, single_count=0, pair_first=level, pair_count=1)
+            alongside.append(inner.start("tones.sp", "tones", params))
     # with match high the pins see about half the emf, so the two tones start higher
     match_low, _ = pair_levels(ratio, terms["match_pin_ratio"])
     model_folder = folder / "model"
@@ -441,6 +441,11 @@ def main():
         model_match.start("tones.sp", "tones", dict(params, pair_first=match_low, match=1), model=model),
         model_baseband.start("baseband.sp", "model", model=model),
     ])
+    inner.simulate("noise.sp", "noise", model=model)
+    finish(alongside)
+
+    pin_transistor, gain_transistor = pin_and_gain(folder / "conversion.dat")
+    pin_transistor_match, gain_transistor_match = pin_and_gain(match_runs.folder / "conversion.dat")
     pin_model, gain_model = pin_and_gain(model_folder / "conversion.dat")
     model_pairs = [model_folder / f"pair_{index}.dat" for index in (0, 1)]
     model_slopes, model_cubic, model_intercept = pair_intercept(model_pairs, low, "model", MODEL_SETTLE)
@@ -448,7 +453,6 @@ def main():
     match_pairs = [model_match.folder / f"pair_{index}.dat" for index in (0, 1)]
     match_slopes, match_cubic, match_intercept = pair_intercept(match_pairs, match_low, "model, match high", MODEL_SETTLE)
 
-    inner.simulate("noise.sp", "noise", model=model)
     noise = read(model_folder / "noise.dat", ("frequency", "inoise_spectrum"))
     density = float(np.real(noise["inoise_spectrum"][0]))
     model_factor = noise_factor_referred(density, runs.temp)
@@ -512,12 +516,8 @@ def main():
     report("model_baseband_gain_db", gain_model_baseband)
     report("baseband_gain_error_db", abs(gain_model_baseband - gain_baseband))
 
-    if corner == "tt":
-        levels = (low, low + 5)
-        folders = level_runs(runs, "pair", levels)
-        params = [dict(conversion_run=0, single_count=0, pair_first=level, pair_count=1) for level in levels]
-        finish([inner.start("tones.sp", "tones", level_params) for inner, level_params in zip(folders, params)])
-        paths = [inner.folder / "pair_0.dat" for inner in folders]
+    if pair_folders:
+        paths = [inner.folder / "pair_0.dat" for inner in pair_folders]
         slopes, cubic, intercept = pair_intercept(paths, low, "transistor")
         for index, value in enumerate(slopes):
             report(f"im3_slope_{index + 1}", value)

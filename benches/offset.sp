@@ -39,13 +39,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 10p 300n 95n 10p
+tran 20p 300n 95n 20p
 wrdata offset.dat v(if_p) v(if_n)
 
 * the same with one tone of -20 dBm available, 44.72 mV a leg, for the second-order intercept
 alterparam arf=44.72e-3
 reset
-tran 10p 300n 95n 10p
+tran 20p 300n 95n 20p
 wrdata offset_tone.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

@@ -36,6 +36,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)
-tran 10p 1.8u 1.55u 10p
+tran 20p 1.8u 1.55u 20p
 wrdata function.dat v(rf_p) v(rf_n) v(if_p) v(if_n) i(vsupply)
 .endc

@@ -39,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 10p 1.2u 0.195u 10p
+tran 20p 1.2u 0.195u 20p
 wrdata baseband.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

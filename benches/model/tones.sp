@@ -52,7 +52,7 @@ if conversion_run > 0
   alterparam amplitude_1 = 4.472136e-3
   alterparam amplitude_2 = 0
   reset
-  tran 5p 300n 95n 5p
+  tran 10p 300n 95n 10p
   wrdata conversion.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
 end
 
@@ -66,7 +66,7 @@ while k < single_count
   alterparam amplitude_1 = $&amplitude
   alterparam amplitude_2 = 0
   reset
-  tran 5p 300n 95n 5p
+  tran 10p 300n 95n 10p
   wrdata single_{$&k}.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
   setplot const
   let k = k + 1
@@ -83,7 +83,7 @@ while k < pair_count
   alterparam amplitude_1 = $&amplitude
   alterparam amplitude_2 = $&amplitude
   reset
-  tran 5p $&pair_stop $&pair_keep 5p
+  tran 10p $&pair_stop $&pair_keep 10p
   wrdata pair_{$&k}.dat v(rf_p) v(rf_n) v(if_p) v(if_n)
   setplot const
   let k = k + 1
