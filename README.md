@@ -203,6 +203,19 @@ The noise figure at 1 MHz baseband misses its row of 16 dB at 3 of 12 conditions
 
 The second pass lowered the quad's term by taking the common sources' capacitance from 326 to 233 fF at this condition and by raising the gain ahead of the followers by 3.5 dB. What is left at the worst conditions is the followers' flicker, about 45 % of the baseband output noise at ss, 85 C and 1.62 V in the proxy runs of the section Stretch noise figure, and the quad's. The followers are unchanged by the second pass, which kept every block but the core as it was; larger followers, as in the attempts above, are the remaining lever, and they move every locked row.
 
+Five more changes were tried at the worst condition (ss_cold, 85 C, 1.62 V, zif high) on the second pass, in runs of the noise bench on 2026-12-25 (`signoff sim --schematic` in a copy, with the core's netlist taken from the sign-off run's extraction and the named devices edited in it; the noise bench's replica of a quad device follows the quad's size). None is in the design. The first three change the core alone:
+
+| Change | Noise figure at 1 MHz | Noise figure at 10 MHz | Other baseband terms | Quad's flicker | C_P |
+|---|---|---|---|---|---|
+| none, the extraction as signed off | 16.92 dB | 11.62 dB | 28.5 nV/sqrt(Hz) | 32.9 nV/sqrt(Hz) | 255 fF |
+| 4: quad at L = 0.25 um | 16.62 dB | 11.33 dB | 28.3 nV/sqrt(Hz) | 30.9 nV/sqrt(Hz) | 270 fF |
+| 5: quad fingers 7 um wide (W = 28 um) | 17.23 dB | 11.67 dB | 28.6 nV/sqrt(Hz) | 34.6 nV/sqrt(Hz) | 245 fF |
+| 6: loads 2.6 kohm (L = 21 um) | 16.70 dB | 11.28 dB | 29.4 nV/sqrt(Hz) | 38.5 nV/sqrt(Hz) | 262 fF |
+| 7: followers at W = 120 um, L = 0.5 um | 16.12 dB | 11.54 dB | 18.3 nV/sqrt(Hz) | 32.5 nV/sqrt(Hz) | 254 fF |
+| 8: the followers of 7 and the quad of 4 | 15.74 dB | 11.25 dB | 18.0 nV/sqrt(Hz) | 30.5 nV/sqrt(Hz) | 269 fF |
+
+The quad's flicker reaches baseband almost wholly through the charging of C_P (5.7 of 6.4 pA/sqrt(Hz) a pair), and C_P is mostly the RF pair's drains and the quad's sources, which the stretch noise figure and the quad's headroom set. A shorter quad has more flicker but less gate capacitance on the LO path, so the LO's slope rises and the term falls by 0.3 dB; narrower quad fingers lose more to flicker than they save in capacitance; larger loads raise the gain ahead of the followers by 1.2 dB but carry the quad's noise current up with it. Of the other baseband terms, the followers' own flicker is 62 % at this condition (the `.noise` run's device table), so only the followers move them. With the core alone the row is out of reach; the followers of 7 with the quad of 4 meet it with 0.26 dB to spare. The followers stay as they are until they are drawn, and the row stays in `signoff/pending`.
+
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the second pass of the extracted core and the servo in place. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, the conversion bench every block, and the servo_loop bench the servo with zif high. Every row held but servo_range, and its verdict was SIGNOFF FAIL: the servo takes out only 14 to 16 mV one way at 1.62 V and 85 C, and 29.4 mV at slow devices, low passives and -40 C (below).
