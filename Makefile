@@ -29,10 +29,13 @@ $(MODEL): model/downmix.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-layout: build/layout/core.gds
+DRAWN := core
 
-build/layout/core.gds: layout/core.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
 
 doc/core_layout.png: build/layout/core.gds doc/layout_plot.py
 	python3 doc/layout_plot.py build/layout/core.gds $@
