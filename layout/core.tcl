@@ -204,26 +204,11 @@ foreach side {-1 1} {
     stack [expr {$side * 41.0}] -30.0
 }
 
-# core guard ring on vss, contacts to the substrate on its inner half and to met1 on its outer half
+# core guard ring on vss
 set ring_x 41.5
 set ring_y1 -62.0
 set ring_y2 63.0
-set width 1.0
-foreach {x1 y1 x2 y2 dx dy} [list -$ring_x $ring_y1 $ring_x [expr {$ring_y1 + $width}] 0 1 \
-        -$ring_x [expr {$ring_y2 - $width}] $ring_x $ring_y2 0 -1 \
-        -$ring_x $ring_y1 [expr {$width - $ring_x}] $ring_y2 1 0 \
-        [expr {$ring_x - $width}] $ring_y1 $ring_x $ring_y2 -1 0] {
-    rect psd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    if {$dx != 0} {
-        rect psc [expr {$dx > 0 ? $x1 + 0.55 : $x1 + 0.15}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.15 : $x2 - 0.55}] [expr {$y2 - 1.2}]
-        rect mcon [expr {$dx > 0 ? $x1 + 0.15 : $x1 + 0.6}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.6 : $x2 - 0.15}] [expr {$y2 - 1.2}]
-    } else {
-        rect psc [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.55 : $y1 + 0.15}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.15 : $y2 - 0.55}]
-        rect mcon [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.15 : $y1 + 0.6}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.6 : $y2 - 0.15}]
-    }
-}
+ring -$ring_x $ring_y1 $ring_x $ring_y2
 
 # ports
 pin vdd m1 -1.0 40.5 1.0 42.6 1

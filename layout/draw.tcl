@@ -58,3 +58,23 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
+
+# guard ring of p-tap on vss, 1 um wide, substrate contacts on its inner half and met1 contacts on its outer half
+proc ring {left bottom right top} {
+    set width 1.0
+    foreach {x1 y1 x2 y2 dx dy} [list $left $bottom $right [expr {$bottom + $width}] 0 1 \
+            $left [expr {$top - $width}] $right $top 0 -1 \
+            $left $bottom [expr {$left + $width}] $top 1 0 \
+            [expr {$right - $width}] $bottom $right $top -1 0] {
+        rect psd $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
+        rect m1 $x1 $y1 $x2 $y2
+        if {$dx != 0} {
+            rect psc [expr {$dx > 0 ? $x1 + 0.55 : $x1 + 0.15}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.15 : $x2 - 0.55}] [expr {$y2 - 1.2}]
+            rect mcon [expr {$dx > 0 ? $x1 + 0.15 : $x1 + 0.6}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.6 : $x2 - 0.15}] [expr {$y2 - 1.2}]
+        } else {
+            rect psc [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.55 : $y1 + 0.15}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.15 : $y2 - 0.55}]
+            rect mcon [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.15 : $y1 + 0.6}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.6 : $y2 - 0.15}]
+        }
+    }
+}
