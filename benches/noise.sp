@@ -64,10 +64,10 @@ cprobe_n probe_gn 0 100f
 
 * one switching pair of the quad as drawn, balanced at the lo's mid level, for its gate-referred noise;
 * the drain currents reach the noise output through noiseless current-controlled sources
-xreplica_p replica_drain_p replica_gate_p replica_common 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=4
+xreplica_p replica_drain_p replica_gate_p replica_common 0 sky130_fd_pr__nfet_01v8_lvt L=0.26 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xreplica_n replica_drain_n replica_gate_n replica_common 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=4
+xreplica_n replica_drain_n replica_gate_n replica_common 0 sky130_fd_pr__nfet_01v8_lvt L=0.26 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vreplica_gate replica_gate_p replica_gate_n dc 0 ac 0

@@ -29,7 +29,7 @@ T {matched to rl1} 1115 -748 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -780 2 1 {name=CL2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 T {matched to cl1} 1375 -748 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -580 0 0 {name=M3
-L=0.35
+L=0.26
 W=40
 nf=4
 mult=1
@@ -42,9 +42,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt, headroom at 1.62 v} 232 -548 0 0 0.2 0.2 {}
+T {lvt, headroom at 1.62 v; short l, steeper lo} 232 -548 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -580 0 0 {name=M4
-L=0.35
+L=0.26
 W=40
 nf=4
 mult=1
@@ -59,7 +59,7 @@ spiceprefix=X
 }
 T {quad, same as m3} 572 -548 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -580 0 0 {name=M5
-L=0.35
+L=0.26
 W=40
 nf=4
 mult=1
@@ -74,7 +74,7 @@ spiceprefix=X
 }
 T {quad, same as m3} 932 -548 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -580 0 0 {name=M6
-L=0.35
+L=0.26
 W=40
 nf=4
 mult=1
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 620 -60 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 600 -30 600 -10 {lab=vss}
 C {devices/lab_pin.sym} 600 -10 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -60 0 0 {name=MD3
-L=0.35
+L=0.26
 W=20
 nf=2
 mult=1
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 940 -60 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 920 -30 920 -10 {lab=vss}
 C {devices/lab_pin.sym} 920 -10 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -60 0 0 {name=MD4
-L=0.35
+L=0.26
 W=20
 nf=2
 mult=1

@@ -75,12 +75,16 @@ rect m1 -40.5 -0.2 -37.5 0.2
 rect m1 37.5 -0.2 40.5 0.2
 
 # switching quad: one island a side, drains M3 M4 M4 M3 on a shared source
+# 0.26 um is the shortest gate that the generator still contacts at both ends
 set quad_y 12.5
+set quad_l 0.26
+set qp [expr {$quad_l + 0.29}]
+set edge [expr {5 * $qp}]
 foreach {side x} {-1 -5.0 1 5.0} {
-    device nfet_01v8_lvt $x $quad_y 0 w 10 l 0.35 nf 10
+    device nfet_01v8_lvt $x $quad_y 0 w 10 l $quad_l nf 10
     set drains [expr {$side < 0 ? {2 15.8 4 14.8 6 14.8 8 15.8} : {2 14.8 4 15.8 6 15.8 8 14.8}}]
     for {set i 1} {$i < 10} {incr i} {
-        set sx [expr {$x - 3.2 + 0.64 * $i}]
+        set sx [expr {$x - $edge + $qp * $i}]
         if {[dict exists $drains $i]} {
             via1 $sx [dict get $drains $i]
         } else {
@@ -88,12 +92,12 @@ foreach {side x} {-1 -5.0 1 5.0} {
         }
     }
     # outer strips to the island's ring on vss
-    rect li [expr {$x - 3.8}] [expr {$quad_y - 0.4}] [expr {$x - 3.15}] [expr {$quad_y + 0.4}]
-    rect li [expr {$x + 3.15}] [expr {$quad_y - 0.4}] [expr {$x + 3.8}] [expr {$quad_y + 0.4}]
-    rect m2 [expr {$x - 3.4}] [expr {$quad_y - 3.0}] [expr {$x + 3.4}] [expr {$quad_y - 2.6}]
+    rect li [expr {$x - $edge - 0.6}] [expr {$quad_y - 0.4}] [expr {$x - $edge + 0.05}] [expr {$quad_y + 0.4}]
+    rect li [expr {$x + $edge - 0.05}] [expr {$quad_y - 0.4}] [expr {$x + $edge + 0.6}] [expr {$quad_y + 0.4}]
+    rect m2 [expr {$x - $edge - 0.2}] [expr {$quad_y - 3.0}] [expr {$x + $edge + 0.2}] [expr {$quad_y - 2.6}]
     # pads left off a strap get area for met1.6
     for {set f 0} {$f < 10} {incr f} {
-        set fx [expr {$x - 2.88 + 0.64 * $f}]
+        set fx [expr {$x - 4.5 * $qp + $qp * $f}]
         if {$f < 3 || $f > 6} {
             rect m1 [expr {$fx - 0.155}] [expr {$quad_y - 5.49}] [expr {$fx + 0.155}] [expr {$quad_y - 5.16}]
         }
@@ -102,25 +106,25 @@ foreach {side x} {-1 -5.0 1 5.0} {
         }
     }
     # dummy fingers 0 and 9, gates on the outer strips
-    rect li [expr {$x - 3.285}] [expr {$quad_y - 5.36}] [expr {$x - 2.975}] [expr {$quad_y - 5.02}]
-    rect li [expr {$x + 2.975}] [expr {$quad_y - 5.36}] [expr {$x + 3.285}] [expr {$quad_y - 5.02}]
+    rect li [expr {$x - $edge - 0.085}] [expr {$quad_y - 5.36}] [expr {$x - 4.5 * $qp - 0.095}] [expr {$quad_y - 5.02}]
+    rect li [expr {$x + 4.5 * $qp + 0.095}] [expr {$quad_y - 5.36}] [expr {$x + $edge + 0.085}] [expr {$quad_y - 5.02}]
     # lo_gp on the top pads of fingers 1 2 7 8, lo_gn on the bottom pads of fingers 3 to 6
-    foreach centre {-1.92 1.92} {
+    foreach centre [list [expr {-3 * $qp}] [expr {3 * $qp}]] {
         set cx [expr {$x + $centre}]
-        rect m1 [expr {$cx - 0.475}] [expr {$quad_y + 5.16}] [expr {$cx + 0.475}] [expr {$quad_y + 5.39}]
+        rect m1 [expr {$cx - $qp / 2 - 0.155}] [expr {$quad_y + 5.16}] [expr {$cx + $qp / 2 + 0.155}] [expr {$quad_y + 5.39}]
         rect m1 [expr {$cx - 0.15}] [expr {$quad_y + 5.16}] [expr {$cx + 0.15}] [expr {$quad_y + 6.5}]
         via1 $cx [expr {$quad_y + 6.3}]
     }
-    rect m1 [expr {$x - 1.115}] [expr {$quad_y - 5.39}] [expr {$x + 1.115}] [expr {$quad_y - 5.16}]
+    rect m1 [expr {$x - 1.5 * $qp - 0.155}] [expr {$quad_y - 5.39}] [expr {$x + 1.5 * $qp + 0.155}] [expr {$quad_y - 5.16}]
     rect m1 [expr {$x - 0.15}] [expr {$quad_y - 6.5}] [expr {$x + 0.15}] [expr {$quad_y - 5.16}]
     via1 $x [expr {$quad_y - 6.3}]
     # guard ring to the core ring
-    set ring [expr {$x + $side * 3.72}]
-    set tab [expr {$x + $side * 4.4}]
+    set ring [expr {$x + $side * ($edge + 0.52)}]
+    set tab [expr {$x + $side * ($edge + 1.2)}]
     rect li $ring [expr {$quad_y - 5.0}] $tab [expr {$quad_y + 5.0}]
-    rect m1 [expr {$x + $side * 3.7}] [expr {$quad_y - 5.0}] [expr {$x + $side * 4.45}] [expr {$quad_y + 5.0}]
+    rect m1 [expr {$x + $side * ($edge + 0.5)}] [expr {$quad_y - 5.0}] [expr {$x + $side * ($edge + 1.25)}] [expr {$quad_y + 5.0}]
     foreach dy {-4.0 -2.0 0.0 2.0 4.0} {
-        rect mcon [expr {$x + $side * 4.1}] [expr {$quad_y + $dy - 0.085}] [expr {$x + $side * 4.27}] [expr {$quad_y + $dy + 0.085}]
+        rect mcon [expr {$x + $side * ($edge + 0.9)}] [expr {$quad_y + $dy - 0.085}] [expr {$x + $side * ($edge + 1.07)}] [expr {$quad_y + $dy + 0.085}]
     }
     rect m1 $tab [expr {$quad_y - 0.2}] [expr {$side * 40.5}] [expr {$quad_y + 0.2}]
 }
