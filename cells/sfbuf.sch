@@ -10,9 +10,9 @@ C {devices/ipin.sym} 60 -160 0 0 {name=p3 lab=in sim_pinnumber=3}
 C {devices/opin.sym} 560 -100 0 0 {name=p4 lab=out sim_pinnumber=4}
 C {devices/ipin.sym} 60 -40 0 0 {name=p5 lab=vb_sf sim_pinnumber=5}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=MF
-L=0.15
-W=30
-nf=6
+L=0.3
+W=160
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,7 +23,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {follower, 150 ua} 232 -128 0 0 0.2 0.2 {}
+T {follower, 150 ua; large for its flicker} 232 -128 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MS
 L=0.5
 W=60
@@ -39,16 +39,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {sink, 15x the reference} 232 -8 0 0 0.2 0.2 {}
-C {devices/capa.sym} 440 -40 0 0 {name=Cwire_out
-m=1
-value=20f}
-T {estimated wire to the pad} 455 -8 0 0 0.2 0.2 {}
 N 60 -260 220 -260 {lab=vdd}
 N 220 -260 220 -190 {lab=vdd}
 N 60 60 220 60 {lab=vss}
-N 220 60 440 60 {lab=vss}
 N 220 -10 220 60 {lab=vss}
-N 440 -10 440 60 {lab=vss}
 N 60 -160 120 -160 {lab=in}
 N 120 -160 180 -160 {lab=in}
 N 60 -40 180 -40 {lab=vb_sf}
@@ -56,13 +50,7 @@ N 220 -130 220 -100 {lab=out}
 N 220 -100 220 -70 {lab=out}
 N 220 -100 440 -100 {lab=out}
 N 440 -100 560 -100 {lab=out}
-N 440 -70 440 -100 {lab=out}
 N 220 -160 240 -160 {lab=vss}
 C {devices/lab_pin.sym} 240 -160 0 1 {name=l1 sig_type=std_logic lab=vss}
 N 220 -40 240 -40 {lab=vss}
 C {devices/lab_pin.sym} 240 -40 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 120 -130 0 0 {name=Cwire_in
-m=1
-value=30f}
-T {wire from the core} 135 -88 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 120 -100 0 0 {name=l3 sig_type=std_logic lab=vss}
