@@ -29,7 +29,7 @@ $(MODEL): model/downmix.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-DRAWN := core
+DRAWN := core loin sfbuf
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -37,19 +37,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
 
-doc/core_layout.png: build/layout/core.gds doc/layout_plot.py
-	python3 doc/layout_plot.py build/layout/core.gds $@
+doc/%_layout.png: build/layout/%.gds doc/layout_plot.py
+	python3 doc/layout_plot.py $< $@
 
-layout-plot: doc/core_layout.png
+layout-plot: $(DRAWN:%=doc/%_layout.png)
 
-# signoff calls a run "schematic" while any block is undrawn, so the core of each run is read here
+# signoff calls a run "schematic" while any block is undrawn, so the drawn blocks of each run are read here
 extracted-check:
-	@runs=$$(grep -l '^\.subckt core ' build/signoff/downmix/spec/*/*/cells.spice); \
-	test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates the core"; exit 1; }; \
-	for run in $$runs; do \
-		grep -q '^\* core, extracted by Magic' $$run || { echo "$$run: the core is not the extracted layout"; exit 1; }; \
-	done; \
-	echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the extracted core"
+	@for block in $(DRAWN); do \
+		runs=$$(grep -l "^\.subckt $$block " build/signoff/downmix/spec/*/*/cells.spice); \
+		test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates $$block"; exit 1; }; \
+		for run in $$runs; do \
+			grep -q "^\* $$block, extracted by Magic" $$run || { echo "$$run: $$block is not the extracted layout"; exit 1; }; \
+		done; \
+		echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the extracted $$block"; \
+	done
 
 test:
 	python3 -m pytest -q tests

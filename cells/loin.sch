@@ -43,13 +43,3 @@ N 460 -325 440 -325 {lab=vss}
 C {devices/lab_pin.sym} 440 -325 0 0 {name=l1 sig_type=std_logic lab=vss}
 N 460 -175 440 -175 {lab=vss}
 C {devices/lab_pin.sym} 440 -175 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 -370 0 0 {name=Cwire_lo_gp
-m=1
-value=20f}
-T {wire to quad gates} 715 -328 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 -130 2 1 {name=Cwire_lo_gn
-m=1
-value=20f}
-T {wire to quad gates} 715 -164 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 700 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 700 -160 0 0 {name=l4 sig_type=std_logic lab=vss}
