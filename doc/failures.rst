@@ -280,3 +280,35 @@ Layout fault against the redrawn core
 After the redraw the planted layout fault no longer applied: its hunk named the first drawing's Cc placement, and the core configuration's fault check failed with a patch error, not a miss.
 
 *Fix.* The patch was written again against the new script. It still moves Cc1's bottom-plate link from the s2 track to the s1 track, and LVS catches it.
+
+Sinks lengthened under the servo's mirrors
+------------------------------------------
+
+A first set of larger followers also took the sinks to L = 1 um and their reference MNsf with them, for the sinks' flicker. In a run of the servo loop bench at ss_cold the servo's corner fell from 12.3 to 3.8 kHz and its range from 31.4 to 15.5 mV, against the 10 kHz and 30 mV rows.
+
+*Cause.* The servo's bias and tail mirror vb_sf with devices at L = 0.5 um. With the reference at L = 1 um, vb_sf moved and the servo's currents no longer followed their sizes.
+
+*Fix.* The sinks and MNsf stay at L = 0.5 um; only the follower device grows.
+
+Followers that raised the IF pins
+---------------------------------
+
+Followers of 240 um at L = 0.15 um brought the noise figure at 1 MHz to 15.63 dB at ss, 85 C and 1.62 V, but the servo's range at ff_hot fell from 32.4 to 25.8 mV in a run of the servo loop bench.
+
+*Cause.* At the same current the wider follower needs a smaller gate-source voltage, so the IF pins rose by about 90 mV, and the servo's input pair and level shift sit on that level; its correction ran out on one side.
+
+*Fix.* 160 um at L = 0.3 um, whose longer gate keeps the pins near their old level: the range reads 30.7 mV or more at every corner and the noise figure at 1 MHz 15.72 dB at its worst condition, with the core, loin and sfbuf extracted.
+
+A quad gate too short for contacts at both ends
+-----------------------------------------------
+
+Trials of the noise bench put the quad at L = 0.25 um. Drawn, the kit's generator contacts each finger below 0.26 um at one end only, alternating top and bottom, so the quad's two gate nets would each need straps at both ends across the other's pads, and each finger a third of its poly as gate resistance.
+
+*Fix.* L = 0.26 um, the shortest gate that the generator contacts at both ends; the island keeps its wiring with a finger pitch of 0.55 um.
+
+LO input's via stacks under the least metal3 area
+--------------------------------------------------
+
+The first drawing of loin failed DRC in both decks (m3.6, met3.6): the metal3 pad of each resistor's via stack up to the top plates' metal4 covered 0.16 um2, below the 0.24 um2 least area.
+
+*Fix.* A 0.6 um square of metal3 under each stack.
