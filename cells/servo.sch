@@ -223,9 +223,9 @@ C {devices/lab_pin.sym} 1230 -1000 0 0 {name=l46 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1270 -970 0 1 {name=l47 sig_type=std_logic lab=common}
 N 1270 -1000 1290 -1000 {lab=vdd}
 C {devices/lab_pin.sym} 1290 -1000 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -800 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -800 0 0 {name=MP1a
 L=20
-W=60
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,16 +237,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {1200 um2: the kit's lvt pmos mismatches about 12 mv um} 1282 -768 0 0 0.2 0.2 {}
+T {1200 um2 in two units on a common centroid:} 1282 -768 0 0 0.2 0.2 {}
+T {the kit's lvt pmos mismatches about 12 mv um} 1282 -748 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -830 0 1 {name=l49 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} 1230 -800 0 0 {name=l50 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 1270 -770 0 1 {name=l51 sig_type=std_logic lab=middle_p}
 N 1270 -800 1290 -800 {lab=vdd}
 C {devices/lab_pin.sym} 1290 -800 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -600 0 0 {name=MP1c
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -600 0 0 {name=MP1ca
 L=1
-W=300
-nf=20
+W=150
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,14 +260,15 @@ spiceprefix=X
 }
 T {self-cascode, 100x the w/l of mp1:} 1282 -568 0 0 0.2 0.2 {}
 T {the kit's pmos saturates near 36 v of early voltage} 1282 -548 0 0 0.2 0.2 {}
+T {two units of ten fingers, interleaved with mp2c} 1282 -528 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -630 0 1 {name=l53 sig_type=std_logic lab=middle_p}
 C {devices/lab_pin.sym} 1230 -600 0 0 {name=l54 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 1270 -570 0 1 {name=l55 sig_type=std_logic lab=mirror}
 N 1270 -600 1290 -600 {lab=vdd}
 C {devices/lab_pin.sym} 1290 -600 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -800 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -800 0 0 {name=MP2a
 L=20
-W=60
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -284,10 +286,10 @@ C {devices/lab_pin.sym} 1630 -800 0 0 {name=l58 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 1670 -770 0 1 {name=l59 sig_type=std_logic lab=middle_n}
 N 1670 -800 1690 -800 {lab=vdd}
 C {devices/lab_pin.sym} 1690 -800 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -600 0 0 {name=MP2c
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 -600 0 0 {name=MP2ca
 L=1
-W=300
-nf=20
+W=150
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -324,9 +326,9 @@ C {devices/lab_pin.sym} 1230 -400 0 0 {name=l66 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 1270 -370 0 1 {name=l67 sig_type=std_logic lab=foot_p}
 N 1270 -400 1290 -400 {lab=vss}
 C {devices/lab_pin.sym} 1290 -400 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -200 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -200 0 0 {name=MN1a
 L=20
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -338,7 +340,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror, 320 um2, moderate inversion} 1282 -168 0 0 0.2 0.2 {}
+T {mirror, 320 um2 in two units on a common centroid,} 1282 -168 0 0 0.2 0.2 {}
+T {moderate inversion} 1282 -148 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1270 -230 0 1 {name=l69 sig_type=std_logic lab=foot_p}
 C {devices/lab_pin.sym} 1230 -200 0 0 {name=l70 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1270 -170 0 1 {name=l71 sig_type=std_logic lab=vss}
@@ -364,9 +367,9 @@ C {devices/lab_pin.sym} 1630 -400 0 0 {name=l74 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 1670 -370 0 1 {name=l75 sig_type=std_logic lab=foot_n}
 N 1670 -400 1690 -400 {lab=vss}
 C {devices/lab_pin.sym} 1690 -400 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 -200 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 1650 -200 0 0 {name=MN2a
 L=20
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,7 +442,7 @@ C {devices/lab_pin.sym} 2340 -1000 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -800 0 0 {name=MPshift
 L=1
 W=40
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -538,17 +541,6 @@ C {devices/lab_pin.sym} 2830 -400 0 0 {name=l114 sig_type=std_logic lab=vb_servo
 C {devices/lab_pin.sym} 2870 -370 0 1 {name=l115 sig_type=std_logic lab=vss}
 N 2870 -400 2890 -400 {lab=vss}
 C {devices/lab_pin.sym} 2890 -400 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3400 -800 0 0 {name=Cwire_out_p
-m=1
-value=20f}
-T {wire to the core's loads} 3415 -768 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3400 -830 0 1 {name=l117 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 3400 -770 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3600 -800 0 0 {name=Cwire_out_n
-m=1
-value=20f}
-C {devices/lab_pin.sym} 3600 -830 0 1 {name=l119 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 3600 -770 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3850 -800 0 0 {name=Rsense_p
 L=110
 model=res_high_po_0p35
@@ -568,14 +560,242 @@ T {matched to rsense_p} 4165 -768 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4150 -830 0 1 {name=l128 sig_type=std_logic lab=if_n}
 C {devices/lab_pin.sym} 4150 -770 0 1 {name=l129 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 4130 -800 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3400 -600 0 0 {name=Cwire_if_p
-m=1
-value=20f}
-T {wire from the if pins} 3415 -568 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3400 -630 0 1 {name=l121 sig_type=std_logic lab=if_p}
-C {devices/lab_pin.sym} 3400 -570 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3600 -600 0 0 {name=Cwire_if_n
-m=1
-value=20f}
-C {devices/lab_pin.sym} 3600 -630 0 1 {name=l123 sig_type=std_logic lab=if_n}
-C {devices/lab_pin.sym} 3600 -570 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {second units and dummies} 1250 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 200 0 0 {name=MP1b
+L=20
+W=30
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {second unit of mp1} 1282 232 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1270 170 0 1 {name=l131 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1230 200 0 0 {name=l132 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 1270 230 0 1 {name=l133 sig_type=std_logic lab=middle_p}
+N 1270 200 1290 200 {lab=vdd}
+C {devices/lab_pin.sym} 1290 200 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 200 0 0 {name=MP2b
+L=20
+W=30
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {second unit of mp2} 1682 232 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1670 170 0 1 {name=l135 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1630 200 0 0 {name=l136 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1670 230 0 1 {name=l137 sig_type=std_logic lab=middle_n}
+N 1670 200 1690 200 {lab=vdd}
+C {devices/lab_pin.sym} 1690 200 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 400 0 0 {name=MP1cb
+L=1
+W=150
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {second unit of mp1c} 1282 432 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1270 370 0 1 {name=l139 sig_type=std_logic lab=middle_p}
+C {devices/lab_pin.sym} 1230 400 0 0 {name=l140 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 1270 430 0 1 {name=l141 sig_type=std_logic lab=mirror}
+N 1270 400 1290 400 {lab=vdd}
+C {devices/lab_pin.sym} 1290 400 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 400 0 0 {name=MP2cb
+L=1
+W=150
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {second unit of mp2c} 1682 432 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1670 370 0 1 {name=l143 sig_type=std_logic lab=middle_n}
+C {devices/lab_pin.sym} 1630 400 0 0 {name=l144 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1670 430 0 1 {name=l145 sig_type=std_logic lab=integrator}
+N 1670 400 1690 400 {lab=vdd}
+C {devices/lab_pin.sym} 1690 400 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 600 0 0 {name=MN1b
+L=20
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {second unit of mn1} 1282 632 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1270 570 0 1 {name=l147 sig_type=std_logic lab=foot_p}
+C {devices/lab_pin.sym} 1230 600 0 0 {name=l148 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1270 630 0 1 {name=l149 sig_type=std_logic lab=vss}
+N 1270 600 1290 600 {lab=vss}
+C {devices/lab_pin.sym} 1290 600 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 600 0 0 {name=MN2b
+L=20
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {second unit of mn2} 1682 632 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1670 570 0 1 {name=l151 sig_type=std_logic lab=foot_n}
+C {devices/lab_pin.sym} 1630 600 0 0 {name=l152 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1670 630 0 1 {name=l153 sig_type=std_logic lab=vss}
+N 1670 600 1690 600 {lab=vss}
+C {devices/lab_pin.sym} 1690 600 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 200 0 0 {name=MDP1
+L=1
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {the pair's end dummies, two fingers} 2082 232 0 0 0.2 0.2 {}
+T {of its 30 um, on vdd} 2082 252 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2070 170 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2030 200 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2070 230 0 1 {name=l157 sig_type=std_logic lab=vdd}
+N 2070 200 2090 200 {lab=vdd}
+C {devices/lab_pin.sym} 2090 200 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2450 200 0 0 {name=MDP2
+L=1
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2470 170 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2430 200 0 0 {name=l160 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2470 230 0 1 {name=l161 sig_type=std_logic lab=vdd}
+N 2470 200 2490 200 {lab=vdd}
+C {devices/lab_pin.sym} 2490 200 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 400 0 0 {name=MDP3
+L=1
+W=30
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {the cascodes' end dummies, on vdd} 2082 432 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2070 370 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2030 400 0 0 {name=l164 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2070 430 0 1 {name=l165 sig_type=std_logic lab=vdd}
+N 2070 400 2090 400 {lab=vdd}
+C {devices/lab_pin.sym} 2090 400 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2450 400 0 0 {name=MDP4
+L=1
+W=30
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2470 370 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2430 400 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2470 430 0 1 {name=l169 sig_type=std_logic lab=vdd}
+N 2470 400 2490 400 {lab=vdd}
+C {devices/lab_pin.sym} 2490 400 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 600 0 0 {name=MDN1
+L=1
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {the mirror's end dummies, on vss} 2082 632 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2070 570 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2030 600 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2070 630 0 1 {name=l173 sig_type=std_logic lab=vss}
+N 2070 600 2090 600 {lab=vss}
+C {devices/lab_pin.sym} 2090 600 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2450 600 0 0 {name=MDN2
+L=1
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2470 570 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2430 600 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2470 630 0 1 {name=l177 sig_type=std_logic lab=vss}
+N 2470 600 2490 600 {lab=vss}
+C {devices/lab_pin.sym} 2490 600 0 1 {name=l178 sig_type=std_logic lab=vss}
