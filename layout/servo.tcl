@@ -19,7 +19,7 @@ proc stub {x y1 y2} {
     via1 $x $y2
 }
 
-# gates by pad row: A (mp1, mp1c) on the top pads to sense_p, B (mp2, mp2c) on the bottom pads to sense_n
+# gate pad row of each unit, A (mp1, mp1c) and B (mp2, mp2c): the top pads meet sense_p, the bottom pads sense_n
 set gate_side(A) 1
 set gate_side(B) -1
 
