@@ -442,7 +442,7 @@ C {devices/lab_pin.sym} 2340 -1000 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -800 0 0 {name=MPshift
 L=1
 W=40
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

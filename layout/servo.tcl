@@ -140,18 +140,18 @@ track 79.3 76.1 94.8
 rect m1 69.57 [expr {$low_y - 0.2}] 73.7 [expr {$low_y + 0.2}]
 rect m1 89.76 [expr {$low_y - 0.2}] 91.99 [expr {$low_y + 0.2}]
 
-# level shift, sources on the even strips
+# level shift, sources on the even strips. Fingers of 5 um would lower its vsg by 13 mv, lift the
+# integrator's rest and cost 6 mv of correction range at ff_hot, so its fingers are 10 um.
 set up_y 86.2
-device pfet_01v8_lvt 80.0 $up_y 0 w 5 l 1 nf 8 botc 0 viagl 100 viagr 100
-rect m1 75.005 [expr {$up_y + 2.525}] 84.995 [expr {$up_y + 2.755}]
-stub 80.0 [expr {$up_y + 2.64}] 91.5
-for {set i 0} {$i <= 8} {incr i} {
-    stub [expr {80.0 + ($i - 4) * 1.29}] [expr {$up_y - 2.68}] [expr {$i % 2 ? 81.3 : 80.3}]
-}
-track 80.3 74.6 89.5
-track 81.3 73.9 84.1
+device pfet_01v8_lvt 80.0 $up_y 0 w 10 l 1 nf 4 botc 0 viagl 100 viagr 100
+rect m1 77.585 [expr {$up_y + 5.025}] 82.415 [expr {$up_y + 5.255}]
+via1 80.0 91.5
+foreach x {77.42 80.0 82.58} { stub $x [expr {$up_y - 5.18}] 80.3 }
+foreach x {78.71 81.29} { via1 $x 81.3 }
+track 80.3 77.2 89.5
+track 81.3 73.9 81.5
 track 91.5 71.8 80.2
-rect m1 69.57 [expr {$up_y - 0.2}] 74.4 [expr {$up_y + 0.2}]
+rect m1 69.57 [expr {$up_y - 0.2}] 76.9 [expr {$up_y + 0.2}]
 
 # small nmos: gates up to the tracks above the row, strips down to the tracks below.
 # With botc 0 the generator moves the diffusion 0.155 um down, the gate pads sit 0.12 um above it
