@@ -78,6 +78,7 @@ noise-budget: netlist
 signoff: netlist layout model
 	signoff run signoff/downmix.toml
 	signoff run signoff/core.toml
+	signoff run signoff/servo.toml
 
 # run once outside ci, not by .ci/run
 crossings: netlist layout
