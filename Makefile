@@ -29,7 +29,7 @@ $(MODEL): model/downmix.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-DRAWN := core loin sfbuf
+DRAWN := core loin servo sfbuf
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -78,8 +78,7 @@ noise-budget: netlist
 	python3 doc/noise_budget.py $(NOISE_TT) 27
 
 signoff: netlist layout model
-	signoff run signoff/downmix.toml
-	signoff run signoff/core.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # run once outside ci, not by .ci/run
 crossings: netlist layout
