@@ -312,3 +312,26 @@ LO input's via stacks under the least metal3 area
 The first drawing of loin failed DRC in both decks (m3.6, met3.6): the metal3 pad of each resistor's via stack up to the top plates' metal4 covered 0.16 um2, below the 0.24 um2 least area.
 
 *Fix.* A 0.6 um square of metal3 under each stack.
+
+Level shift in short fingers
+----------------------------
+
+The servo's first drawing split the level shift MPshift into eight fingers of 5 um. In a run of the servo loop bench with the servo extracted, the correction range at ff_hot read 25.96 mV against the 30 mV row, with the integrator resting at 674 mV.
+
+*Cause.* In 5 um fingers MPshift's source-gate voltage was 13 mV lower than the single 40 um device's, which lifted the integrator's rest point toward the top of its swing.
+
+*Fix.* Four fingers of 10 um, which behave like the single device: the range reads 32.45 mV at ff_hot with the integrator at 662 mV.
+
+Shared guard-ring corners in the servo
+--------------------------------------
+
+Where the servo's device guard rings coincide, DRC found mcon.2, met1.2 and met1.1 errors at their corners, because rings with metal on all four sides meet with corners that do not line up.
+
+*Fix.* Metal on the rings' sides only.
+
+Via beside the integrating capacitor
+------------------------------------
+
+The servo's first drawing failed capm.11: the metal3 of the via up to the integrating capacitor's top-plate bar lay within 1.34 um of the MIM.
+
+*Fix.* The via and the top-plate bar moved up, clear of the MIM.
