@@ -298,9 +298,11 @@ FOLLOWER_GENERATORS = r"\.xbuf_[pn]\."
 # The drawn load dummies have both ends on vdd and make none, so the four that carry signal are counted.
 CORE_POLY_BODIES = r"^r\.xcore\..+\.rbody$"
 CORE_POLY_COUNT = 4
-# with match high the termination's noise sets most of the figure, so each of its six units a side must make some
-TERMINATION_BODIES = r"^r\.xrfin\.xtermination\.xrt_[pn]\[\d+\]\.x0\.rbody$"
-TERMINATION_COUNT = 12
+# with match high the termination's noise sets most of the figure, so each of its six units a side must make some.
+# Extraction renumbers rfin's instances too, so its resistor bodies are counted: the twelve units and Rb_p and Rb_n.
+# The drawn dummies have both ends on vss and make none.
+RFIN_POLY_BODIES = r"^r\.xrfin\..+\.rbody$"
+RFIN_POLY_COUNT = 14
 
 
 # baseband terms at 1 MHz with the quad balanced, and the replica of one switching pair
@@ -338,9 +340,9 @@ def noise(folder):
         if noisy < CORE_POLY_COUNT:
             raise MeasureError(f"{noisy} core resistor bodies make noise, need at least {CORE_POLY_COUNT}")
         if match:
-            noisy = count_noisy(totals, TERMINATION_BODIES)
-            if noisy < TERMINATION_COUNT:
-                raise MeasureError(f"{noisy} termination resistor bodies make noise with match high, need {TERMINATION_COUNT}")
+            noisy = count_noisy(totals, RFIN_POLY_BODIES)
+            if noisy < RFIN_POLY_COUNT:
+                raise MeasureError(f"{noisy} rfin resistor bodies make noise with match high, need at least {RFIN_POLY_COUNT}")
     with naming(if_path):
         follower_density = math.sqrt(sum_power(device_totals(output), FOLLOWER_GENERATORS)[0])
     inputs = (

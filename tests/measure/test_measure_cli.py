@@ -65,13 +65,13 @@ SWAPPED_LOG = LOG.replace("side_1_drop_p", "side_0").replace("side_1_drop_n", "s
 
 # the core's resistors as extraction might number them, with two shorted dummies that make none
 def write_noise(
-    folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG, termination=(), quad_devices=4,
+    folder, write_table, core_density=3e-9, core_resistors=4, wire_density=1e-9, log=LOG, rfin=(), quad_devices=4,
     baseband_file=True,
 ):
     resistors = {}
-    for side, unit, density in termination:
-        resistors[f"onoise_r.xrfin.xtermination.xrt_{side}[{unit}].x0.rbody"] = density
-        resistors[f"onoise_r.xrfin.xtermination.xrt_{side}[{unit}].x0.rbody_thermal"] = density
+    for number, density in enumerate(rfin):
+        resistors[f"onoise_r.xrfin.x{number}.x0.rbody"] = density
+        resistors[f"onoise_r.xrfin.x{number}.x0.rbody_thermal"] = density
     for number in range(core_resistors + 2):
         density = 0.0 if number >= core_resistors else core_density if number == 0 else 1e-9
         for part in ("rbody", "rhead"):
@@ -350,19 +350,20 @@ def test_noise_refuses_faults(tmp_path, write_table, run_cli, change, fault):
     assert "error: " in result.stderr and fault in result.stderr
 
 
-TERMINATION = [(side, unit, 2e-9) for side in "pn" for unit in range(6)]
+# rfin's resistors as extraction might number them: twelve termination units and Rb_p and Rb_n, then two shorted dummies
+RFIN = [2e-9] * 14 + [0.0] * 2
 
 
 def test_noise_with_match_high_needs_the_termination_noisy(tmp_path, write_table, run_cli):
-    write_noise(tmp_path, write_table, termination=TERMINATION)
+    write_noise(tmp_path, write_table, rfin=RFIN)
     result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="1")
     assert result.returncode == 0, result.stderr
     assert figures["nf_dsb_db"] == pytest.approx(10.236923, abs=1e-4)
-    write_noise(tmp_path, write_table, termination=[*TERMINATION[:-1], ("n", 5, 0.0)])
+    write_noise(tmp_path, write_table, rfin=[*RFIN[:13], 0.0, *RFIN[14:]])
     result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="1")
     assert result.returncode == 1
     assert figures == {}
-    assert "noise_load.dat: 11 termination resistor bodies make noise with match high, need 12" in result.stderr
+    assert "noise_load.dat: 13 rfin resistor bodies make noise with match high, need at least 14" in result.stderr
     write_noise(tmp_path, write_table)
     result, figures = run_cli("noise", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_MATCH="1")
     assert result.returncode == 1
