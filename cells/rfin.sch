@@ -11,9 +11,11 @@ C {devices/opin.sym} 820 -100 0 0 {name=p4 lab=g_n sim_pinnumber=4}
 C {devices/ipin.sym} 400 -250 0 0 {name=p5 lab=vb_rf sim_pinnumber=5}
 C {devices/iopin.sym} 0 -20 0 1 {name=p6 lab=vss sim_pinnumber=7}
 C {devices/ipin.sym} 0 40 0 0 {name=p7 lab=match sim_pinnumber=6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 1 0 {name=Cin_p model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
-T {7 pf, alpha near 0.9, top on gate} 240 -288 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 1 0 {name=Cin_n model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 3 0 {name=Cin_p model=cap_mim_m3_1 W=29.5 L=29.5 MF=4 spiceprefix=X}
+T {7 pf, alpha near 0.9} 240 -288 0 0 0.2 0.2 {}
+T {four units of 29.5 um, the mim is drawn at most 30 um a side} 240 -268 0 0 0.2 0.2 {}
+T {bottom plate on the gate, where its substrate capacitance costs s11 less} 240 -248 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 3 0 {name=Cin_n model=cap_mim_m3_1 W=29.5 L=29.5 MF=4 spiceprefix=X}
 T {matched to cin_p} 240 12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 480 -325 0 0 {name=Rb_p
 L=20
@@ -48,26 +50,6 @@ N 460 -325 440 -325 {lab=vss}
 C {devices/lab_pin.sym} 440 -325 0 0 {name=l1 sig_type=std_logic lab=vss}
 N 460 -175 440 -175 {lab=vss}
 C {devices/lab_pin.sym} 440 -175 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 80 -370 0 0 {name=Cwire_rf_p
-m=1
-value=20f}
-T {wire from the pin} 95 -328 0 0 0.2 0.2 {}
-C {devices/capa.sym} 80 -130 2 1 {name=Cwire_rf_n
-m=1
-value=20f}
-T {wire from the pin} 95 -164 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 -340 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 -160 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 650 -370 0 0 {name=Cwire_g_p
-m=1
-value=20f}
-T {wire to the core} 665 -328 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 -130 2 1 {name=Cwire_g_n
-m=1
-value=20f}
-T {wire to the core} 665 -164 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 650 -340 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 650 -160 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {termination.sym} 180 -250 0 0 {name=xtermination}
 N 140 -250 120 -250 {lab=match}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l7 sig_type=std_logic lab=match}

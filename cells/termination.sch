@@ -55,15 +55,3 @@ N 160 -350 140 -350 {lab=vss}
 C {devices/lab_pin.sym} 140 -350 0 0 {name=l9 sig_type=std_logic lab=vss}
 N 160 -180 140 -180 {lab=vss}
 C {devices/lab_pin.sym} 140 -180 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 240 -300 0 0 {name=Cwire_term_p
-m=1
-value=5f}
-C {devices/lab_pin.sym} 240 -270 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 -330 0 0 {name=l14 sig_type=std_logic lab=term_p}
-C {devices/capa.sym} 240 -210 2 1 {name=Cwire_term_n
-m=1
-value=5f}
-C {devices/lab_pin.sym} 240 -240 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 -180 0 0 {name=l16 sig_type=std_logic lab=term_n}
-T {strap to the switch} 255 -318 0 0 0.2 0.2 {}
-T {strap to the switch} 255 -198 0 0 0.2 0.2 {}
