@@ -39,17 +39,22 @@ foreach side $sides {
 }
 
 # switch: 11 fingers of 10 um under the rows' inner ends; odd strips term_p, even strips term_n.
-# Each side's link comes down at the same distance from the axis.
+# The strips are li alone, tapped by three met2 tracks a side across the device: met1 strips the
+# whole finger long add 9 fF between term_p and term_n, which each pin sees twice over with match low.
 set switch_y -47.0
-device nfet_01v8_lvt 0 $switch_y 0 w 10 l 0.15 nf 11
+device nfet_01v8_lvt 0 $switch_y 0 w 10 l 0.15 nf 11 viasrc 0 viadrn 0
 foreach side $sides {
-    set track [expr {$switch_y - 0.3 * $side}]
-    for {set k [expr {$side < 0 ? 1 : 0}]} {$k < 12} {incr k 2} {
-        via1 [expr {-2.64 + 0.48 * $k}] $track
+    foreach dy {4.0 0.8 -2.4} {
+        set track [expr {$switch_y - $side * $dy}]
+        for {set k [expr {$side < 0 ? 1 : 0}]} {$k < 12} {incr k 2} {
+            set x [expr {-2.64 + 0.48 * $k}]
+            rect mcon [expr {$x - 0.085}] [expr {$track - 0.085}] [expr {$x + 0.085}] [expr {$track + 0.085}]
+            via1 $x $track
+        }
+        rect m2 [expr {-$side * 2.8}] [expr {$track - 0.2}] [expr {$side * 3.6}] [expr {$track + 0.2}]
     }
     via1 [expr {$side * 3.4}] $lower
-    rect m2 [expr {$side * 3.2}] [expr {$track - 0.2}] [expr {$side * 3.6}] $lower
-    rect m2 [expr {-$side * 2.8}] [expr {$track - 0.2}] [expr {$side * 3.6}] [expr {$track + 0.2}]
+    rect m2 [expr {$side * 3.2}] [expr {$switch_y + ($side < 0 ? -2.6 : -4.2)}] [expr {$side * 3.6}] $lower
 }
 # gate pads of both ends in one loop, out to match
 rect m1 -3.85 [expr {$switch_y + 5.16}] 3.85 [expr {$switch_y + 5.39}]
