@@ -42,14 +42,16 @@ doc/core_layout.png: build/layout/core.gds doc/layout_plot.py
 
 layout-plot: doc/core_layout.png
 
-# signoff calls a run "schematic" while any block is undrawn, so the core of each run is read here
+# signoff calls a run "schematic" while any block is undrawn, so the drawn blocks of each run are read here
 extracted-check:
-	@runs=$$(grep -l '^\.subckt core ' build/signoff/downmix/spec/*/*/cells.spice); \
-	test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates the core"; exit 1; }; \
-	for run in $$runs; do \
-		grep -q '^\* core, extracted by Magic' $$run || { echo "$$run: the core is not the extracted layout"; exit 1; }; \
-	done; \
-	echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the extracted core"
+	@for cell in core rfin; do \
+		runs=$$(grep -l "^\.subckt $$cell " build/signoff/downmix/spec/*/*/cells.spice); \
+		test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates $$cell"; exit 1; }; \
+		for run in $$runs; do \
+			grep -q "^\* $$cell, extracted by Magic" $$run || { echo "$$run: $$cell is not the extracted layout"; exit 1; }; \
+		done; \
+		echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the extracted $$cell"; \
+	done
 
 test:
 	python3 -m pytest -q tests
