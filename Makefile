@@ -29,7 +29,7 @@ $(MODEL): model/downmix.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-DRAWN := core loin servo sfbuf
+DRAWN := core loin rfin servo sfbuf
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -44,7 +44,7 @@ layout-plot: $(DRAWN:%=doc/%_layout.png)
 
 # signoff calls a run "schematic" while any block is undrawn, so the drawn blocks of each run are read here
 extracted-check:
-	@for block in $(DRAWN); do \
+	@for block in $(DRAWN) termination; do \
 		runs=$$(grep -l "^\.subckt $$block " build/signoff/downmix/spec/*/*/cells.spice); \
 		test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates $$block"; exit 1; }; \
 		for run in $$runs; do \
