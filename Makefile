@@ -29,7 +29,7 @@ $(MODEL): model/downmix.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-DRAWN := core
+DRAWN := core bias
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

@@ -364,31 +364,6 @@ N 800 -450 780 -450 {lab=vss}
 C {devices/lab_pin.sym} 780 -450 0 0 {name=l33 sig_type=std_logic lab=vss}
 N 1100 -390 1080 -390 {lab=vss}
 C {devices/lab_pin.sym} 1080 -390 0 0 {name=l34 sig_type=std_logic lab=vss}
-N -400 -300 -400 -150 {lab=vss}
-C {devices/capa.sym} 1000 -210 0 0 {name=Cwire_vb_rf
-m=1
-value=20f}
-T {wire to rfin} 1015 -170 0 0 0.2 0.2 {}
-N 1000 -240 1000 -260 {lab=vb_rf}
-C {devices/lab_pin.sym} 1000 -260 0 0 {name=l35 sig_type=std_logic lab=vb_rf}
-N 1000 -180 1000 -150 {lab=vss}
-C {devices/capa.sym} 1200 -210 0 0 {name=Cwire_vb_lo
-m=1
-value=20f}
-T {wire to loin} 1215 -170 0 0 0.2 0.2 {}
-N 1200 -240 1200 -260 {lab=vb_lo}
-C {devices/lab_pin.sym} 1200 -260 0 0 {name=l36 sig_type=std_logic lab=vb_lo}
-N 1200 -180 1200 -150 {lab=vss}
-C {devices/capa.sym} 1400 -210 0 0 {name=Cwire_vb_sf
-m=1
-value=30f}
-T {wire to both followers} 1415 -170 0 0 0.2 0.2 {}
-N 1400 -240 1400 -260 {lab=vb_sf}
-C {devices/lab_pin.sym} 1400 -260 0 0 {name=l37 sig_type=std_logic lab=vb_sf}
-N 1400 -180 1400 -150 {lab=vss}
-N -400 -150 1000 -150 {lab=vss}
-N 1000 -150 1200 -150 {lab=vss}
-N 1200 -150 1400 -150 {lab=vss}
 C {devices/lab_pin.sym} -340 -1000 0 1 {name=l38 sig_type=std_logic lab=en}
 N -400 -1000 -340 -1000 {lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} -260 -1200 0 0 {name=MPinv
@@ -571,9 +546,63 @@ C {devices/lab_pin.sym} 1160 -1070 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -1100 0 0 {name=l73 sig_type=std_logic lab=en_b}
 N 1160 -1100 1180 -1100 {lab=vss}
 C {devices/lab_pin.sym} 1180 -1100 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 -1010 0 0 {name=Cwire_en_b
-m=1
-value=15f}
-T {wire to six switches} 1415 -970 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 -1040 0 0 {name=l76 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1400 -980 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -220 0 0 {name=MDr
+L=1
+W=200
+nf=20
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {mnb's twenty dummy fingers, on vss} 1032 -188 0 0 0.2 0.2 {}
+N 1020 -250 1020 -270 {lab=vr}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l35 sig_type=std_logic lab=vr}
+N 980 -220 960 -220 {lab=vss}
+C {devices/lab_pin.sym} 960 -220 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 1020 -220 1040 -220 {lab=vss}
+C {devices/lab_pin.sym} 1040 -220 0 1 {name=l37 sig_type=std_logic lab=vss}
+N 1020 -190 1020 -170 {lab=vss}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=MDn
+L=1
+W=50
+nf=5
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {mna's five, the same} 1232 -188 0 0 0.2 0.2 {}
+N 1220 -250 1220 -270 {lab=vn}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l77 sig_type=std_logic lab=vn}
+N 1180 -220 1160 -220 {lab=vss}
+C {devices/lab_pin.sym} 1160 -220 0 0 {name=l78 sig_type=std_logic lab=vss}
+N 1220 -220 1240 -220 {lab=vss}
+C {devices/lab_pin.sym} 1240 -220 0 1 {name=l79 sig_type=std_logic lab=vss}
+N 1220 -190 1220 -170 {lab=vss}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -220 0 0 {name=MDp
+L=1
+W=20
+nf=2
+mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {mpb's two dummy fingers, on vdd} 1432 -188 0 0 0.2 0.2 {}
+N 1420 -250 1420 -270 {lab=vdd}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=l81 sig_type=std_logic lab=vdd}
+N 1380 -220 1360 -220 {lab=vdd}
+C {devices/lab_pin.sym} 1360 -220 0 0 {name=l82 sig_type=std_logic lab=vdd}
+N 1420 -220 1440 -220 {lab=vdd}
+C {devices/lab_pin.sym} 1440 -220 0 1 {name=l83 sig_type=std_logic lab=vdd}
+N 1420 -190 1420 -170 {lab=vp}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l84 sig_type=std_logic lab=vp}
