@@ -288,7 +288,7 @@ via2 $x_enb $p_y
 track 30.8 32.8 [expr {$p_y + 0.965}]
 via2 $x_en [expr {$p_y + 0.965}]
 
-# start-up pull-up: MS2, 20 um long with its gate on vss, fed through MPstart
+# start-up pull-up: MS2, 20 um long with its gate on vss
 set ms2_x 46.0
 device pfet_01v8_lvt $ms2_x $p_y 0 w 0.42 l 20 nf 1 guard 0
 via1 [expr {$ms2_x - 10.145}] $p_y
@@ -299,6 +299,7 @@ via2 $x_st [expr {$p_y - 1.5}]
 via1 $ms2_x [expr {$p_y + 0.53}]
 rect m2 [expr {$ms2_x - 0.16}] [expr {$p_y + 0.53}] [expr {$ms2_x + 0.16}] [expr {$height - 0.5}]
 via1 $ms2_x [expr {$height - 0.5}]
+# MPstart feeds it and stops it in power-down
 switch_device pfet_01v8 34.8 $p_y 1 -1 $vdd_y
 track 34.8 $x_enb [expr {$p_y - 0.965}]
 via2 $x_enb [expr {$p_y - 0.965}]
