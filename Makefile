@@ -29,7 +29,7 @@ $(MODEL): model/downmix.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-DRAWN := core loin rfin servo sfbuf
+DRAWN := bias core loin rfin servo sfbuf
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
