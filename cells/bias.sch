@@ -173,7 +173,7 @@ spiceprefix=X
 }
 T {10 ua to the quad replica} 1132 -788 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -640 0 0 {name=MNq
-L=0.35
+L=0.26
 W=10
 nf=1
 mult=1

@@ -183,19 +183,23 @@ via2 $x_vn [expr {$ms3_y + 5.35}]
 
 # quad replica: MNq on MNr2, whose source goes to Rq
 set q_y 40.0
-device nfet_01v8_lvt 33.5 $q_y 0 w 10 l 0.35 nf 1 guard 0
+# one finger of a quad device, at the quad's length
+set q_l 0.26
+set q_drain [expr {33.5 + $q_l / 2 + 0.145}]
+set q_source [expr {33.5 - $q_l / 2 - 0.145}]
+device nfet_01v8_lvt 33.5 $q_y 0 w 10 l $q_l nf 1 guard 0
 device nfet_01v8 31.0 $q_y 0 w 12 l 0.15 nf 1 guard 0
 rect m1 33.3 [expr {$q_y - 5.39}] 33.7 [expr {$q_y - 5.16}]
 rect m1 30.8 [expr {$q_y - 6.39}] 31.2 [expr {$q_y - 6.16}]
-via1 33.82 [expr {$q_y + 2.5}]
+via1 $q_drain [expr {$q_y + 2.5}]
 via1 33.5 [expr {$q_y + 5.45}]
 foreach y [list [expr {$q_y + 2.5}] [expr {$q_y + 5.45}]] {
     track 33.5 $x_lo $y
     via2 $x_lo $y
 }
-via1 33.18 $q_y
+via1 $q_source $q_y
 via1 31.22 $q_y
-track 31.22 33.18 $q_y
+track 31.22 $q_source $q_y
 via1 31.0 [expr {$q_y + 6.45}]
 rect m2 30.84 $q_y 31.16 [expr {$q_y + 6.45}]
 via1 30.78 [expr {$q_y - 4.0}]
