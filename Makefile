@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 MODEL := build/model/downmix.osdi
 
-.PHONY: netlist model layout layout-plot extracted-check test typical operating-point compression elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve if-response-curve clean
+.PHONY: netlist model layout extracted layout-plot extracted-check test typical operating-point compression elements noise-budget signoff crossings curves curves-plot two-tone-curve s11-curve if-response-curve clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -37,6 +37,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
 
+# signoff's extraction, each device's fingers merged into one multi-finger device for the runs' speed
+extracted: netlist layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/rfin.toml termination
+	for cell in $(DRAWN) termination; do \
+		python3 spice/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 doc/%_layout.png: build/layout/%.gds doc/layout_plot.py
 	python3 doc/layout_plot.py $< $@
 
@@ -56,14 +64,14 @@ extracted-check:
 test:
 	python3 -m pytest -q tests
 
-typical: netlist layout
+typical: extracted
 	signoff sim signoff/downmix.toml function --corner tt
 
 operating-point: netlist
 	signoff sim signoff/downmix.toml operating_point --corner tt --schematic
 
 # single tones by stage; the currents need the schematic's device names, the extracted core is read by its nets
-compression: netlist layout
+compression: extracted
 	signoff sim -j 2 signoff/downmix.toml compression --corner ss_cold,tt --schematic
 	signoff sim -j 2 signoff/downmix.toml compression --corner ss_cold,tt --at currents=0 --out build/signoff/downmix.sim.compression.extracted
 
@@ -77,18 +85,18 @@ noise-budget: netlist
 	signoff sim signoff/downmix.toml noise --corner tt --schematic --at temp=27 --at vdd=1.8
 	python3 doc/noise_budget.py $(NOISE_TT) 27
 
-signoff: netlist layout model
+signoff: extracted model
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # run once outside ci, not by .ci/run
-crossings: netlist layout
+crossings: extracted
 	signoff run crossings/crossings.toml
 
 CURVES := doc/curves/curves.toml
 CURVE_RUNS := build/signoff/curves.sim
 
 # run once outside ci, not by .ci/run; -j 4 leaves half the machine to other runs
-curves: netlist layout
+curves: extracted
 	signoff sim -j 4 $(CURVES) gain_sweep
 	python3 -m measure.curves frequency --config $(CURVES) --runs $(CURVE_RUNS).gain_sweep --output doc/curves/gain_frequency.csv
 	signoff sim -j 4 $(CURVES) conversion noise
@@ -98,19 +106,19 @@ curves: netlist layout
 
 # outside ci: the model bench at tt, then two-tone runs of its transistors and its fitted model over input power
 MODEL_TT := build/signoff/downmix.sim.model/spec/model/tt
-two-tone-curve: netlist layout model
+two-tone-curve: extracted model
 	signoff sim signoff/downmix.toml model --corner tt
 	python3 doc/two_tone.py run $(MODEL_TT) doc/curves/two_tone.csv
 
 # outside ci: s11 with match high at each corner, pin dc 0 V
 MATCH_RUNS := build/signoff/downmix.sim.match
-s11-curve: netlist layout
+s11-curve: extracted
 	signoff sim -j 2 signoff/downmix.toml match --corner tt,ss_cold,ff_hot
 	python3 -m measure.curves s11 --config signoff/downmix.limits.toml --runs $(MATCH_RUNS) --output doc/curves/s11.csv
 
 # outside ci: the if path with the servo closed and open at each corner
 IF_RUNS := build/signoff/downmix.sim.if_response
-if-response-curve: netlist layout
+if-response-curve: extracted
 	signoff sim -j 3 signoff/downmix.toml if_response --corner tt,ss_cold,ff_hot
 	python3 -m measure.curves if_response --config signoff/downmix.limits.toml --runs $(IF_RUNS) --output doc/curves/if_response.csv
 

@@ -925,6 +925,57 @@ The model's gain is 0.26 to 0.32 dB high, as is its switching efficiency: the st
 Layout
 ------
 
-The core measures 83.3 um by 125.3 um (10427 um2) and carries 624 fF of extracted wiring capacitance. The RF pair is ten islands of 6 um fingers on a common centroid with dummy islands at the ends, each quad pair is interdigitated on its shared source, every island ends in a dummy finger whose gate and outer strip are on vss, and Cc (two 24.3 um MIM units a side), Rdeg, Cdeg, CL and RL are drawn in mirror image. The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS (``signoff run signoff/core.toml``).
+Every block is drawn on the kit's device generators and passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS against its schematic, in its own configuration (``signoff run signoff/BLOCK.toml``). The blocks are not yet placed and wired together, so the sum of their areas is a lower bound on the IP's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Extracted wiring
+     - Matching
+   * - bias
+     - 79.3 by 91.9 um
+     - 7279 um2
+     - 456 fF
+     - K pair in five rows on a common centroid, mirror and outputs interleaved in one diffusion, Rb between its replicas' resistors
+   * - core
+     - 83.3 by 125.3 um
+     - 10427 um2
+     - 626 fF
+     - RF pair in ten islands on a common centroid, each quad pair interdigitated on its shared source, Cc, Rdeg, Cdeg, CL and RL in mirror image
+   * - loin
+     - 58.3 by 52.3 um
+     - 3044 um2
+     - 119 fF
+     - capacitors and bias resistors in mirror image
+   * - rfin
+     - 144.3 by 93.3 um
+     - 13451 um2
+     - 832 fF
+     - input capacitors (2 by 2 units of 29.5 um a side), bias resistors and termination in mirror image, the switch on the axis
+   * - servo
+     - 101.1 by 126.0 um
+     - 12743 um2
+     - 1314 fF
+     - input pair, cascodes and mirror in units D A B B A D with dummies, sense and tail resistors side by side
+   * - sfbuf
+     - 25.3 by 16.8 um
+     - 423 um2
+     - 60 fF
+     - one cell for both followers
+
+Dummy fingers and dummy devices sit on a rail. Of rfin's and the servo's wiring, 624 and 227 fF lie between MIM top plates and their own bottom plates, in parallel with the capacitors.
+
+.. image:: bias_layout.png
 
 .. image:: core_layout.png
+
+.. image:: loin_layout.png
+
+.. image:: rfin_layout.png
+
+.. image:: servo_layout.png
+
+.. image:: sfbuf_layout.png

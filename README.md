@@ -249,32 +249,39 @@ The bias settled at every crossing after both ramps (0 us after the 20 us ramp).
 
 ## Layout
 
-`layout/core.tcl` draws the core in Magic with the kit's device generators and explicit placement and wires, and `make layout` writes `build/layout/core.gds`. The core measures 83.3 um by 125.3 um (10427 um2), and carries 624 fF of extracted wiring capacitance. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic (`signoff run signoff/core.toml`).
+Every block is drawn by one short Magic script on the kit's device generators, with explicit placement and wires: `layout/bias.tcl`, `core.tcl`, `loin.tcl`, `rfin.tcl`, `servo.tcl` and `sfbuf.tcl`, which share the drawing procedures of `layout/draw.tcl` (rectangles, vias, a generator call, a pin, a guard ring). `make layout` writes `build/layout/BLOCK.gds`. Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, which checks DRC in the kit's KLayout deck and in Magic's full rules and LVS against the schematic, extracts its capacitance and holds one row on the extracted block inside the whole mixer, whose other blocks are schematics there; each row is written so that it can move into the lock unchanged. `signoff/downmix.toml` simulates every block from its extraction in every run, and `make extracted-check` reads each run's netlist to show it. Dummy fingers and dummy devices sit on a rail, never between two signal nodes; where an end dummy shares a strip with a device its other terminals are on the rail, and the schematic carries it.
 
-![The drawn core](doc/core_layout.png)
+| Block | Size | Area | Extracted wiring | Matching as drawn | Own row, worst corner |
+|---|---|---|---|---|---|
+| bias | 79.3 by 91.9 um | 7279 um2 | 456 fF | MNa and MNb (K = 8) in five rows of fifteen 10 um fingers, each row d B B B B d d A d d B B B B d, on a common centroid; the mirror and its outputs in one diffusion of twenty fingers, d rf rf rf rf lo lo d B A A B d sf sf rf rf rf rf d; Rb between its replicas' resistors Rrf and Rq, all in one orientation between dummies | startup, see below |
+| core | 83.3 by 125.3 um | 10427 um2 | 626 fF | see the table below | core_function, see below |
+| loin | 58.3 by 52.3 um | 3044 um2 | 119 fF | Clo_p and Clo_n in mirror image, bottom plates on the LO pins at the outer edges; Rlo_p and Rlo_n side by side on the axis | loin_conversion_gain, see below |
+| rfin | 144.3 by 93.3 um | 13451 um2 | 832 fF | Cin_p and Cin_n in mirror image, each 2 by 2 units of 29.5 um, bottom plates on the gates; Rb_p and Rb_n side by side on the axis between dummies; the termination's six units a side in one row in mirror image between dummies, Msw on the axis below | rfin_s11, see below |
+| servo | 101.1 by 126.0 um | 12743 um2 | 1314 fF | MP1 and MP2 each in two units of W 30 um, L 20 um, in a row D A B B A D with two-finger dummies; the cascodes MP1c, MP2c and the mirror MN1, MN2 the same way; Rsense_p, Rsense_n side by side, Rp, Rn side by side; C_I in three 29 um units | servo_phase_margin, see below |
+| sfbuf | 25.3 by 16.8 um | 423 um2 | 60 fF | the follower in 32 fingers of 5 um with its outer strips on vdd, the sink in 15 fingers of 4 um below it; the two followers are two instances of one cell | sfbuf_conversion_gain, see below |
+
+Of rfin's wiring, 624 fF lies between each MIM's top-plate met4 and its bottom plate, in parallel with Cin, and 132 fF between the bottom plates and the substrate; of the servo's, 227 fF lies in parallel with C_I in the same way. The bottom plate of a MIM adds about 66 fF to the substrate on whichever node it sits: on rfin's gates it costs S11 less than on the pins (-10.31 against -10.21 dB at ff_hot with the core extracted), for 0.05 dB of conversion gain and 0.02 to 0.03 dB of noise figure. The termination is a cell of its own inside rfin, which the match bench also loads alone with match low.
+
+![bias](doc/bias_layout.png) ![core](doc/core_layout.png)
+
+![loin](doc/loin_layout.png) ![rfin](doc/rfin_layout.png)
+
+![servo](doc/servo_layout.png) ![sfbuf](doc/sfbuf_layout.png)
+
+The core in detail:
 
 | Part | How it is drawn |
 |---|---|
 | M1, M2 | ten islands of 6 um fingers in one row, D A B B A B A A B D, where A is M1, B is M2 and D a dummy island on vss. Each island has 10 fingers and a dummy finger at each end, whose gate and outer strip are on vss, so that each island's end sources see a neighbour like every other finger, and its generator's guard ring. |
-| M3 to M6 | one island for each quad pair on its shared source: drains M3 M4 M4 M3 on d1 and M6 M5 M5 M6 on d2, with a dummy finger at each end, its gate and outer strip on vss |
+| M3 to M6 | one island for each quad pair on its shared source: drains M3 M4 M4 M3 on d1 and M6 M5 M5 M6 on d2, fingers of 10 um at L = 0.26 um, with a dummy finger at each end, its gate and outer strip on vss |
 | Cc1, Cc2 | mirror images below the pair row, each a column of two 24.3 um units from the kit's generator; each link to the pair's source and gate tracks has the same length and layer as the other |
 | Rdeg, Cdeg, CL | mirror images; Rdeg and Cdeg beside their own side's Cc column |
 | RL1, RL2 | side by side between two dummies with both ends on vdd |
 | substrate | one 1 um guard ring on vss around the core, to which every island ring is tied; no other net taps the substrate |
 
-Inside each device the straps are on met1. Tracks along the device rows are on met2, links between rows on met3, and the MIM top plates are reached on met4. `make layout-plot` draws the picture above from the GDS with KLayout's Python module and matplotlib (`doc/layout_plot.py`), in the colours of the kit's KLayout layer properties. It draws diffusion, tap, poly, li1, met1 to met4 and capm, and leaves out the contacts, vias, implants and markers.
+Inside each device the straps are on met1. Tracks along the device rows are on met2, links between rows on met3, and the MIM top plates are reached on met4. `make layout-plot` draws the pictures above from the GDS with KLayout's Python module and matplotlib (`doc/layout_plot.py`), in the colours of the kit's KLayout layer properties. It draws diffusion, tap, poly, li1, met1 to met4 and capm, and leaves out the contacts, vias, implants and markers.
 
-`layout/rfin.tcl` draws rfin the same way, with the termination as a cell of its own, `termination`, which the match bench also loads alone with match low. rfin measures 144.3 um by 93.3 um (13451 um2), the termination 94.5 um by 24.5 um, and rfin carries 832 fF of extracted wiring capacitance: 624 fF of it lies between each MIM's top-plate met4 and its bottom plate, in parallel with Cin, and 132 fF between the bottom plates and the substrate. DRC is clean in both decks and LVS matches the schematic for rfin and the termination (`signoff run signoff/rfin.toml`), whose row rfin_s11 reads -10.43 dB at ff_hot with rfin extracted and the other blocks as schematics.
-
-| Part | How it is drawn |
-|---|---|
-| Cin_p, Cin_n | mirror images, each 2 by 2 units of 29.5 um, since the kit's generator draws at most 30 um a side; bottom plates on the gates, top plates on the pins |
-| Rb_p, Rb_n | side by side on the axis between the capacitors, between two dummies with both ends on vss |
-| Rt_p, Rt_n | one row below the capacitors, six 3.75 um units a side in mirror image, between two dummies with both ends on vss; upper ends on their pin's met4 bar, lower ends joined on met1 |
-| Msw | on the axis below the row; its strips are li alone, tapped by three met2 tracks a side, and each side's link from its row has the same length |
-| substrate | one 1 um guard ring on vss around the block, to which the switch's ring and every dummy are tied |
-
-The bottom plate of a MIM adds about 66 fF to the substrate on whichever node it sits. On the gates it costs S11 less than on the pins: with the extracted core, S11 at ff_hot and 0 V of pin DC is -10.31 dB against -10.21 dB with the bottom plates on the pins, for 0.05 dB less conversion gain and 0.02 to 0.03 dB more noise figure. Full-length met1 on the switch's strips added 9 fF between term_p and term_n, which each pin sees twice over with match low, and took the termination's off load to 163 fF at ss_cold; with the strips tapped from met2 it is 144.5 fF.
+The blocks are not yet placed and wired together: `layout/downmix.tcl`, with the wiring between the blocks on its extraction, stands in `signoff/pending`. Until then no run sees the wires between the blocks, which the schematics' estimated wire loads stood for before the blocks were drawn.
 
 ## Operating point
 
