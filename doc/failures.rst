@@ -335,3 +335,67 @@ Via beside the integrating capacitor
 The servo's first drawing failed capm.11: the metal3 of the via up to the integrating capacitor's top-plate bar lay within 1.34 um of the MIM.
 
 *Fix.* The via and the top-plate bar moved up, clear of the MIM.
+
+Start-up slower once the bias was drawn
+---------------------------------------
+
+With the bias extracted, the start-up after a 20 ns supply ramp took 0.145 us at tt against 0.118 us on the schematic, and 0.235 against 0.195 us at ss_cold.
+
+*Cause.* The extraction puts 15 fF of wiring on st, which MS2's pull-up of under 1 uA must charge; 15 fF added to the schematic's st alone gives 0.141 us, the same wiring on vn, vp and vr only 0.123 us.
+
+*Fix.* None yet; the row of 2 us holds. Turning MS2 so that its st end faces the st trunk would take about half of that wire away.
+
+A drawing procedure named switch
+--------------------------------
+
+The bias script's first version passed DRC with every device cell empty. Only LVS showed it, with no devices in the layout.
+
+*Cause.* A procedure named switch replaced Tcl's own switch command, which the kit's generators use.
+
+*Fix.* The procedure is named switch_device.
+
+srf shorted to vss
+------------------
+
+The bias's first drawing shorted srf to vss: the track from MNrf to Rrf ran through the via stack on the left dummy resistor's contact, which is on vss. LVS found it.
+
+*Fix.* The stack moved up the contact and the track down to 18.4 um.
+
+Pin boxes under the metal3 rules
+--------------------------------
+
+Pin and label boxes of 0.2 um on metal3 in the bias broke met3.1 and met3.6 in Magic's rules.
+
+*Fix.* Boxes of 0.4 by 0.8 um.
+
+Termination's off load over 150 fF once drawn
+---------------------------------------------
+
+The first drawing of rfin took the termination's off-state load to 161.9, 163.4 and 162.3 fF at tt, ss_cold and ff_hot, against the 150 fF row.
+
+*Cause.* The generator's full-length met1 on the switch's twelve interleaved strips put 18.6 fF between term_p and term_n, which each pin sees twice over because the pins swing in opposite phase; the extraction also adds about 10 fF a node, mostly at the resistors' heads, against the 5 fF estimate.
+
+*Fix.* The switch's strips in li alone, tapped by three met2 tracks a side: term_p to term_n is 9.25 fF and the off load 143 to 144.5 fF. The li adds about 1.5 ohm to the switch's on-resistance by hand; a capacitance-only extraction cannot show it.
+
+Match bench without its termination
+-----------------------------------
+
+With rfin extracted flat, the match bench's own termination instance failed in ngspice with "unknown subckt".
+
+*Fix.* The termination is drawn as a cell of its own inside rfin's layout and listed as a cell in every configuration that loads it, so the off-load row simulates the drawn termination.
+
+Noise bench refused with rfin extracted
+---------------------------------------
+
+The noise bench stopped with "no noise generator matches r.xrfin.xtermination" once rfin was extracted, because the extraction renumbers rfin's instances.
+
+*Fix.* The bench counts rfin's resistor bodies that make noise, at least 14 (twelve termination units and the two bias resistors); the dummies make none.
+
+Every run four times slower with the blocks drawn
+-------------------------------------------------
+
+The first sign-off run with every block drawn had not ended its rows after 40 minutes: a conversion run took 226 s on average against about 90 s, the function run 600 s, a noise run 104 s against 28 s.
+
+*Cause.* Magic extracts each finger as a device of its own. The drawn bias, servo, followers and rfin took the whole mixer from about 220 transistors to about 500, and ngspice evaluates every one at every step.
+
+*Fix.* `make extracted` merges the fingers of each device into one multi-finger device, with its width and its junctions summed, as the schematic draws it, and signoff's extracted key points every cell of the whole mixer at the merged netlist. The wiring capacitance is the extraction's, unchanged. A conversion run at tt took 30 s against 187 s and read 14.548 against 14.568 dB.
