@@ -399,3 +399,12 @@ The first sign-off run with every block drawn had not ended its rows after 40 mi
 *Cause.* Magic extracts each finger as a device of its own. The drawn bias, servo, followers and rfin took the whole mixer from about 220 transistors to about 500, and ngspice evaluates every one at every step.
 
 *Fix.* `make extracted` merges the fingers of each device into one multi-finger device, with its width and its junctions summed, as the schematic draws it, and signoff's extracted key points every cell of the whole mixer at the merged netlist. The wiring capacitance is the extraction's, unchanged. A conversion run at tt took 30 s against 187 s and read 14.548 against 14.568 dB.
+
+Fingers merged both ways round
+------------------------------
+
+The first merged netlist put every finger of a device in one orientation. The first sign-off run on it failed termination_off_load at ff_hot with 0 V of pin DC: 172.2 fF on one pin and 108.5 fF on the other, where the extraction finger by finger gave 143.3 and 137.7 fF.
+
+*Cause.* With match low the switch sits at zero drain-source voltage, where the models give the channel's charge to whichever end is the source. The switch's fingers alternate in the drawing, so finger by finger that charge splits between the pins; merged one way round it all went to one.
+
+*Fix.* Fingers merge only with the same drain and the same source, so a device drawn both ways round becomes two; the off load reads 143.3 fF again.

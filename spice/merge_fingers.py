@@ -1,8 +1,8 @@
 """Merge the fingers of an extracted netlist into multi-finger devices.
 
 Magic extracts each finger of a transistor as a device of its own. Fingers of one type on the same gate and body,
-between the same two nets and of the same length and finger width, are one device of nf fingers, as the schematic
-draws it: its width is the sum, its junctions the sums of the fingers' on each net. Resistors, capacitors and every
+with the same drain and the same source and of the same length and finger width, are one device of nf fingers: its
+width is the sum, its junctions the sums of the fingers'. Resistors, capacitors and every
 other line pass unchanged. ngspice then evaluates one device where it evaluated nf, with the same bins, because
 signoff runs it with ngbehavior=hsa.
 """
@@ -37,8 +37,9 @@ def parse_device(line):
 
 def merge_key(device):
     others = tuple(sorted((key, value) for key, value in device["params"].items() if key not in JUNCTIONS))
-    ends = tuple(sorted((device["drain"], device["source"])))
-    return device["model"], device["gate"], device["body"], ends, others
+    # fingers drawn the other way round stay a device of their own: at zero drain-source voltage the models split
+    # the channel's charge by which end is the drain, so merging both ways would move it all to one side
+    return device["model"], device["gate"], device["body"], device["drain"], device["source"], others
 
 
 def format_device(device, fingers):
@@ -68,12 +69,7 @@ def merge(text):
             if key in groups:
                 first, count = groups[key]
                 for junction in JUNCTIONS:
-                    device["params"].setdefault(junction, 0.0)
-                # a finger drawn the other way round brings its drain junction to the first's source
-                swap = device["drain"] != first["drain"]
-                for own, other in (("ad", "as"), ("pd", "ps")):
-                    first["params"][own] += device["params"][other if swap else own]
-                    first["params"][other] += device["params"][own if swap else other]
+                    first["params"][junction] += device["params"].get(junction, 0.0)
                 groups[key] = (first, count + 1)
                 continue
             for junction in JUNCTIONS:

@@ -20,24 +20,27 @@ def params(fields):
     return dict(item.split("=") for item in fields[6:])
 
 
-def test_three_fingers_become_one_device():
+def test_fingers_one_way_round_become_one_device():
     text = HEADER + (
         "X0 d1 g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=7 as=2 ps=8 w=6 l=0.15\n"
         "X1 s g d1 vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=4 as=3 ps=9 w=6 l=0.15\n"
-        "X2 d1 g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=7 as=2 ps=8 w=6 l=0.15\n"
+        "X2 d1 g s vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=7 as=2 ps=8.5 w=6 l=0.15\n"
+        "X3 s g d1 vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=4 as=3 ps=9 w=6 l=0.15\n"
+        "X4 d1 g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=7 as=2 ps=8 w=6 l=0.15\n"
         ".ends\n"
     )
     found = devices(merge(text))
-    assert len(found) == 1
-    values = params(found[0])
-    assert found[0][1:4] == ["d1", "g", "s"]
+    assert len(found) == 2
+    forward, backward = found
+    assert forward[1:4] == ["d1", "g", "s"] and backward[1:4] == ["s", "g", "d1"]
+    values = params(forward)
     assert float(values["w"]) == pytest.approx(18)
     assert values["nf"] == "3"
-    # X1 runs the other way: its source junction is on d1
-    assert float(values["ad"]) == pytest.approx(1 + 3 + 1)
-    assert float(values["as"]) == pytest.approx(2 + 0.5 + 2)
-    assert float(values["pd"]) == pytest.approx(7 + 9 + 7)
-    assert float(values["ps"]) == pytest.approx(8 + 4 + 8)
+    assert float(values["ad"]) == pytest.approx(3.5)
+    assert float(values["as"]) == pytest.approx(6)
+    assert float(values["pd"]) == pytest.approx(21)
+    assert float(values["ps"]) == pytest.approx(24.5)
+    assert params(backward)["nf"] == "2" and float(params(backward)["w"]) == pytest.approx(12)
 
 
 def test_different_gates_lengths_and_widths_stay_apart():
