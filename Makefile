@@ -50,15 +50,18 @@ doc/%_layout.png: build/layout/%.gds doc/layout_plot.py
 
 layout-plot: $(DRAWN:%=doc/%_layout.png)
 
-# signoff calls a run "schematic" while any block is undrawn, so the drawn blocks of each run are read here
+# each drawn block of every run is its merged extraction, the same lines as build/extracted/BLOCK.merged.spice
 extracted-check:
 	@for block in $(DRAWN) termination; do \
 		runs=$$(grep -l "^\.subckt $$block " build/signoff/downmix/spec/*/*/cells.spice); \
 		test -n "$$runs" || { echo "no run of signoff/downmix.toml instantiates $$block"; exit 1; }; \
+		test -s build/extracted/$$block.merged.spice || { echo "build/extracted/$$block.merged.spice is missing"; exit 1; }; \
+		awk "/^\.subckt $$block /,/^\.ends/" build/extracted/$$block.merged.spice | grep -v '^\*' > build/extracted/$$block.lines; \
 		for run in $$runs; do \
-			grep -q "^\* $$block, extracted by Magic" $$run || { echo "$$run: $$block is not the extracted layout"; exit 1; }; \
+			grep -q "^\* $$block, extracted by the project" $$run || { echo "$$run: $$block is not the project's extraction"; exit 1; }; \
+			awk "/^\.subckt $$block /,/^\.ends/" $$run | grep -v '^\*' | cmp -s - build/extracted/$$block.lines || { echo "$$run: $$block differs from its merged extraction"; exit 1; }; \
 		done; \
-		echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the extracted $$block"; \
+		echo "$$(echo $$runs | wc -w) runs of signoff/downmix.toml hold the merged extraction of $$block"; \
 	done
 
 test:
