@@ -134,7 +134,7 @@ The corners are tt (tt devices, nominal resistors and capacitors), ss_cold (ss d
 Electrical characteristics
 --------------------------
 
-The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the curves are ``make curves`` and ``make two-tone-curve``, which CI does not run. Typical is tt at 1.8 V and 27 C.
+The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run`` of 2026-12-25, with every block drawn and extracted; the curves are ``make curves`` and ``make two-tone-curve``, which CI does not run. Typical is tt at 1.8 V and 27 C. The curves, and the sections below that cite ``make curves``, ``make two-tone-curve``, ``make compression``, ``make elements`` or ``make if-response-curve``, come from runs of 2026-12-24 with the core extracted, the other blocks as schematics, the quad at L = 0.35 um and the followers of 30 um; they were not run again after the quad, the followers and the blocks' drawings changed.
 
 .. list-table::
    :header-rows: 1
@@ -149,139 +149,139 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run``; the cur
      - Source
    * - conversion gain, RF pins to IF pins
      - 915 MHz RF, 10 MHz IF, -40 dBm
-     - 13.96
-     - 15.30
-     - 16.08
+     - 13.79
+     - 15.25
+     - 16.28
      - dB
-     - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
+     - conversion bench, sign-off run, every block extracted; typical from the model bench's transistor run
    * - conversion gain after power-up
      - supply ramp from 0 V, each corner's own supply and temperature
-     - 14.74
-     - 15.27
-     - 15.27
+     - 14.76
+     - 15.22
+     - 15.22
      - dB
-     - function bench, sign-off run, extracted
+     - function bench, sign-off run, every block extracted
    * - gain spread over corners, supplies and temperatures
      -
      -
      -
-     - 2.12
+     - 2.48
      - dB
-     - goal gain_spread_db, sign-off run, extracted
+     - goal gain_spread_db, sign-off run, every block extracted
    * - gain at 1.5 GHz against 915 MHz, magnitude
      - LO 1490 MHz
      -
      -
-     - 1.07
+     - 1.09
      - dB
-     - conversion bench, sign-off run, extracted
+     - conversion bench, sign-off run, every block extracted
    * - conversion gain, 0.5 to 2 GHz
      - each corner's own supply and temperature
      - 12.40
      -
      - 15.86
      - dB
-     - make curves, extracted
+     - make curves on 2026-12-24, core extracted, other blocks as schematics, before the quad and followers changed
    * - noise figure, double-sideband estimate
      - quad held static, see Noise
-     - 8.35
-     - 9.94
-     - 11.44
+     - 7.91
+     - 9.42
+     - 10.86
      - dB
-     - noise bench, sign-off run, extracted
+     - noise bench, sign-off run, every block extracted; typical from a signoff sim run of 2026-12-25
    * - IIP3, available from the 100 ohm source
      - 915 and 920 MHz, LO 905 MHz
-     - -6.24
-     - -5.07
-     - -3.87
+     - -7.05
+     - -5.14
+     - -3.57
      - dBm
-     - model bench, model fitted on the extracted core
+     - model bench, model fitted on every block extracted
    * - IIP3 of the transistors
      - typical only, two levels 5 dB apart
      -
-     - -5.33
+     - -5.30
      -
      - dBm
-     - model bench, two-tone run, extracted
+     - model bench, two-tone run, every block extracted
    * - IF offset, differential, LO running, no RF
      - 30 mismatch samples at tt
-     - -10.44
-     - 0.61
-     - 11.67
+     - -11.77
+     - -0.79
+     - 10.19
      - mV
-     - offset bench, sign-off run, extracted (mean and 3 sigma)
+     - offset bench, sign-off run, every block extracted (mean and 3 sigma)
    * - supply power, LO running
      - typical
      -
-     - 1.56
+     - 1.57
      -
      - mW
-     - function bench, sign-off run, extracted
+     - function bench, sign-off run, every block extracted
    * - bias settling after the supply arrives
      - 20 ns and 20 us ramps
      -
      -
-     - 0.19
+     - 0.235
      - us
-     - startup bench, sign-off run, schematic of bias
+     - startup bench, sign-off run, every block extracted
    * - RF pin voltage against source EMF
      - 915 MHz, match low
      - 0.75
+     - 0.75
      - 0.76
-     - 0.77
      -
-     - model bench, block runs, extracted
+     - model bench, block runs, every block extracted
    * - supply current with en low
      - LO and RF running
      -
-     - 0.017
+     - 0.015
      - 0.254
      - uA
-     - power_down bench, sign-off run, extracted
+     - power_down bench, sign-off run, every block extracted
    * - wake time after en rises
      - supply up
      -
-     - 0.83
-     - 1.17
+     - 0.88
+     - 1.25
      - us
-     - wake bench, sign-off run, extracted
+     - wake bench, sign-off run, every block extracted
    * - S11 against 100 ohm, match high
      - 0.5 to 1.5 GHz, pin DC 0 and 0.3 V
      -
-     - -10.97
-     - -10.51
+     - -10.77
+     - -10.35
      - dB
-     - match bench, sign-off run, extracted
+     - match bench, sign-off run, every block extracted
    * - termination's load on a pin, match low
      - 915 MHz, pin DC 0 and 0.3 V
      -
      -
-     - 133
+     - 144.5
      - fF
-     - match bench, sign-off run, termination alone
+     - match bench, sign-off run, termination alone, extracted
    * - conversion gain, match high
      - 915 MHz RF, 10 MHz IF
-     - 13.96
-     - 15.30
-     - 16.08
+     - 13.80
+     - 15.26
+     - 16.28
      - dB
-     - conversion bench, sign-off run, extracted; typical from the model bench's transistor run
+     - conversion bench, sign-off run, every block extracted; typical from the model bench's transistor run
    * - noise figure, match high, double-sideband estimate
      - quad held static
-     - 13.10
+     - 12.43
      -
-     - 15.74
+     - 15.39
      - dB
-     - noise bench, sign-off run, extracted
+     - noise bench, sign-off run, every block extracted
    * - IIP3 available from the source, match high
      - 915 and 920 MHz, LO 905 MHz
-     - -1.97
-     - -0.47
-     - 1.22
+     - -2.81
+     - -0.58
+     - 1.48
      - dBm
-     - model bench, model fitted on the extracted core
+     - model bench, model fitted on every block extracted
 
-The noise figure's typical value is tt at 27 C and 1.8 V from ``make curves``; its minimum and maximum are from the sign-off run at 1.62 and 1.98 V and -40 and 85 C. The IIP3 is the model's, in line with the specification, and the model's agreement with the transistors is given under Model.
+The noise figure's typical value is tt at 27 C and 1.8 V from a ``signoff sim`` run of the noise bench on 2026-12-25; its minimum and maximum are from the sign-off run at 1.62 and 1.98 V and -40 and 85 C. The IIP3 is the model's, in line with the specification, and the model's agreement with the transistors is given under Model.
 
 RF stage: cross-coupling and RC degeneration
 ---------------------------------------------
@@ -437,57 +437,59 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench holds the quad static by driving its gates through the 50 ohm legs at v(vb_lo) +/- 300 mV, the LO's flat tops, and leaves out loin, whose capacitors would leave the gates at vb_lo. It takes the RF-side noise at 915 MHz at the load nodes and the followers' noise at 10 MHz at the IF pins, referred through the 915 MHz gain to the load nodes and the follower gain. An ideal commutating quad folds in white noise from the odd LO harmonics, so F_DSB = (pi^2/8) F_static, 0.9 dB above the static figure.
 
-The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, with match low, run on 2026-12-24 after the core's second pass, whose device names it groups; the extracted core's devices are renumbered). The noise resistances are input-referred and differential. The column "First drawing" is the same run before the second pass, with Cc at 0.6 pF and Cdeg at 1.0 pF.
+The budget below is from ``make noise-budget`` (the noise bench at tt, 27 C and 1.8 V on the schematic, with match low, run on 2026-12-25 with the quad at L = 0.26 um and the larger followers, whose device names it groups; the extracted blocks' devices are renumbered). The noise resistances are input-referred and differential. The column "Second pass" is the same target's run of 2026-12-24, with the quad at L = 0.35 um and the followers of 30 um at L = 0.15 um.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Budget
-     - First drawing
      - Second pass
+     - Now
    * - source resistance
      - 100 ohm
      - 100 ohm
      - 100 ohm
    * - RF pair
      - 300 ohm
-     - 469 ohm
      - 279 ohm
+     - 275 ohm
    * - Rdeg
      - 60 ohm
-     - 128 ohm
      - 77 ohm
+     - 76 ohm
    * - quad
      -
-     - 118 ohm
      - 81 ohm
+     - 60 ohm
    * - loads
      - 60 ohm
-     - 82 ohm
      - 54 ohm
+     - 51 ohm
    * - followers
      - 30 ohm, with the bias resistors
-     - 179 ohm
      - 116 ohm
+     - 38 ohm
    * - rfin gate bias resistors and bias block
      -
      - 0.7 ohm
      - 0.7 ohm
    * - F_static
      - 7.4 dB
-     - 10.45 dB
      - 8.63 dB
+     - 7.91 dB
    * - DSB estimate
      - 8.3 dB
-     - 11.37 dB
      - 9.54 dB
+     - 8.83 dB
 
-The second pass raised Cc from 0.6 to 2.4 pF and lowered Cdeg from 1.0 to 0.25 pF. The signal that Cc carries from the opposite gate reaches the source in antiphase to the gate's own, while the pair's noise current sees only the source node's impedance, so every term behind the pair falls with the gain that the coupling adds: the conversion gain rose by 3.5 to 4 dB at the same currents (README, section Stretch noise figure). The pair's noise resistance is now on its budget and Rdeg's and the loads' within 30 % of theirs. The quad's noise reaches the loads at 915 MHz through the capacitance of its common sources, which the drawn core raises from 163 fF on the schematic to 223 fF at this condition. The followers' 116 ohm is four times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). On the extracted core the DSB estimate at this condition is 9.94 dB, 0.4 dB above the schematic's (noise bench, ``signoff sim`` on 2026-12-24).
+The quad at L = 0.26 um and the followers of 160 um at L = 0.3 um, chosen for the noise figure at 1 MHz (Zero-IF mode), also took 0.7 dB off the DSB estimate at this condition: the followers' white noise falls with their larger transconductance, and the shorter quad loads its common sources less at 915 MHz. With every block extracted the DSB estimate at this condition is 9.42 dB (noise bench, ``signoff sim`` on 2026-12-25).
+
+The second pass raised Cc from 0.6 to 2.4 pF and lowered Cdeg from 1.0 to 0.25 pF. The signal that Cc carries from the opposite gate reaches the source in antiphase to the gate's own, while the pair's noise current sees only the source node's impedance, so every term behind the pair falls with the gain that the coupling adds: the conversion gain rose by 3.5 to 4 dB at the same currents (README, section Stretch noise figure). The pair's noise resistance is now on its budget and Rdeg's and the loads' within 30 % of theirs. The quad's noise reaches the loads at 915 MHz through the capacitance of its common sources, which the drawn core raises from 163 fF on the schematic to 223 fF at this condition. In that pass the followers' 116 ohm was four times the plan's figure, which predates their referral through the load impedance at 10 MHz (design review, findings m3 and S2). On the extracted core of that pass the DSB estimate at this condition was 9.94 dB, 0.4 dB above the schematic's (noise bench, ``signoff sim`` on 2026-12-24).
 
 Neither the kit's models nor the capacitance-only extraction carry the gate resistance of the pair's fingers. From the drawn geometry (6 um fingers at L = 0.15 um, contacted at one end, 48.2 ohm per square of poly) each device has about 16 ohm, which adds about 0.1 dB. That is a hand estimate and was not simulated.
 
-The stretch noise figure of 12 dB is met at every corner, supply and temperature on the extracted core, worst 11.44 dB at ss_cold, 85 C and 1.62 V, and at every corner crossing (README, section Corner crossings).
+The stretch noise figure of 12 dB is met at every corner, supply and temperature with every block extracted, worst 10.86 dB at ss_cold, 85 C and 1.62 V (sign-off run of 2026-12-25), and at every corner crossing, worst 10.81 dB (README, section Corner crossings).
 
 Linearity
 ---------
@@ -631,7 +633,7 @@ With match high, the termination in rfin switches 96 ohm of res_high_po, six uni
 
 The match bench drives each pin in turn from its 50 ohm leg, with the pins' DC level set behind the legs, and takes the pins' two-port admittance, the differential input impedance and S11 against 100 ohm from 0.5 to 2 GHz. In the same run it swings the pins of a lone termination with match low 0.5 V each in opposite phase, and reports the capacitance that each pin sees at 915 MHz. The conversion and noise benches run with match high at 915 MHz, at 1.62 and 1.98 V and at -40 and 85 C.
 
-Figures from the sign-off run, with the extracted core; the conversion and noise figures span the four supply and temperature conditions of each corner, and the intercepts are the model bench's:
+Figures from the sign-off run of 2026-12-25, with every block extracted; the conversion and noise figures span the four supply and temperature conditions of each corner, and the intercepts are the model bench's:
 
 .. list-table::
    :header-rows: 1
@@ -641,53 +643,53 @@ Figures from the sign-off run, with the extracted core; the conversion and noise
      - ss_cold
      - ff_hot
    * - S11 against 100 ohm, worst from 0.5 to 1.5 GHz, pin DC 0 and 0.3 V
-     - -10.97, -10.99 dB
-     - -11.26, -11.26 dB
-     - -10.51, -10.55 dB
+     - -10.77, -10.79 dB
+     - -10.99, -10.99 dB
+     - -10.35, -10.38 dB
    * - S11 at 915 MHz, pin DC 0 V
-     - -13.08 dB
-     - -13.54 dB
-     - -12.60 dB
+     - -12.88 dB
+     - -13.28 dB
+     - -12.40 dB
    * - S11 at 2 GHz, pin DC 0 and 0.3 V
-     - -9.69, -9.70 dB
-     - -9.76, -9.75 dB
-     - -9.38, -9.40 dB
+     - -9.47, -9.48 dB
+     - -9.49, -9.48 dB
+     - -9.21, -9.23 dB
    * - differential input impedance at 915 MHz, pin DC 0 V
-     - 73.3 - j28.3 ohm
-     - 77.7 - j30.6 ohm
-     - 68.9 - j25.3 ohm
+     - 72.2 - j28.2 ohm
+     - 76.3 - j30.7 ohm
+     - 67.9 - j25.1 ohm
    * - termination's load with match low, p and n pin, pin DC 0 V
-     - 117, 87 fF
-     - 107, 102 fF
-     - 133, 69 fF
+     - 143, 140 fF
+     - 144, 144 fF
+     - 143, 138 fF
    * - the same, pin DC 0.3 V
-     - 91, 87 fF
-     - 95, 95 fF
-     - 93, 74 fF
+     - 130, 126 fF
+     - 134, 135 fF
+     - 123, 122 fF
    * - conversion gain with match high, 1.62 and 1.98 V, -40 and 85 C
-     - 14.66 to 15.74 dB
-     - 14.77 to 16.08 dB
-     - 13.96 to 15.11 dB
+     - 14.57 to 15.70 dB
+     - 15.05 to 16.28 dB
+     - 13.80 to 14.79 dB
    * - the same with match low
-     - 14.66 to 15.74 dB
-     - 14.77 to 16.08 dB
-     - 13.96 to 15.10 dB
+     - 14.56 to 15.70 dB
+     - 15.05 to 16.28 dB
+     - 13.79 to 14.78 dB
    * - noise figure with match high, DSB estimate
-     - 13.21 to 15.51 dB
-     - 13.10 to 15.55 dB
-     - 13.52 to 15.74 dB
+     - 12.63 to 15.02 dB
+     - 12.43 to 14.96 dB
+     - 13.08 to 15.39 dB
    * - the same with match low
-     - 8.61 to 10.98 dB
-     - 8.92 to 11.44 dB
-     - 8.35 to 10.64 dB
+     - 8.05 to 10.48 dB
+     - 8.27 to 10.86 dB
+     - 7.91 to 10.26 dB
    * - pin voltage against source EMF at 915 MHz, match high and low
-     - 0.45, 0.76
+     - 0.44, 0.75
      - 0.46, 0.75
-     - 0.43, 0.77
+     - 0.43, 0.76
    * - IIP3 available from 100 ohm, model, match high and low
-     - -0.47, -5.07 dBm
-     - -1.97, -6.24 dBm
-     - 1.22, -3.87 dBm
+     - -0.58, -5.14 dBm
+     - -2.81, -7.05 dBm
+     - 1.48, -3.57 dBm
 
 .. image:: s11.png
 
@@ -815,7 +817,7 @@ The noise figure at 1 MHz baseband with zif high is an estimate from ``.noise``.
      - 18.2 dB
      - 14.9 dB
 
-After the second pass the figure misses the row of 16 dB at 3 of 12 conditions, worst 16.92 dB at ss_cold, 85 C and 1.62 V (13.21 to 16.92 dB, noise bench in ``signoff sim`` runs of 2026-12-24, extracted core), against 11 of 12 conditions and 20.73 dB before it. The common source's charging still dominates the quad's term; C_P fell from 326 to 233 fF because the dummy fingers moved to vss, and the gain ahead of the followers rose. What remains at the worst conditions is the followers' flicker and the quad's, and the followers are unchanged (README, section Zero-IF servo, where the recorded attempts are given). The row stands in ``signoff/pending``.
+With the quad at L = 0.26 um and followers of 160 um at L = 0.3 um the figure meets the row of 16 dB at every condition, worst 15.58 dB at ss_cold, 85 C and 1.62 V (11.47 to 15.58 dB, sign-off run of 2026-12-25, every block extracted). After the core's second pass, with the first quad and followers, it missed at 3 of 12 conditions, worst 16.92 dB, and before that pass at 11 of 12, worst 20.73 dB. The common source's charging still dominates the quad's term; the shorter quad loads the LO path less, so the slope at its gates is steeper, and the larger followers take most of their own flicker away (README, section Zero-IF servo, where the recorded trials are given).
 
 Model
 -----

@@ -52,52 +52,52 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone on 2026-12-24, after the core's second pass, which built the model and ran `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` side by side in 2297 s on 8 cores. In every run the core is the extracted layout (Magic's capacitance-only extraction of `build/layout/core.gds`) and bias, rfin, loin, sfbuf and servo are schematics with the kit's junction areas and their estimated wire loads. signoff's table calls the rows of `signoff/downmix.toml` "met on the schematic" because those blocks stay schematics, and `make extracted-check` found the extracted core in all 153 runs that instantiate it. `signoff/core.toml` ended SIGNOFF PASS. `signoff/downmix.toml` ended SIGNOFF OPEN: every locked row is met, the stretch noise figure among them, and every planted fault is caught; the one binding row that fails, the project's own noise figure at 1 MHz baseband, stands in `signoff/pending`, as do the goals of IIP2, wake and S11 at 2 GHz, which gate nothing. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "First drawing" gives the sign-off run of the same benches before the core's second pass (section Stretch noise figure).
+The figures below come from `.ci/run` on a fresh clone on 2026-12-25 of the design as it stands, which built the model and the merged extractions and ran the sign-off of every configuration in `signoff/` side by side in 850 s on 8 cores. In every run of `signoff/downmix.toml` every block is its extracted layout: Magic's capacitance-only extraction from `signoff extract`, with the fingers of each device merged into one multi-finger device by `make extracted` (section Layout). In that run `make extracted-check` still looked for signoff's own extraction and stopped; rewritten to compare each run's netlist with the merged extraction line for line, it found every block's merged extraction in every run that instantiates it (153 runs, 120 for loin, 6 for the termination alone). Every configuration ended SIGNOFF PASS: `signoff/downmix.toml` with every locked and project row met and every planted fault caught, `signoff/core.toml`, and the block configurations `bias`, `loin`, `rfin`, `servo` and `sfbuf`, each with DRC, LVS and its own row on its extraction. The goals of IIP2, wake and S11 at 2 GHz, which gate nothing, stand in `signoff/pending`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "2026-12-24" gives the sign-off run of the same benches after the core's second pass, with the core extracted and the other blocks as schematics with estimated wire loads. Since then the quad is at L = 0.26 um, the followers are larger (section Zero-IF servo), and every block is drawn.
 
-| Row | Limit | Result | From | Worst condition | First drawing |
+| Row | Limit | Result | From | Worst condition | 2026-12-24 |
 |---|---|---|---|---|---|
-| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 15.27 dB | transistors, extracted core | tt | 11.43 dB |
-| function, the same at every corner | at least 6 dB | 14.74 dB (14.74 to 15.27) | transistors, extracted core | ss_cold | 10.74 dB |
-| core_function, the same in the core's own configuration | at least 6 dB | 14.74 dB (14.74 to 15.27) | transistors, extracted core | ss_cold | 10.74 dB |
-| power, zif low | at most 2.4 mW at tt | 1.56 mW | transistors, extracted core | tt | 1.56 mW |
-| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 13.96 dB (13.96 to 16.08) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.24 dB |
-| match_gain, the same with match high | at least 6 dB | 13.96 dB (13.96 to 16.08) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 10.25 dB |
-| gain spread (goal) | at most 4 dB | 2.12 dB | transistors, extracted core | | 1.87 dB |
-| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.07 dB | transistors, extracted core | ff_hot, -40 C, 1.98 V | 1.04 dB |
-| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 11.44 dB (8.35 to 11.44) | transistors, extracted core | ss_cold, 85 C, 1.62 V | 13.98 dB |
-| noise_figure_stretch | at most 12 dB | met, 11.44 dB | transistors, extracted core | ss_cold, 85 C, 1.62 V | missed, 13.98 dB |
-| match_noise_figure, the same with match high | at most 20 dB | 15.74 dB (13.10 to 15.74) | transistors, extracted core | ff_hot, 85 C, 1.62 V | 18.73 dB |
-| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | -10.44 to +11.67 mV at 3 sigma about the mean | transistors, extracted core | tt | -15.76 to +12.00 mV |
-| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.19 us | bias schematic, every block | ss_cold, 20 ns ramp | 0.19 us |
-| iip3, input intercept available from 100 ohm | at least -22 dBm | -6.24 dBm (-6.24 to -3.87) | model fitted on the extracted core | ss_cold | -4.97 dBm |
-| iip3_stretch | at least -18 dBm | met, -6.24 dBm | model fitted on the extracted core | ss_cold | -4.97 dBm |
-| model_gain, model against transistors | at most 1 dB | 0.32 dB (0.26 to 0.32) | model and extracted core | ff_hot | 0.36 dB |
-| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.27 dB (model -5.07 dBm, transistors -5.33 dBm) | model and extracted core | tt | 0.65 dB |
-| model_match_gain, model against transistors with match high | at most 1 dB | 0.32 dB (0.26 to 0.32) | model and extracted core | ff_hot | 0.36 dB |
-| power_down_current, en low, LO and RF running | at most 1 uA | 0.254 uA (0.001 to 0.254) | transistors, extracted core | ff_hot | 0.247 uA |
-| power_down_current_goal | at most 0.1 uA at tt | met, 0.017 uA | transistors, extracted core | tt | 0.011 uA |
-| wake, en rising with the supply up | at most 2 us | 1.174 us (0.599 to 1.174) | transistors, extracted core | ss_cold | 0.995 us |
-| wake_goal | at most 1 us | missed, 1.174 us | transistors, extracted core | ss_cold | met, 0.995 us |
-| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -10.51 dB (-11.26 to -10.51) | transistors, extracted core | ff_hot, 0 V | -13.26 dB |
-| s11_2g, the same at 2 GHz | at most -10 dB | missed, -9.38 dB (-9.76 to -9.38) | transistors, extracted core | ff_hot, 0 V | met, -11.24 dB |
-| termination_off_load, match low, worse pin | at most 150 fF | 133.4 fF (90.6 to 133.4) | transistors, termination alone | ff_hot, 0 V | 133.4 fF |
-| servo_stability, phase margin, zif high | at least 60 degrees | 81.6 degrees (81.6 to 86.8) | transistors, extracted core | ff_hot | 81.6 degrees |
-| servo_corner, IF high-pass corner, zif high | 10 to 50 kHz | 12.3 to 38.5 kHz | transistors, extracted core | ss_cold, ff_hot | 12.3 to 38.5 kHz |
-| servo_loop_gain, at DC | at least 40 dB | 52.2 dB (52.2 to 55.3) | transistors, extracted core | ff_hot | 52.2 dB |
-| servo_range, at the IF pins, smaller way | at least 30 mV | 31.4 mV (31.4 to 36.1) | transistors, extracted core | ss_cold | 31.4 mV |
-| zif_offset, zif high, 3 sigma of 30 mismatch samples | at most 2 mV | -1.50 to +1.43 mV at 3 sigma about the mean | transistors, extracted core | tt | -1.67 to +1.63 mV |
-| zif_settle, after zif rises, to within 1 mV | at most 80 us | 48.9 us (16.5 to 48.9) | transistors, extracted core | ss_cold | 48.9 us |
-| baseband_gain, 916 MHz RF, 915 MHz LO, 1 MHz IF, zif high | at least 6 dB | 14.80 dB (14.80 to 15.32) | transistors, extracted core | ss_cold | 10.77 dB |
-| iip2, -20 dBm tone, zif low, every one of 30 samples | at least +35 dBm | +37.5 dBm (+37.5 to +87.2) | transistors, extracted core | tt, sample 12 | +38.8 dBm |
-| iip2_goal | at least +45 dBm | missed, +37.5 dBm, 8 of 30 samples below | transistors, extracted core | tt | missed, +38.8 dBm |
-| baseband_noise_figure, DSB at 1 MHz, zif high, estimate | at most 16 dB | missed, 16.92 dB (13.21 to 16.92), 3 of 12 conditions above | transistors, extracted core | ss_cold, 85 C, 1.62 V | missed, 20.73 dB |
-| model_baseband_gain, model against transistors at 1 MHz | at most 1 dB | 0.39 dB (0.35 to 0.39) | model and extracted core | ff_hot | 0.44 dB |
+| function_tt, gain of the whole circuit from a supply ramp | at least 6 dB | 15.22 dB | transistors, every block extracted | tt | 15.27 dB |
+| function, the same at every corner | at least 6 dB | 14.76 dB (14.76 to 15.22) | transistors, every block extracted | ff_hot | 14.74 dB (14.74 to 15.27) |
+| core_function, the same in the core's own configuration | at least 6 dB | 14.75 dB (14.75 to 15.20) | transistors, core extracted, other blocks schematics | ss_cold | 14.74 dB (14.74 to 15.27) |
+| power, zif low | at most 2.4 mW at tt | 1.57 mW | transistors, every block extracted | tt | 1.56 mW |
+| conversion_gain, 915 MHz to 10 MHz | at least 6 dB | 13.79 dB (13.79 to 16.28) | transistors, every block extracted | ff_hot, -40 C, 1.62 V | 13.96 dB (13.96 to 16.08) |
+| match_gain, the same with match high | at least 6 dB | 13.80 dB (13.80 to 16.28) | transistors, every block extracted | ff_hot, -40 C, 1.62 V | 13.96 dB (13.96 to 16.08) |
+| gain spread (goal) | at most 4 dB | 2.48 dB | transistors, every block extracted |  | 2.12 dB |
+| flatness, 1.5 GHz against 915 MHz | at most 3 dB | 1.09 dB | transistors, every block extracted | ff_hot, -40 C, 1.98 V | 1.07 dB |
+| noise_figure, DSB, estimate from .noise with the quad static | at most 16 dB | 10.86 dB (7.91 to 10.86) | transistors, every block extracted | ss_cold, 85 C, 1.62 V | 11.44 dB (8.35 to 11.44) |
+| noise_figure_stretch | at most 12 dB | met, 10.86 dB | transistors, every block extracted | ss_cold, 85 C, 1.62 V | met, 11.44 dB |
+| match_noise_figure, the same with match high | at most 20 dB | 15.39 dB (12.43 to 15.39) | transistors, every block extracted | ff_hot, 85 C, 1.62 V | 15.74 dB (13.10 to 15.74) |
+| offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | -11.77 to +10.19 mV at 3 sigma about the mean | transistors, every block extracted | tt | -10.44 to +11.67 mV at 3 sigma about the mean |
+| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.235 us | transistors, every block extracted | ss_cold, 20 ns ramp | 0.19 us |
+| iip3, input intercept available from 100 ohm | at least -22 dBm | -7.05 dBm (-7.05 to -3.57) | model fitted on every block extracted | ss_cold | -6.24 dBm (-6.24 to -3.87) |
+| iip3_stretch | at least -18 dBm | met, -7.05 dBm | model fitted on every block extracted | ss_cold | met, -6.24 dBm |
+| model_gain, model against transistors | at most 1 dB | 0.33 dB (0.29 to 0.33) | model and every block extracted | ff_hot | 0.32 dB (0.26 to 0.32) |
+| model_iip3, model against a transistor two-tone run | at most 2 dB at tt | 0.16 dB (model -5.14 dBm, transistors -5.30 dBm) | model and every block extracted | tt | 0.27 dB (model -5.07 dBm, transistors -5.33 dBm) |
+| model_match_gain, model against transistors with match high | at most 1 dB | 0.32 dB (0.28 to 0.32) | model and every block extracted | ff_hot | 0.32 dB (0.26 to 0.32) |
+| power_down_current, en low, LO and RF running | at most 1 uA | 0.254 uA (0.001 to 0.254) | transistors, every block extracted | ff_hot | 0.254 uA (0.001 to 0.254) |
+| power_down_current_goal | at most 0.1 uA at tt | met, 0.015 uA | transistors, every block extracted | tt | met, 0.017 uA |
+| wake, en rising with the supply up | at most 2 us | 1.254 us (0.636 to 1.254) | transistors, every block extracted | ss_cold | 1.174 us (0.599 to 1.174) |
+| wake_goal | at most 1 us | missed, 1.254 us | transistors, every block extracted | ss_cold | missed, 1.174 us |
+| s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -10.35 dB (-10.99 to -10.35) | transistors, every block extracted | ff_hot, 0 V | -10.51 dB (-11.26 to -10.51) |
+| s11_2g, the same at 2 GHz | at most -10 dB | missed, -9.21 dB (-9.49 to -9.21) | transistors, every block extracted | ff_hot, 0 V | missed, -9.38 dB (-9.76 to -9.38) |
+| termination_off_load, match low, worse pin | at most 150 fF | 144.5 fF (123.1 to 144.5) | transistors, termination alone, extracted | ss_cold, 0 V | 133.4 fF (90.6 to 133.4) |
+| servo_stability, phase margin, zif high | at least 60 degrees | 82.3 degrees (82.3 to 86.8) | transistors, every block extracted | ff_hot | 81.6 degrees (81.6 to 86.8) |
+| servo_corner, IF high-pass corner, zif high | 10 to 50 kHz | 11.4 to 34.4 kHz | transistors, every block extracted | ss_cold, ff_hot | 12.3 to 38.5 kHz |
+| servo_loop_gain, at DC | at least 40 dB | 51.8 dB (51.8 to 55.2) | transistors, every block extracted | ff_hot | 52.2 dB (52.2 to 55.3) |
+| servo_range, at the IF pins, smaller way | at least 30 mV | 30.6 mV (30.6 to 34.9) | transistors, every block extracted | ss_cold | 31.4 mV (31.4 to 36.1) |
+| zif_offset, zif high, 3 sigma of 30 mismatch samples | at most 2 mV | -1.95 to +1.89 mV at 3 sigma about the mean | transistors, every block extracted | tt | -1.50 to +1.43 mV at 3 sigma about the mean |
+| zif_settle, after zif rises, to within 1 mV | at most 80 us | 55.7 us (19.2 to 55.7) | transistors, every block extracted | ss_cold | 48.9 us (16.5 to 48.9) |
+| baseband_gain, 916 MHz RF, 915 MHz LO, 1 MHz IF, zif high | at least 6 dB | 14.81 dB (14.81 to 15.26) | transistors, every block extracted | ff_hot | 14.80 dB (14.80 to 15.32) |
+| iip2, -20 dBm tone, zif low, every one of 30 samples | at least +35 dBm | +37.8 dBm (+37.8 to +72.8) | transistors, every block extracted | tt, sample 2 | +37.5 dBm (+37.5 to +87.2) |
+| iip2_goal | at least +45 dBm | missed, +37.8 dBm, 9 of 30 samples below | transistors, every block extracted | tt | missed, +37.5 dBm, 8 of 30 samples below |
+| baseband_noise_figure, DSB at 1 MHz, zif high, estimate | at most 16 dB | 15.58 dB (11.47 to 15.58) | transistors, every block extracted | ss_cold, 85 C, 1.62 V | missed, 16.92 dB (13.21 to 16.92), 3 of 12 conditions above |
+| model_baseband_gain, model against transistors at 1 MHz | at most 1 dB | 0.43 dB (0.40 to 0.43) | model and every block extracted | ff_hot | 0.39 dB (0.35 to 0.39) |
 
 The rows of the modes (power-down, wake, s11, the off-state load, the match-high gain and noise figure, the servo's rows, IIP2, the baseband gain and noise figure, and the model's match-high and baseband gains) are the project's own; the specification's locked rows run with en high and match and zif low. With zif low the servo only loads the IF pins with 30 fF each, through its sense resistors, and each load node with its correction pair's drains and 20 fF of wire. The second pass left the load nodes, the IF path and the servo as they were, and the servo's rows moved by at most 0.2 mV; the gains rose by 3.5 to 4.0 dB, because Cc carries more of the opposite gate's signal to each source, and the noise figure fell by 2.5 dB at its worst condition. The pins' voltage against the source's EMF fell from 0.92 to 0.76 at tt (model bench), because each pin now drives the opposite source through 2.4 pF; the wake time and the S11 margins, which the gates' capacitance sets, moved the other way.
 
 At ss_cold the switching quad sets the compression. `make compression` (single tones read at each stage, run on 2026-12-24 after the core's second pass) finds the quad's own share of a3/a1 at -8.79 of -14.59 per square volt on the schematic of the core, and its conducting device in triode at -15 dBm (datasheet, section Linearity). The model's IIP3 at ss_cold fell by 1.3 dB with the second pass, less than the 3.5 to 4 dB that the gain rose, because the pins now take a smaller share of the source's EMF.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at ss_cold and tt (-25.12 and -24.09 dBm, and -21.82 dBm at ff_hot; before the servo's sense resistors the servo's input capacitance hid it, as the design failures record), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.94 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-8.17 to -6.75 dB), the planted servo fault (`tests/faults/integrator_inputs_swapped.patch`, the integrator's inputs swapped) by servo_stability at every corner (-98.4 to -93.2 degrees), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source, written again for the second pass) by LVS.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench holds the quad static at its gates and refers the follower noise through the load impedance at 10 MHz, as the design review records under findings R1 and S2. The gate resistance of the pair's fingers is in neither the models nor the extraction; by hand from the drawn geometry it adds about 0.1 dB (finding F2). Against the schematic of the first cut, before the modes, the drawn core lowered the function row from 11.68 to 11.33 dB at tt and raised the worst noise figure from 12.77 to 14.18 dB; the extracted wiring carries 151 fF on each pair source and 73 fF on each quad common source, against 30 and 60 fF estimated before (finding F5). The planted start-up fault (`tests/faults/startup_never_conducts.patch`) is caught by the startup row at ss_cold, the planted follower fault (`tests/faults/follower_sinks_inverted.patch`, the sinks' mirror ratio inverted) by the iip3 row through the model at ss_cold and tt (-24.80 and -23.93 dBm, and -21.67 dBm at ff_hot; before the servo's sense resistors the servo's input capacitance hid it, as the design failures record), the planted power-down fault (`tests/faults/startup_pullup_always_on.patch`, the start-up's pull-up left without its switch) by the power_down_current row at tt and ff_hot (0.67 to 1.95 uA over the corners), the planted termination fault (`tests/faults/termination_quarter_length.patch`, its resistors at a quarter of their length) by the s11 row at every corner and pin DC (-7.95 to -6.58 dB), the planted servo fault (`tests/faults/integrator_inputs_swapped.patch`, the integrator's inputs swapped) by servo_stability at every corner (-97.7 to -93.2 degrees), and the planted layout fault (`tests/faults/cc1_to_own_source.patch`, Cc1 wired to its own side's source, written again for the second pass) by LVS. With every block drawn, each circuit fault patches the schematic and the layout script alike, so that LVS still matches under it and the extraction that the runs simulate carries the slip; figures from the sign-off run of 2026-12-25.
 
 ## Model
 
@@ -181,6 +181,8 @@ The larger Cc adds to each RF gate's capacitance. It costs the goals of S11 at 2
 
 The extraction now gives each of d1, d2, s1 and s2 its own diffusion once. Each dummy finger is a device from its signal node to vss with its gate on vss, as `MD1` to `MD4` in the schematic, and the lump of diffusion that Magic's extraction hands to one device of a node now lands on a dummy whose every terminal is on vss (92.4 um2 and 613 um), where it loads nothing. The quad's common sources keep 39.5 fF to their own pair's sources, from the interleaved met1 straps inside the pair's islands, and 5.4 fF of wiring to vss.
 
+After the second pass the quad went from L = 0.35 to 0.26 um, the shortest gate that the kit's generator contacts at both ends, for the noise figure at 1 MHz baseband (section Zero-IF servo). Its gates load the LO path less, and the noise figure at 10 MHz fell with it: 10.86 dB at worst in the sign-off run of 2026-12-25 with every block drawn, against 11.44 dB. The quad replica MNq in the bias follows the quad's length.
+
 ## Zero-IF servo
 
 With zif high the servo integrates the IF difference and steers a correction current between the loads, so the IF path becomes a high-pass of one pole at the loop's unity-gain frequency. The datasheet (section Zero-IF mode) gives its equations, sizes and figures. Its rows are the project's own, in `signoff/downmix.toml`: servo_stability (phase margin, at least 60 degrees, the stability row of the feedback loop, written so that it can move into the lock unchanged), servo_corner (10 to 50 kHz), servo_loop_gain (at least 40 dB), servo_range (at least 30 mV at the IF pins), zif_offset (at most 2 mV at 3 sigma of 30 samples), zif_settle (at most 80 us), baseband_gain (at least 6 dB at 1 MHz), iip2 (at least +35 dBm in every sample, with zif low) and its goal of +45 dBm, baseband_noise_figure (at most 16 dB at 1 MHz with zif high) and model_baseband_gain (the model against the transistors at 1 MHz, at most 1 dB). The specification's offset row stays with zif low: the servo corrects offset and is no part of the mixer that the row judges with no trim.
@@ -191,7 +193,7 @@ The plan's budget for Gm2 was 45 uS a device, for its noise to stay under a tent
 
 The wake bench runs with zif low, and the servo loads vb_sf with its pass gate's junction only: with the first drawing of the core wake was 0.995 us at ss_cold with the servo as without it (`signoff sim`, 2026-12-24, extracted core).
 
-The noise figure at 1 MHz baseband misses its row of 16 dB at 3 of 12 conditions, worst 16.92 dB at ss_cold, 85 C and 1.62 V (13.21 to 16.92 dB, sign-off run of `.ci/run` on 2026-12-24, extracted core), and stands in `signoff/pending`. With the first drawing of the core it missed at 11 of 12 conditions, worst 20.73 dB. At tt, 1.8 V and 27 C with zif high the second pass reads 14.89 dB (noise bench, `signoff sim` on 2026-12-24), with the quad's flicker at 22.3 nV/sqrt(Hz) at the IF pins and the other baseband terms at 27.9 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at the same condition on the first drawing, in runs of the noise bench; none is in the design:
+The noise figure at 1 MHz baseband meets its row of 16 dB at all 12 conditions: worst 15.58 dB at ss_cold, 85 C and 1.62 V (11.47 to 15.58 dB, sign-off run of `.ci/run` on 2026-12-25, every block extracted). The design took change 8 of the trials below in a drawn form: the quad at L = 0.26 um in place of 0.25 um, and followers of 160 um at L = 0.3 um in 32 fingers of 5 um, whose longer gate keeps the IF pins near their old level where the servo keeps its range (failures log, Followers that raised the IF pins). The sinks and their reference stay at L = 0.5 um, because the servo's bias mirrors vb_sf at that length. Before, on 2026-12-24, the row missed at 3 of 12 conditions, worst 16.92 dB, and with the first drawing of the core at 11 of 12, worst 20.73 dB. At tt, 1.8 V and 27 C with zif high the second pass read 14.89 dB (noise bench, `signoff sim` on 2026-12-24), with the quad's flicker at 22.3 nV/sqrt(Hz) at the IF pins and the other baseband terms at 27.9 nV/sqrt(Hz), of which the followers' flicker is most. Three changes were tried at the same condition on the first drawing, in runs of the noise bench; none is in the design as tried:
 
 | | Noise figure at 1 MHz | Noise figure at 10 MHz | Other baseband terms | Quad's flicker |
 |---|---|---|---|---|
@@ -203,7 +205,7 @@ The noise figure at 1 MHz baseband misses its row of 16 dB at 3 of 12 conditions
 
 The second pass lowered the quad's term by taking the common sources' capacitance from 326 to 233 fF at this condition and by raising the gain ahead of the followers by 3.5 dB. What is left at the worst conditions is the followers' flicker, about 45 % of the baseband output noise at ss, 85 C and 1.62 V in the proxy runs of the section Stretch noise figure, and the quad's. The followers are unchanged by the second pass, which kept every block but the core as it was; larger followers, as in the attempts above, are the remaining lever, and they move every locked row.
 
-Five more changes were tried at the worst condition (ss_cold, 85 C, 1.62 V, zif high) on the second pass, in runs of the noise bench on 2026-12-25 (`signoff sim --schematic` in a copy, with the core's netlist taken from the sign-off run's extraction and the named devices edited in it; the noise bench's replica of a quad device follows the quad's size). None is in the design. The first three change the core alone:
+Five more changes were tried at the worst condition (ss_cold, 85 C, 1.62 V, zif high) on the second pass, in runs of the noise bench on 2026-12-25 (`signoff sim --schematic` in a copy, with the core's netlist taken from the sign-off run's extraction and the named devices edited in it; the noise bench's replica of a quad device follows the quad's size). None is in the design as tried; the design took 8 with the quad at 0.26 um and other followers, as above. The first three change the core alone:
 
 | Change | Noise figure at 1 MHz | Noise figure at 10 MHz | Other baseband terms | Quad's flicker | C_P |
 |---|---|---|---|---|---|
@@ -214,38 +216,38 @@ Five more changes were tried at the worst condition (ss_cold, 85 C, 1.62 V, zif 
 | 7: followers at W = 120 um, L = 0.5 um | 16.12 dB | 11.54 dB | 18.3 nV/sqrt(Hz) | 32.5 nV/sqrt(Hz) | 254 fF |
 | 8: the followers of 7 and the quad of 4 | 15.74 dB | 11.25 dB | 18.0 nV/sqrt(Hz) | 30.5 nV/sqrt(Hz) | 269 fF |
 
-The quad's flicker reaches baseband almost wholly through the charging of C_P (5.7 of 6.4 pA/sqrt(Hz) a pair), and C_P is mostly the RF pair's drains and the quad's sources, which the stretch noise figure and the quad's headroom set. A shorter quad has more flicker but less gate capacitance on the LO path, so the LO's slope rises and the term falls by 0.3 dB; narrower quad fingers lose more to flicker than they save in capacitance; larger loads raise the gain ahead of the followers by 1.2 dB but carry the quad's noise current up with it. Of the other baseband terms, the followers' own flicker is 62 % at this condition (the `.noise` run's device table), so only the followers move them. With the core alone the row is out of reach; the followers of 7 with the quad of 4 meet it with 0.26 dB to spare. The followers stay as they are until they are drawn, and the row stays in `signoff/pending`.
+The quad's flicker reaches baseband almost wholly through the charging of C_P (5.7 of 6.4 pA/sqrt(Hz) a pair), and C_P is mostly the RF pair's drains and the quad's sources, which the stretch noise figure and the quad's headroom set. A shorter quad has more flicker but less gate capacitance on the LO path, so the LO's slope rises and the term falls by 0.3 dB; narrower quad fingers lose more to flicker than they save in capacitance; larger loads raise the gain ahead of the followers by 1.2 dB but carry the quad's noise current up with it. Of the other baseband terms, the followers' own flicker is 62 % at this condition (the `.noise` run's device table), so only the followers move them. With the core alone the row is out of reach; the followers of 7 with the quad of 4 meet it with 0.26 dB to spare. The followers of 7 lowered the IF pins' level and, with their sinks at L = 1 um, broke the servo's corner and range at ss_cold; followers of 240 um at L = 0.15 um raised it and cost the range at ff_hot (failures log). The design's followers, 160 um at L = 0.3 um, sit between them.
 
 ## Corner crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-24, with the second pass of the extracted core and the servo in place. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, the conversion bench every block, and the servo_loop bench the servo with zif high. Every row held but servo_range, and its verdict was SIGNOFF FAIL: the servo takes out only 14 to 16 mV one way at 1.62 V and 85 C, and 29.4 mV at slow devices, low passives and -40 C (below).
+Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings` (`signoff run crossings/crossings.toml`, which CI does not run) on 2026-12-25, with every block drawn and its merged extraction, the quad at L = 0.26 um and the larger followers; the run took 95 s on 8 cores. The startup bench covers bias, the power_down and wake benches every block, the match bench rfin's termination, the noise bench core, rfin and sfbuf with the quad static, the conversion bench every block, and the servo_loop bench the servo with zif high. Every row held but servo_range and termination_off_load, and its verdict was SIGNOFF FAIL (below; both stand in `signoff/pending`).
 
 | Crossing | Devices | Resistors and capacitors | Supply | Temperature | Gain | Gain at 1.5 GHz | Flatness | Noise figure | Off share | Startup, 20 ns ramp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 12.90 dB | 13.44 dB | 0.53 dB | 9.82 dB | 4.0e-7 | 0.19 us |
-| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 16.16 dB | 15.84 dB | 0.31 dB | 10.35 dB | 1.3e-5 | 0.14 us |
-| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 15.24 dB | 15.33 dB | 0.09 dB | 10.42 dB | 1.2e-5 | 0.14 us |
-| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 14.02 dB | 13.75 dB | 0.27 dB | 11.43 dB | 7.2e-6 | 0.20 us |
+| slow_low_passives_cold | ss | low | 1.62 V | -40 C | 13.15 dB | 13.81 dB | 0.67 dB | 8.90 dB | 1.1e-7 | 0.23 us |
+| fast_high_passives_hot | ff | high | 1.62 V | 85 C | 16.02 dB | 15.81 dB | 0.22 dB | 10.13 dB | 1.2e-5 | 0.19 us |
+| fast_hot_low_supply | ff | nominal | 1.62 V | 85 C | 15.15 dB | 15.33 dB | 0.19 dB | 10.14 dB | 1.1e-5 | 0.19 us |
+| slow_hot_low_supply | ss | nominal | 1.62 V | 85 C | 14.30 dB | 14.20 dB | 0.10 dB | 10.81 dB | 6.9e-6 | 0.25 us |
 
 | Crossing | Power-down current | IF pins in power-down | Wake | S11, pin DC 0 V | S11, pin DC 0.3 V | S11 at 2 GHz, 0 V | Termination's load with match low, p and n pin, 0 V |
 |---|---|---|---|---|---|---|---|
-| slow_low_passives_cold | 0.001 uA | 1212 mV | 0.76 us | -10.55 dB | -10.63 dB | -9.45 dB | 99 fF, 94 fF |
-| fast_high_passives_hot | 0.236 uA | 1393 mV | 1.04 us | -11.21 dB | -11.19 dB | -9.76 dB | 141 fF, 77 fF |
-| fast_hot_low_supply | 0.234 uA | 1393 mV | 0.84 us | -11.07 dB | -11.09 dB | -9.76 dB | 137 fF, 73 fF |
-| slow_hot_low_supply | 0.059 uA | 1341 mV | 0.93 us | -11.19 dB | -11.20 dB | -9.81 dB | 136 fF, 88 fF |
+| slow_low_passives_cold | 0.001 uA | 1189 mV | 0.83 us | -10.30 dB | -10.38 dB | -9.19 dB | 136 fF, 136 fF |
+| fast_high_passives_hot | 0.235 uA | 1348 mV | 1.10 us | -11.03 dB | -11.02 dB | -9.55 dB | 116 fF, 180 fF |
+| fast_hot_low_supply | 0.234 uA | 1348 mV | 0.89 us | -10.91 dB | -10.93 dB | -9.58 dB | 112 fF, 176 fF |
+| slow_hot_low_supply | 0.060 uA | 1341 mV | 1.00 us | -10.93 dB | -10.94 dB | -9.55 dB | 154 fF, 150 fF |
 
 | Crossing | Servo phase margin | Servo corner | Servo loop gain at DC | Servo range, positive and negative |
 |---|---|---|---|---|
-| slow_low_passives_cold | 85.9 degrees | 19.6 kHz | 55.0 dB | 35.3 mV, 29.4 mV |
-| fast_high_passives_hot | 84.3 degrees | 20.9 kHz | 49.5 dB | 24.7 mV, 16.5 mV |
-| fast_hot_low_supply | 83.9 degrees | 24.9 kHz | 48.9 dB | 21.7 mV, 14.5 mV |
-| slow_hot_low_supply | 85.9 degrees | 16.1 kHz | 51.5 dB | 35.9 mV, 14.4 mV |
+| slow_low_passives_cold | 86.1 degrees | 18.0 kHz | 55.0 dB | 34.5 mV, 28.7 mV |
+| fast_high_passives_hot | 84.6 degrees | 19.5 kHz | 49.6 dB | 24.0 mV, 16.0 mV |
+| fast_hot_low_supply | 84.1 degrees | 23.0 kHz | 49.1 dB | 21.1 mV, 14.1 mV |
+| slow_hot_low_supply | 85.9 degrees | 15.1 kHz | 53.1 dB | 35.2 mV, 21.1 mV |
 
-The gain over the crossings, 12.90 to 16.16 dB, widens the spread of the locked corners to 3.26 dB, within its goal of 4 dB. The stretch noise figure holds at every crossing, worst 11.43 dB at slow devices, 1.62 V and 85 C. The servo's ranges are those of the first drawing of the core within 0.1 mV, because the second pass left the load nodes as they were; its phase margins are 2 to 4 degrees lower.
+The gain over the crossings, 13.15 to 16.02 dB, widens the spread of the locked corners, 13.79 to 16.28 dB, to 3.13 dB, within its goal of 4 dB. The stretch noise figure holds at every crossing, worst 10.81 dB at slow devices, 1.62 V and 85 C. The lowest S11 margin of all is at slow devices with low passives and -40 C, -10.30 dB.
 
-At 1.62 V and 85 C the IF pins rest near 0.35 V, and the servo's input pair holds its tail node, the correction pair's reference, about 0.3 V lower than at the locked corners. To draw less from out_p the integrator must then fall close to its mirror's floor, and the negative range stops at 14 to 16 mV. A cascode bias 50 mV lower (MNcascode at twice its width) lowered the floor but not the range, and cost 3 to 4 dB of loop gain, so it was not kept. The case stands in `signoff/pending`.
+At 1.62 V and 85 C the IF pins rest near 0.35 V, and the servo's input pair holds its tail node, the correction pair's reference, about 0.3 V lower than at the locked corners. To draw less from out_p the integrator must then fall close to its mirror's floor, and the negative range stops at 14 to 21 mV; at slow devices, low passives and -40 C it reads 28.7 mV. The range figures are steps of 2 uA of test current, so each is a lower bound within one step (6 to 8 mV). A cascode bias 50 mV lower (MNcascode at twice its width) lowered the floor but not the range, and cost 3 to 4 dB of loop gain, so it was not kept on the first drawing. Against the run of 2026-12-24 the smaller way fell by 0.4 to 0.7 mV at three crossings, with the followers' gain and the quad's output resistance, which set the open transresistance, and rose by 6.7 mV at slow devices, 1.62 V and 85 C.
 
-The bias settled at every crossing after both ramps (0 us after the 20 us ramp). The lowest gain of all, 12.90 dB, is at slow devices with low passives and -40 C, and so is the smallest S11 margin, -10.55 dB. The termination's load on its worse pin, 141 fF at fast devices, high passives and 85 C, is the highest of all runs, 9 fF under its 150 fF row; at 0.3 V of pin DC the junctions load less (at most 101 fF). Which pin carries the larger share changes with the corner, as the design failures record for the kit's switch model.
+The termination's load reads 150 and 154 fF on its two pins at slow devices, 1.62 V and 85 C, over its 150 fF row. At the two fast crossings the pins differ by about 60 fF, 116 and 180 fF: with match low the switch sits at zero drain-source voltage, where the kit's model gives the channel's charge to whichever end it takes for the source, so the split between the pins depends on the sign of a residual voltage of the operating point; their mean, 148 fF, is what a symmetric switch would show on each. At 0.3 V of pin DC the junctions load less, at most 139 fF. The bias settled at every crossing after both ramps (0 us after the 20 us ramp).
 
 ## Layout
 
@@ -316,7 +318,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` draws the core, builds the model and runs every check over every corner, as CI does. The whole of `.ci/run` took 2297 s on 8 cores on 2026-12-24, after the core's second pass, over the 30 minutes that CI aims at: the downmix configuration's rows took 1388 s and its planted faults 868 s, most of that the model bench at three corners under the follower fault. `.ci/run` installs the Python packages, netlists the schematics, draws the core, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated the extracted core, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
+`make signoff` draws every block, extracts each with its fingers merged (`make extracted`), builds the model and runs every configuration in `signoff/`, as CI does. The whole of `.ci/run` took 850 s on 8 cores on 2026-12-25, with every block drawn: the rows of `signoff/downmix.toml` took 568 s and its planted faults 227 s, with the other configurations beside it. Before the fingers were merged a run of the drawn blocks took about four times as long (failures log, Every run four times slower with the blocks drawn), and on 2026-12-24, with the core drawn alone, `.ci/run` took 2297 s. `.ci/run` installs the Python packages, netlists the schematics, draws and extracts every block, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated each block's merged extraction, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
 
 ## Tools
 
