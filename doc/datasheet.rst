@@ -5,7 +5,7 @@ mobile-downmix is a double-balanced active down-conversion mixer for a low-power
 
 The RF stage is a pseudo-differential NMOS pair below threshold with RC source degeneration and capacitive cross-coupling. A switching quad steers the pair's current into resistive loads. A weak-inversion constant-gm bias with its start-up sets the pair's transconductance by one resistor. With zif high, a servo around the IF path takes the differential IF offset out below about 25 kHz, for zero-IF reception.
 
-Every figure below names the run that made it and whether it comes from the extracted layout of the core (with bias, rfin, loin, sfbuf and servo as schematics with their estimated wire loads), from the schematic, or from the Verilog-A model.
+Every figure below names the run that made it and whether it comes from the extracted layouts of every block (runs of 2026-12-25), from the extracted layout of the core with bias, rfin, loin, sfbuf and servo as schematics with their estimated wire loads (runs of 2026-12-24 and before), from the schematic, or from the Verilog-A model.
 
 Block diagram
 -------------
