@@ -112,26 +112,8 @@ rect m1 -1.295 [expr {$bias_y - 11.3}] 1.295 [expr {$bias_y - 10.7}]
 via1 0 [expr {$bias_y - 11.0}]
 rect m2 -0.2 [expr {$bias_y - 11.2}] 0.2 34.6
 
-# guard ring on vss, contacts to the substrate on its inner half and to met1 on its outer half
-set ring_x 72.0
-set ring_y1 -57.0
-set ring_y2 36.0
-set width 1.0
-foreach {x1 y1 x2 y2 dx dy} [list -$ring_x $ring_y1 $ring_x [expr {$ring_y1 + $width}] 0 1 \
-        -$ring_x [expr {$ring_y2 - $width}] $ring_x $ring_y2 0 -1 \
-        -$ring_x $ring_y1 [expr {$width - $ring_x}] $ring_y2 1 0 \
-        [expr {$ring_x - $width}] $ring_y1 $ring_x $ring_y2 -1 0] {
-    rect psd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    if {$dx != 0} {
-        rect psc [expr {$dx > 0 ? $x1 + 0.55 : $x1 + 0.15}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.15 : $x2 - 0.55}] [expr {$y2 - 1.2}]
-        rect mcon [expr {$dx > 0 ? $x1 + 0.15 : $x1 + 0.6}] [expr {$y1 + 1.2}] [expr {$dx > 0 ? $x2 - 0.6 : $x2 - 0.15}] [expr {$y2 - 1.2}]
-    } else {
-        rect psc [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.55 : $y1 + 0.15}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.15 : $y2 - 0.55}]
-        rect mcon [expr {$x1 + 1.2}] [expr {$dy > 0 ? $y1 + 0.15 : $y1 + 0.6}] [expr {$x2 - 1.2}] [expr {$dy > 0 ? $y2 - 0.6 : $y2 - 0.15}]
-    }
-}
+# guard ring on vss
+ring -72.0 -57.0 72.0 36.0
 
 # ports; match's pad is drawn again here so that its label lies on metal of the top cell
 rect m2 -3.86 -54.66 -3.54 -54.34
