@@ -52,7 +52,7 @@ The leaf schematics are the design sources and are edited in xschem. The top lev
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone on 2026-12-25 of the design as it stands, which built the model and the merged extractions and ran the sign-off of every configuration in `signoff/` side by side in 850 s on 8 cores. In every run of `signoff/downmix.toml` every block is its extracted layout: Magic's capacitance-only extraction from `signoff extract`, with the fingers of each device merged into one multi-finger device by `make extracted` (section Layout). In that run `make extracted-check` still looked for signoff's own extraction and stopped; rewritten to compare each run's netlist with the merged extraction line for line, it found every block's merged extraction in every run that instantiates it (153 runs, 120 for loin, 6 for the termination alone). Every configuration ended SIGNOFF PASS: `signoff/downmix.toml` with every locked and project row met and every planted fault caught, `signoff/core.toml`, and the block configurations `bias`, `loin`, `rfin`, `servo` and `sfbuf`, each with DRC, LVS and its own row on its extraction. The goals of IIP2, wake and S11 at 2 GHz, which gate nothing, stand in `signoff/pending`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "2026-12-24" gives the sign-off run of the same benches after the core's second pass, with the core extracted and the other blocks as schematics with estimated wire loads. Since then the quad is at L = 0.26 um, the followers are larger (section Zero-IF servo), and every block is drawn.
+The figures below come from `.ci/run` on a fresh clone on 2026-12-25 of the design as it stands, which built the model and the merged extractions and ran the sign-off of every configuration in `signoff/` side by side in 850 s on 8 cores. In every run of `signoff/downmix.toml` every block is its extracted layout: Magic's capacitance-only extraction from `signoff extract`, with the fingers of each device merged into one multi-finger device by `make extracted` (section Layout). In that run `make extracted-check` still looked for signoff's own extraction and stopped; rewritten to compare each run's netlist with the merged extraction line for line, it found every block's merged extraction in every run that instantiates it (153 runs, 120 for loin, 6 for the termination alone). A second `.ci/run` on a fresh clone of the commit that followed, with rfin's guard ring drawn by the shared procedure and the same GDS, ended with exit 0 in 877 s, every configuration SIGNOFF PASS, the same figures and `make extracted-check` passing. Every configuration ended SIGNOFF PASS: `signoff/downmix.toml` with every locked and project row met and every planted fault caught, `signoff/core.toml`, and the block configurations `bias`, `loin`, `rfin`, `servo` and `sfbuf`, each with DRC, LVS and its own row on its extraction. The goals of IIP2, wake and S11 at 2 GHz, which gate nothing, stand in `signoff/pending`. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.98 V, 85 C). Rows with supply and temperature conditions run each process corner at 1.62 and 1.98 V and at -40 and 85 C. Every row runs with en high and match and zif low unless it names another state. The column "2026-12-24" gives the sign-off run of the same benches after the core's second pass, with the core extracted and the other blocks as schematics with estimated wire loads. Since then the quad is at L = 0.26 um, the followers are larger (section Zero-IF servo), and every block is drawn.
 
 | Row | Limit | Result | From | Worst condition | 2026-12-24 |
 |---|---|---|---|---|---|
