@@ -425,9 +425,9 @@ def main():
     pair_folders = []
     if corner == "tt":
         pair_folders = level_runs(runs, "pair", (low, low + 5))
-        for inner, level in zip(pair_folders, (low, low + 5)):
+        for pair, level in zip(pair_folders, (low, low + 5)):
             params = dict(conversion_run=0, single_count=0, pair_first=level, pair_count=1)
-            alongside.append(inner.start("tones.sp", "tones", params))
+            alongside.append(pair.start("tones.sp", "tones", params))
     # with match high the pins see about half the emf, so the two tones start higher
     match_low, _ = pair_levels(ratio, terms["match_pin_ratio"])
     model_folder = folder / "model"
@@ -517,7 +517,7 @@ def main():
     report("baseband_gain_error_db", abs(gain_model_baseband - gain_baseband))
 
     if pair_folders:
-        paths = [inner.folder / "pair_0.dat" for inner in pair_folders]
+        paths = [pair.folder / "pair_0.dat" for pair in pair_folders]
         slopes, cubic, intercept = pair_intercept(paths, low, "transistor")
         for index, value in enumerate(slopes):
             report(f"im3_slope_{index + 1}", value)
