@@ -318,7 +318,7 @@ The tests of the measurement package:
 make test
 ```
 
-`make signoff` draws every block, extracts each with its fingers merged (`make extracted`), builds the model and runs every configuration in `signoff/`, as CI does. The whole of `.ci/run` took 850 s on 8 cores on 2026-12-25, with every block drawn: the rows of `signoff/downmix.toml` took 568 s and its planted faults 227 s, with the other configurations beside it. Before the fingers were merged a run of the drawn blocks took about four times as long (failures log, Every run four times slower with the blocks drawn), and on 2026-12-24, with the core drawn alone, `.ci/run` took 2297 s. `.ci/run` installs the Python packages, netlists the schematics, draws and extracts every block, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated each block's merged extraction, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
+`make signoff` draws every block, extracts each with its fingers merged (`make extracted`), builds the model and runs every configuration in `signoff/`, as CI does. The whole of `.ci/run` took 850 s on 8 cores on 2026-12-25, with every block drawn: the rows of `signoff/downmix.toml` took 568 s and its planted faults 227 s, with the other configurations beside it. Three later runs of `.ci/run` on fresh clones of the same design on 2026-12-25 took 877, 879 and 1026 s. Before the fingers were merged a run of the drawn blocks took about four times as long (failures log, Every run four times slower with the blocks drawn), and on 2026-12-24, with the core drawn alone, `.ci/run` took 2297 s. `.ci/run` installs the Python packages, netlists the schematics, draws and extracts every block, runs the tests and the sign-off of each configuration in `signoff/`, checks that every run simulated each block's merged extraction, and prints the open items. `make crossings` runs the corner crossings, which CI leaves out. The datasheet's curves come from targets that CI does not run either: `make curves` (gain against RF frequency, gain and noise figure against temperature, and the offset samples, about 20 minutes on 8 cores), `make two-tone-curve` (the model bench at tt, then two-tone runs of the transistors and the model over input power), `make s11-curve` (S11 with match high at each corner), `make if-response-curve` (the IF path with the servo closed at each corner), `make compression` (single tones at ss_cold and tt read at each stage), `make elements` (the core's passives at each corner) and `make noise-budget` (the noise by block at tt on the schematic). `make curves-plot` draws the plots from the recorded results in `doc/curves/`.
 
 ## Tools
 
