@@ -217,8 +217,8 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run`` of 2026-
      -
      - mW
      - function bench, sign-off run, every block extracted
-   * - bias settling after the supply arrives
-     - 20 ns and 20 us ramps
+   * - settling of the bias core's current after the supply arrives
+     - 20 ns and 20 us ramps, to within 5 % of its final value
      -
      -
      - 0.235
@@ -253,12 +253,12 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run`` of 2026-
      - dB
      - match bench, sign-off run, every block extracted
    * - termination's load on a pin, match low
-     - 915 MHz, pin DC 0 and 0.3 V
+     - 915 MHz, both pins at the same DC level, 0 or 0.3 V
      -
      -
      - 144.5
      - fF
-     - match bench, sign-off run, termination alone, extracted
+     - match bench, sign-off run, termination alone, extracted; with the pins' DC levels apart the worse pin fails 150 fF at tt and ff_hot (Input match)
    * - conversion gain, match high
      - 915 MHz RF, 10 MHz IF
      - 13.80
@@ -281,7 +281,7 @@ The sign-off run is ``signoff run signoff/downmix.toml`` in ``.ci/run`` of 2026-
      - dBm
      - model bench, model fitted on every block extracted
 
-The noise figure's typical value is tt at 27 C and 1.8 V from a ``signoff sim`` run of the noise bench on 2026-12-25; its minimum and maximum are from the sign-off run at 1.62 and 1.98 V and -40 and 85 C. The IIP3 is the model's, in line with the specification, and the model's agreement with the transistors is given under Model.
+The bias outputs, which charge the pair's and the quad's gates, and the signal path settle later than the bias core's current, and the function bench reads the gain from 1.6 us after the start of its 100 ns supply ramp. The noise figure's typical value is tt at 27 C and 1.8 V from a ``signoff sim`` run of the noise bench on 2026-12-25; its minimum and maximum are from the sign-off run at 1.62 and 1.98 V and -40 and 85 C. The IIP3 is the model's, in line with the specification, and the model's agreement with the transistors is given under Model.
 
 RF stage: cross-coupling and RC degeneration
 ---------------------------------------------
@@ -658,11 +658,11 @@ Figures from the sign-off run of 2026-12-25, with every block extracted; the con
      - 72.2 - j28.2 ohm
      - 76.3 - j30.7 ohm
      - 67.9 - j25.1 ohm
-   * - termination's load with match low, p and n pin, pin DC 0 V
+   * - termination's load with match low, p and n pin, both pins at 0 V DC
      - 143, 140 fF
      - 144, 144 fF
      - 143, 138 fF
-   * - the same, pin DC 0.3 V
+   * - the same, both pins at 0.3 V DC
      - 130, 126 fF
      - 134, 135 fF
      - 123, 122 fF
@@ -697,7 +697,7 @@ The S11 curves above are from ``make s11-curve``, the match bench at the three c
 
 The gain from the pins to the IF pins does not change with match: the termination loads the source, not the pair, and the two gains agree within 0.005 dB at every condition. From the source's EMF the termination takes the pin voltage from about 0.76 to 0.45, so the noise figure rises by 4.1 to 5.2 dB, to at most 15.74 dB, and the intercept available from the source rises by 4.3 to 5.1 dB. The termination's thermal noise is in the noise bench's figure, and the noise bench refuses a run with match high in which any of its twelve resistor units makes no noise.
 
-With match low the termination's switch loads each pin with its drain junction, its gate overlap and its drain-to-source capacitance, and the resistors with their poly's capacitance to the substrate. The kit's model splits the off switch's capacitance unevenly between its two terminals at zero drain-source voltage, so the worse pin carries 20 to 60 fF more than the other; it is at most 133 fF over the corners and 141 fF over the corner crossings, against 150 fF budgeted. It costs 0.05 to 0.08 dB of noise figure and at most 0.001 dB of gain (README, section Results).
+With match low the termination's switch loads each pin with its drain junction, its gate overlap and its drain-to-source capacitance, and the resistors with their poly's capacitance to the substrate. The figures above hold only with the two pins at exactly the same DC level, as the match bench drives them from one node: the off switch then sits at zero drain-source voltage. Any DC difference between the pins, such as a driving LNA's own offset, makes one end the switch's source in the kit's model and moves the switch's channel charge onto one pin, which then carries up to about 60 fF more than the other, as the corner crossings show (README, section Corner crossings). With 0 V of pin DC the worse pin then fails the 150 fF budget at tt and ff_hot. With the pins at equal levels the termination costs 0.05 to 0.08 dB of noise figure and at most 0.001 dB of gain (README, section Results).
 
 Zero-IF mode
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, P from the first simulations of the schematic, F from the review of the first cut and of the plan for the drawn core, H from the review of the drawn core and the model, G and g from the review of the plan for the modes, and J from the review of the power-down and input match.
+The plan was reviewed before any design work, and again later, by reading and hand calculation. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Findings R and m come from the first review, S from the second, P from the first simulations of the schematic, F from the review of the first cut and of the plan for the drawn core, H from the review of the drawn core and the model, G and g from the review of the plan for the modes, J from the review of the power-down and input match, and D from the review of the datasheet's claims.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - A transmission gate across the RF pins cannot terminate at a pin DC level of vdd/2: at 1.62 V and ss_cold both its devices are off and S11 is about -0.6 dB. A PMOS alone for pins near vdd would need about 550 um for 10 ohm and load each pin with 0.3 pF.
      - serious
      - The termination is its own cell in rfin: six res_high_po units of 3.75 um a side and a 110 um nfet_01v8_lvt switch at the midpoint, gated by match, at most 9.3 ohm. The driver holds the pins within 0.3 V of vss whenever match is high, an operating condition of the datasheet; with match low the switch is off at any pin DC level.
-     - match bench at every corner at pin DC 0 and 0.3 V: row s11 (-13.26 dB at worst), the stretch row s11_2g (-11.24 dB), and row termination_off_load, the termination alone with match low (133 fF on its worse pin at worst, 141 fF at the corner crossings, against 150 fF). The noise rows with match low moved by 0.05 to 0.08 dB against a copy without the termination (README, section Results). Fault termination_quarter_length fails spec:s11 (-9.67 to -7.83 dB).
+     - match bench at every corner at pin DC 0 and 0.3 V: row s11 (-13.26 dB at worst), the stretch row s11_2g (-11.24 dB), and row termination_off_load, the termination alone with match low, which holds 150 fF only with both pins at the same DC level (datasheet, section Input match). The noise rows with match low moved by 0.05 to 0.08 dB against a copy without the termination (README, section Results). Fault termination_quarter_length fails spec:s11 (-9.67 to -7.83 dB).
    * - G2
      - Power-down does not leave the IF pins high-impedance: with out_p at vdd a powered-down follower has about 1.2 V of gate drive and would lift an IF line that another IP drives.
      - serious
@@ -242,6 +242,11 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - minor
      - The servo takes vb_sf through a pass gate into the gates of its tail and its reference, and off with zif low; with zif low it loads vb_sf with the pass gate's junction only.
      - wake bench at every corner with the servo in place: 0.995 us at ss_cold, as before (sign-off run, extracted core).
+   * - D1
+     - The datasheet bounded the termination's off load with both pins at one DC level, and named the bias core's settling as the bias's.
+     - minor
+     - Both figures are stated with their conditions.
+     - datasheet, sections Electrical characteristics and Input match; signoff/pending.
 
 The model fault was chosen at the typical corner, then run at every corner, with the model bench on the extracted core. The first slips were tried as two-tone runs of the transistors at -35 dBm per tone, with the intercept read from the larger third-order product; the gain is the fundamental's at that level, and for the kept slip the model bench's conversion run at -40 dBm.
 

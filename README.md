@@ -68,7 +68,7 @@ The figures below come from `.ci/run` on a fresh clone on 2026-12-25 of the desi
 | noise_figure_stretch | at most 12 dB | met, 10.86 dB | transistors, every block extracted | ss_cold, 85 C, 1.62 V | met, 11.44 dB |
 | match_noise_figure, the same with match high | at most 20 dB | 15.39 dB (12.43 to 15.39) | transistors, every block extracted | ff_hot, 85 C, 1.62 V | 15.74 dB (13.10 to 15.74) |
 | offset, differential IF, 3 sigma of 30 mismatch samples | at most 20 mV | -11.77 to +10.19 mV at 3 sigma about the mean | transistors, every block extracted | tt | -10.44 to +11.67 mV at 3 sigma about the mean |
-| startup, settling after 20 ns and 20 us supply ramps | at most 2 us | 0.235 us | transistors, every block extracted | ss_cold, 20 ns ramp | 0.19 us |
+| startup, settling of the bias core's current to within 5 % of its final value after 20 ns and 20 us supply ramps | at most 2 us | 0.235 us | transistors, every block extracted | ss_cold, 20 ns ramp | 0.19 us |
 | iip3, input intercept available from 100 ohm | at least -22 dBm | -7.05 dBm (-7.05 to -3.57) | model fitted on every block extracted | ss_cold | -6.24 dBm (-6.24 to -3.87) |
 | iip3_stretch | at least -18 dBm | met, -7.05 dBm | model fitted on every block extracted | ss_cold | met, -6.24 dBm |
 | model_gain, model against transistors | at most 1 dB | 0.33 dB (0.29 to 0.33) | model and every block extracted | ff_hot | 0.32 dB (0.26 to 0.32) |
@@ -80,7 +80,7 @@ The figures below come from `.ci/run` on a fresh clone on 2026-12-25 of the desi
 | wake_goal | at most 1 us | missed, 1.254 us | transistors, every block extracted | ss_cold | missed, 1.174 us |
 | s11, match high, 0.5 to 1.5 GHz, pin DC 0 and 0.3 V | at most -10 dB | -10.35 dB (-10.99 to -10.35) | transistors, every block extracted | ff_hot, 0 V | -10.51 dB (-11.26 to -10.51) |
 | s11_2g, the same at 2 GHz | at most -10 dB | missed, -9.21 dB (-9.49 to -9.21) | transistors, every block extracted | ff_hot, 0 V | missed, -9.38 dB (-9.76 to -9.38) |
-| termination_off_load, match low, worse pin | at most 150 fF | 144.5 fF (123.1 to 144.5) | transistors, termination alone, extracted | ss_cold, 0 V | 133.4 fF (90.6 to 133.4) |
+| termination_off_load, match low, worse pin, both pins at the same DC level | at most 150 fF | 144.5 fF (123.1 to 144.5); with the pins' DC levels apart the worse pin fails 150 fF at tt and ff_hot | transistors, termination alone, extracted | ss_cold, 0 V | 133.4 fF (90.6 to 133.4) |
 | servo_stability, phase margin, zif high | at least 60 degrees | 82.3 degrees (82.3 to 86.8) | transistors, every block extracted | ff_hot | 81.6 degrees (81.6 to 86.8) |
 | servo_corner, IF high-pass corner, zif high | 10 to 50 kHz | 11.4 to 34.4 kHz | transistors, every block extracted | ss_cold, ff_hot | 12.3 to 38.5 kHz |
 | servo_loop_gain, at DC | at least 40 dB | 51.8 dB (51.8 to 55.2) | transistors, every block extracted | ff_hot | 52.2 dB (52.2 to 55.3) |
@@ -247,7 +247,7 @@ The gain over the crossings, 13.15 to 16.02 dB, widens the spread of the locked 
 
 At 1.62 V and 85 C the IF pins rest near 0.35 V, and the servo's input pair holds its tail node, the correction pair's reference, about 0.3 V lower than at the locked corners. To draw less from out_p the integrator must then fall close to its mirror's floor, and the negative range stops at 14 to 21 mV; at slow devices, low passives and -40 C it reads 28.7 mV. The range figures are steps of 2 uA of test current, so each is a lower bound within one step (6 to 8 mV). A cascode bias 50 mV lower (MNcascode at twice its width) lowered the floor but not the range, and cost 3 to 4 dB of loop gain, so it was not kept on the first drawing. Against the run of 2026-12-24 the smaller way fell by 0.4 to 0.7 mV at three crossings, with the followers' gain and the quad's output resistance, which set the open transresistance, and rose by 6.7 mV at slow devices, 1.62 V and 85 C.
 
-The termination's load reads 150 and 154 fF on its two pins at slow devices, 1.62 V and 85 C, over its 150 fF row. At the two fast crossings the pins differ by about 60 fF, 116 and 180 fF: with match low the switch sits at zero drain-source voltage, where the kit's model gives the channel's charge to whichever end it takes for the source, so the split between the pins depends on the sign of a residual voltage of the operating point; their mean, 148 fF, is what a symmetric switch would show on each. At 0.3 V of pin DC the junctions load less, at most 139 fF. The bias settled at every crossing after both ramps (0 us after the 20 us ramp).
+The termination's load reads 150 and 154 fF on its two pins at slow devices, 1.62 V and 85 C, over its 150 fF row. At the two fast crossings the pins differ by about 60 fF, 116 and 180 fF: with match low the switch sits at zero drain-source voltage, where the kit's model gives the channel's charge to whichever end it takes for the source, so the split between the pins depends on the sign of a residual voltage of the operating point; their mean, 148 fF, is what a symmetric switch would show on each. At 0.3 V of pin DC the junctions load less, at most 139 fF. The bias core's current settled at every crossing after both ramps (0 us after the 20 us ramp).
 
 ## Layout
 
