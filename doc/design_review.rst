@@ -243,10 +243,10 @@ The plan was reviewed before any design work, and again later, by reading and ha
      - The servo takes vb_sf through a pass gate into the gates of its tail and its reference, and off with zif low; with zif low it loads vb_sf with the pass gate's junction only.
      - wake bench at every corner with the servo in place: 0.995 us at ss_cold, as before (sign-off run, extracted core).
    * - D1
-     - The datasheet bounded the termination's off load with both pins at one DC level, and named the bias core's settling as the bias's.
+     - The datasheet bounded the termination's off load, read with equal pin DC levels, for any drive, and named the bias core's settling the bias's.
      - minor
-     - Both figures are stated with their conditions.
-     - datasheet, sections Electrical characteristics and Input match; signoff/pending.
+     - Both figures carry their conditions.
+     - datasheet, Electrical characteristics and Input match; signoff/pending.
 
 The model fault was chosen at the typical corner, then run at every corner, with the model bench on the extracted core. The first slips were tried as two-tone runs of the transistors at -35 dBm per tone, with the intercept read from the larger third-order product; the gain is the fundamental's at that level, and for the kept slip the model bench's conversion run at -40 dBm.
 
